@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+JOBS ?=
+KIT ?= hd
+
+.PHONY: lib lib-ci check test signoff signoff-raw extract clean
+
+$(BIN)/hover-bus: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+extract: $(BIN)/hover-bus
+	signoff extract signoff/$(KIT).toml
+
+# grids refined afresh, then committed under tests/cases/grids
+lib: $(BIN)/hover-bus extract
+	$(BIN)/hover-bus lib --kit $(KIT) --refine $(if $(JOBS),-j $(JOBS))
+
+# the committed grids, as CI runs them
+lib-ci: $(BIN)/hover-bus extract
+	$(BIN)/hover-bus lib --kit $(KIT) $(if $(JOBS),-j $(JOBS))
+
+check: $(BIN)/hover-bus
+	$(BIN)/hover-bus check --kit $(KIT) $(if $(JOBS),-j $(JOBS))
+
+test: $(BIN)/hover-bus
+	$(BIN)/python -m pytest -q
+
+signoff:
+	signoff run signoff/ci_$(KIT).toml
+
+signoff-raw:
+	signoff run signoff/ci_$(KIT).toml -D variant=raw --only logic,liberty,arcs
+
+clean:
+	rm -rf build/lib build/char build/runs build/signoff

@@ -1,0 +1,212 @@
+Design review findings
+======================
+
+The table below holds the findings R1 to R15 of the design review of the
+architecture. Each row gives the case that showed the fault, its severity, the
+fix taken into the design and the test or run of this repository that covers
+it. The figures in the failing cases are those of the design review. The last
+column gives the state of the first release, which characterises hd ebufn_1
+and einvp_2 at the three locked corners. Where a row says that the cover comes
+with later work, the rule stands in the architecture and applies from the
+start of that work.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Four hd ebufn_1 drivers and one receiver on 500 um of met2 at tt. The
+       calculator left the enabling driver's own Z out of its load and looked
+       up 51.2 fF instead of 54.7 fF, giving 739 ps against 787 ps (-6.1%).
+     - high
+     - The load is every pin on the net as OpenSTA forms it, the enabling
+       driver's own Z included.
+     - Comes with later work (bus calculator). The rule stands in the
+       architecture, section Bus delay.
+   * - R2
+     - signoff loads a three-state output with the whole index, so the
+       delivered library's arcs items on Z delay and slew miss by 10% to 49%.
+       Read as failures, they would fail every run.
+     - high
+     - These items stand in ``signoff/pending`` as ``tool:`` rows with the
+       kit ebufn_1 measurement as reason, so a whole run ends OPEN (exit 0).
+       signoff on the raw library, the index-shift test and the unseen-point
+       check stand in and fail CI when they miss. ``signoff run --release``
+       stays refused until signoff loads three-state outputs as OpenSTA does.
+     - The two signoff runs of ``signoff/ci_hd.toml`` in CI. The delivered
+       library is run whole and must end OPEN with only the ``tool:`` rows,
+       and the raw one is run with ``-D variant=raw --only
+       logic,liberty,arcs``.
+   * - R3
+     - With a library of tri-state cells only, ``abc -liberty`` after
+       ``tribuf`` and ``synth`` skips all four cells and stops, and ``check``
+       reports conflicting drivers on the bus. A bound of no error or warning
+       could never pass.
+     - high
+     - Map with a techmap of ``$_TBUF_`` to ebufn and of ``$_NOT_`` to einvp
+       with TE tied high, without ``abc``. The multiple-driver warning on the
+       bus net is the one expected message.
+     - Comes with later work (Yosys mapping). The rule stands in the
+       architecture, section Verification.
+   * - R4
+     - Z capacitance taken as whole-swing charge missed full-bus ngspice by
+       -5.5% to +16.5% on two hd ebufn_1 at tt, and one enabled with seven
+       disabled hdll einvn_8 (A low) gave 366 ps against 184 ps, because the
+       threshold charge is 8.2 fF and the whole-swing charge 19.5 fF. The
+       value moves up to 2.6 times with A, and OpenSTA's min analysis adds the
+       least value where the index shift used the largest.
+     - high
+     - Z capacitance is threshold charge per edge and per state of A, from
+       the steady state. Max and min views each carry their own index shift,
+       and the calculator uses the charge curve of the case's A state.
+     - Threshold charge per edge and state of A and the max view are built,
+       with a second simulation of the Z charge in
+       ``hover_bus/checks/second.py``. The min view and the calculator part
+       come with later work. Their rules stand in the architecture, sections
+       Conventions and Bus delay.
+   * - R5
+     - The kit's Z index includes its own pin capacitance (2.26 fF on hd
+       ebufn_1) and the written index another value (3.47 fF in the first
+       plan). At equal index the tables are simulated 1.2 fF apart, worth
+       4.6% to 6.9% of median against the 10% bound.
+     - medium
+     - The project's histograms compare at equal external load. signoff's
+       equal-index median is reported with the offset beside it, per kit and
+       corner.
+     - The hd ebufn_1 median at tt, at equal index and at equal external
+       load, from ``hover_bus/checks/reference.py``. Its figures go in
+       ``doc/results/kit_median.md``.
+   * - R6
+     - hd ebufn_1 at ss_125C_1v60 with 0.5 fF, TE_B falling in 10 ps and A
+       high gives 52.8 ps when held at the rail since the operating point and
+       49.5 to 50.6 ps from a short pull, as signoff starts. The gap of 2.2
+       to 3.3 ps is near the 2.5 ps allowance.
+     - medium
+     - The idle-bus steady state is kept. The gap is measured per cell at
+       ss_125C_1v60 on the first two loads, and a raw-library item that
+       misses by it stands as a ``tool:`` row with the gap.
+     - ``hover_bus/checks/enable_start.py``, reported in
+       ``doc/results/enable_start_gap.md``, and the raw-library signoff run
+       in CI.
+   * - R7
+     - ngspice 45 takes a card without ``binunit`` as 1 (um), but the plan
+       read any value other than 1 as metres, which gives about 2e10 instead
+       of 1.28e5 for the vsat example.
+     - medium
+     - A missing ``binunit`` is 1. Only an explicit other value selects
+       metres.
+     - Comes with later work (device evaluator). The rule stands in the
+       architecture, section Device evaluator.
+   * - R8
+     - An ngspice run whose operating point failed ran past 60 s, and the
+       pool had no bound on a run.
+     - medium
+     - Iteration limits (``itl1``, ``itl2``, ``itl4``) bound each run by
+       count, so a point that does not converge fails with ngspice's own
+       error. Nothing is limited by seconds.
+     - ``test_no_operating_point`` in ``tests/test_pool.py``, in which a deck
+       with no DC solution fails with its path and ngspice's message.
+   * - R9
+     - On hdll einvp_2 at ff_n40C_1v95 (Z falling), 27 of 72 midpoints miss
+       half the bound at 7 by 7 and 16 still miss at 12 by 12 (2.48 ps worst,
+       beyond 2 ps). The grid converged at 16 by 19 after 646 runs, and hd
+       einvn_8 also reached 12 at tt, ss_125C and ff_n40C.
+     - high
+     - Only the axis whose own midpoint misses is split, up to 24 points an
+       axis. A table still missing at the cap leaves its arc out of the
+       library and stands in ``signoff/pending`` with its error.
+     - The grid builder and its cap in ``hover_bus/tables.py``, tested on
+       synthetic cases in ``tests/test_tables.py``. The two named cases are
+       cells of later work.
+   * - R10
+     - The budgets were undercounted (340 points a table before any split,
+       up to 1,260 runs a cell and corner, 8 s a model load through
+       ``.lib``). CI on 2 cores came to 39 to 52 min before signoff and the
+       bus runs, and past 60 min with the R9 fix.
+     - high
+     - Decks include the corner's model files one by one (0.4 s a load).
+       Converged grids are committed in ``tests/cases/grids/`` and CI
+       simulates them without refinement. The CI sample is 6 cell-corners,
+       and the budget is restated from counted runs.
+     - Model files one by one and committed grids are built. The timed CI
+       run (``.ci/run`` under ``taskset -c 0,1`` with an empty cache) comes
+       with later work, and its figures go in ``doc/results/ci_time.md``.
+       The budget stands in the architecture, section Budgets.
+   * - R11
+     - The Z charge of hd ebufn_1 (A high, Z rising, tt) depends on where the
+       floating stack node starts. It is 3.47 fF from the operating point,
+       3.75 fF from 0 V and 3.23 fF after Z was high, a 0.52 fF spread
+       against the 0.2 fF bound.
+     - medium
+     - Deck and computation start floating nodes at one stated voltage, and
+       the spread is reported beside the figure.
+     - Comes with later work (computed Z charge and the start study). The
+       rule stands in the architecture, section Device evaluator.
+   * - R12
+     - A 55 fF bus on hd ebufn_1 at ss_125C_1v60 lies beyond the driver's
+       max_capacitance there (44.9 fF in the kit at ss_100C), so the lookup
+       would extrapolate past the grid.
+     - medium
+     - A bus case keeps every enabling driver within its max_capacitance at
+       each corner. A load beyond it is reported as an electrical violation,
+       never as a delay.
+     - Comes with later work (bus calculator). The rule stands in the
+       architecture, section Bus delay.
+   * - R13
+     - hdll has no technology LEF with ``RPERSQ``, ``CPERSQDIST`` or
+       ``EDGECAPACITANCE``, so an hdll bus case had no wire RC.
+     - medium
+     - Both kits take the wire RC from the technology LEF of the sky130hd
+       platform, since they share the metal stack.
+     - Comes with later work (bus calculator). The rule stands in the
+       architecture, section Bus delay.
+   * - R14
+     - The turnaround margin subtracted a disable delay (to the end of drive)
+       from an enable delay (to the 50% crossing), two events that do not
+       bound a contention window.
+     - medium
+     - The contention window is measured in the full-bus handover run, by
+       the rule of the first case below.
+     - Comes with later work (full-bus ngspice). The rule stands in the
+       architecture, section Bus delay.
+   * - R15
+     - The planted fault's device was named X0 of hd ebufn_1, which is an
+       nfet in the kit's plain netlist and the Z pfet in the extracted one.
+     - low
+     - The device is named by its terminals in the extracted netlist.
+     - Comes with later work (device evaluator and its ``[[fault]]`` entry).
+       The rule stands in the architecture, section Verification.
+
+Cases from the second review of the plan
+----------------------------------------
+
+#. The contention window reports contention when the old driver is already
+   off. With two hdll einvn_8 at tt, the new edge charges the old driver's
+   off-state capacitance (21.3 fF x 0.9 V, about 19 fC, or about 0.4 mA over
+   a 50 ps rise). Both currents then pass 10% of their own peaks, and the
+   window comes out about as long as the bus edge. The rule is that only the
+   time when one driver conducts from VPWR while the other conducts to VGND
+   counts, each above 10% of its own enabled drive current with capacitive
+   current excluded, and a handover with a wide gap must give zero.
+   State: not built yet, because the full-bus handover run comes with the bus
+   work. The case stands in ``signoff/pending``.
+
+#. A transition of 0 on the disable arcs sets the bus slew to 0 in the min
+   analysis of OpenSTA.
+   State: see doc/results/issue5_case2.md
+
+#. The driver that holds the bus cannot be in the A state that the bus checks
+   require. For a rising edge an einvn_8 holds the bus low only with A high
+   (21.3 fF), while the min-view check needs A low (8.2 fF), a gap of
+   13.1 fF. The rule for the full-bus deck is that the holder's A first sets
+   the starting rail and, once the holder is disabled, moves to the state
+   that the check requires and settles before the new driver is enabled.
+   State: not built yet. The case stands in ``signoff/pending``.

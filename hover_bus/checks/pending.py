@@ -1,0 +1,43 @@
+import re
+from pathlib import Path
+
+# own accuracy gates, and the signoff checks that stand for one
+GATES = ("reference", "unseen", "bus_delay", "timed_paths", "z_capacitance", "kit_median")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = re.match(r"^(\S+)\s+(\S.*)$", line)
+        if not match or match.group(1).count(":") < 1:
+            raise PendingError(f"{path}:{number}: not a row (KEY and reason): {line!r}")
+        rows.append((match.group(1), match.group(2), number))
+    return rows
+
+
+def gate_rows(rows):
+    """Rows that would stand an accuracy gate on the pending list."""
+    found = []
+    for key, reason, number in rows:
+        parts = key.split(":")
+        if parts[1] in GATES or any(part.startswith("kit_median") for part in parts[2:]):
+            found.append((key, reason, number))
+    return found
+
+
+def check(path):
+    rows = read(path)
+    gates = gate_rows(rows)
+    if gates:
+        listed = "; ".join(f"line {number}: {key}" for key, _, number in gates)
+        raise PendingError(f"an accuracy gate may never stand on the pending list: {listed}")
+    return rows

@@ -1,0 +1,14 @@
+* hover-bus enable arc @cell@ @pin@ to Z at @corner@
+@common@
+vin @pin@ 0 pulse(@from@ @to@ @start@ 10p 10p 1 2)
+vside @side@ 0 @side_level@
+cload z 0 1f
+* Z is held at its starting rail from the operating point and let go before the enable moves
+vhold zhold 0 @z_start@
+shold z zhold holding 0 swhold
+vholding holding 0 pwl(0 1 @release@ 1 @released@ 0)
+.model swhold sw vt=0.5 vh=0 ron=1 roff=1e15
+.control
+@points@
+.endc
+.end

@@ -1,0 +1,62 @@
+import pytest
+
+from hover_bus import kit
+
+
+def test_hd_header_values():
+    header = kit.header("hd")
+    assert header.delay_threshold == {"rise": 50.0, "fall": 50.0}
+    assert header.slew_lower == {"rise": 20.0, "fall": 20.0}
+    assert header.slew_upper == {"rise": 80.0, "fall": 80.0}
+    assert header.derate == 1.0
+    assert header.default_max_transition == 1.5
+    assert (header.time_unit, header.voltage_unit, header.capacitive_load_unit) == ("1ns", "1V", (1.0, "pf"))
+
+
+def test_full_swing_of_index_slew():
+    header = kit.header("hd")
+    assert header.full_swing(0.06, "rise") == pytest.approx(0.1)
+
+
+def test_locked_corners():
+    corners = kit.corners("hd")
+    assert list(corners) == ["tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95"]
+    assert corners["ss_125C_1v60"] == kit.Corner("ss_125C_1v60", "ss", 1.6, 125.0)
+    assert corners["ff_n40C_1v95"].temp == -40.0
+
+
+def test_unknown_kit_and_corner():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.kit_info("nokit")
+    with pytest.raises(kit.KitError, match="not among the locked corners"):
+        kit.corner("hd", "tt_100C_1v80")
+
+
+def test_model_section_includes_files_one_by_one():
+    lines = kit.model_lines("ss")
+    assert lines[0].startswith(".param")
+    assert any("parameters_fet_ss.spice" in line for line in lines)
+    assert any("models_fet.spice" in line for line in lines)
+    assert not any(line.startswith(".lib") for line in lines)
+    with pytest.raises(kit.KitError, match="section"):
+        kit.model_lines("nocorner")
+
+
+def test_header_of_a_file_without_cells(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text('library ("empty") {\n  time_unit : "1ns";\n}\n')
+    with pytest.raises(kit.KitError, match="holds no cell"):
+        kit.header_text(path)
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.corners("hd", limits_dir=tmp_path)
+
+
+def test_subckt_ports(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt demo A TE_B VGND VNB VPB VPWR Z\n.ends\n")
+    assert kit.subckt_ports(netlist, "demo") == ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    with pytest.raises(kit.KitError, match="no .subckt"):
+        kit.subckt_ports(netlist, "other")

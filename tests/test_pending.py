@@ -1,0 +1,43 @@
+import pytest
+
+from hover_bus.checks import pending
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_project_list_has_no_gate():
+    rows = pending.check("signoff/pending")
+    assert any(reason.startswith("tool:") for _, reason, _ in rows)
+
+
+def test_tool_and_unbuilt_rows_pass(tmp_path):
+    path = write(tmp_path, "ci_hd-delivered:arcs:*/delay/*  tool: measured\nhover-bus:bus:calculator  not built yet\n")
+    assert len(pending.check(path)) == 2
+
+
+@pytest.mark.parametrize("key", [
+    "ci_hd:reference",
+    "ci_hd-delivered:reference:tt_025C_1v80/extracted",
+    "hover-bus:unseen:ebufn_1",
+    "hover-bus:bus_delay:case",
+    "hover-bus:timed_paths",
+    "hover-bus:z_capacitance:ebufn_1",
+    "ci_hd:goals:kit_median_error_tt_025C_1v80_extracted_pct",
+])
+def test_gate_rows_fail(tmp_path, key):
+    path = write(tmp_path, f"hover-bus:bus:calculator  not built yet\n{key}  12% over\n")
+    with pytest.raises(pending.PendingError, match="line 2"):
+        pending.check(path)
+
+
+def test_missing_and_garbled(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.check(tmp_path / "nothing")
+    with pytest.raises(pending.PendingError, match="not a row"):
+        pending.check(write(tmp_path, "a row without a key\n"))
+    with pytest.raises(pending.PendingError, match="not a row"):
+        pending.check(write(tmp_path, "hover-bus:bus:calculator\n"))
