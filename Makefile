@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check results test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,10 @@ lib-ci: $(BIN)/hover-bus extract
 
 check: $(BIN)/hover-bus
 	$(BIN)/hover-bus check --kit $(KIT) $(if $(JOBS),-j $(JOBS))
+
+# the characterisation page, from the last lib or lib-ci run
+results: $(BIN)/hover-bus
+	$(BIN)/python -m hover_bus.report --kit $(KIT) --command "$(or $(RUN),make lib-ci)" > doc/results/characterisation_$(KIT).md
 
 test: $(BIN)/hover-bus
 	$(BIN)/python -m pytest -q

@@ -42,9 +42,10 @@ Findings
        check stand in and fail CI when they miss. ``signoff run --release``
        stays refused until signoff loads three-state outputs as OpenSTA does.
      - The two signoff runs of ``signoff/ci_hd.toml`` in CI. The delivered
-       library is run whole and must end OPEN with only the ``tool:`` rows,
-       and the raw one is run with ``-D variant=raw --only
-       logic,liberty,arcs``.
+       library is run whole and ends OPEN with only the ``tool:`` rows and the
+       listed leave-outs, and the raw one is run with ``-D variant=raw --only
+       logic,liberty,arcs``. On the kit's own ebufn_1 at tt, signoff 1.6c
+       reported the kit's Z tables 9.0% to 49.2% below ngspice.
    * - R3
      - With a library of tri-state cells only, ``abc -liberty`` after
        ``tribuf`` and ``synth`` skips all four cells and stops, and ``check``
@@ -81,9 +82,11 @@ Findings
      - The project's histograms compare at equal external load. signoff's
        equal-index median is reported with the offset beside it, per kit and
        corner.
-     - The hd ebufn_1 median at tt, at equal index and at equal external
-       load, from ``hover_bus/checks/reference.py``. Its figures go in
-       ``doc/results/kit_median.md``.
+     - ``hover_bus/checks/reference.py``, figures in
+       ``doc/results/kit_median.md``. With our threshold charge the offset is
+       larger than estimated: einvp_2 at tt misses at equal index (25.5%)
+       while it holds at equal external load (4.0%), so it is left out at tt
+       and listed in ``signoff/pending``.
    * - R6
      - hd ebufn_1 at ss_125C_1v60 with 0.5 fF, TE_B falling in 10 ps and A
        high gives 52.8 ps when held at the rail since the operating point and
@@ -95,7 +98,9 @@ Findings
        misses by it stands as a ``tool:`` row with the gap.
      - ``hover_bus/checks/enable_start.py``, reported in
        ``doc/results/enable_start_gap.md``, and the raw-library signoff run
-       in CI.
+       in CI. One raw item misses (einvp_2, TE to Z falling, slew 466.5 ps,
+       2.919 fF) by a gap of 6.9 ps, which the project's deck reproduces
+       with signoff's start, and stands as a ``tool:`` row.
    * - R7
      - ngspice 45 takes a card without ``binunit`` as 1 (um), but the plan
        read any value other than 1 as metres, which gives about 2e10 instead
@@ -201,7 +206,13 @@ Cases from the second review of the plan
 
 #. A transition of 0 on the disable arcs sets the bus slew to 0 in the min
    analysis of OpenSTA.
-   State: see doc/results/issue5_case2.md
+   OpenSTA 3.1.0 takes the zero into the min slew of Z on both edges, so a
+   receiver behind the delivered tt ebufn_1 came out about 80 ps short in min
+   analysis.
+   State: fixed. Each disable arc now carries the enable arc's transition
+   table for the same edge of Z (``doc/results/issue5_case2.md``). Min paths
+   through a bus belong to the timed-path check, which stands in
+   ``signoff/pending``.
 
 #. The driver that holds the bus cannot be in the A state that the bus checks
    require. For a rising edge an einvn_8 holds the bus low only with A high

@@ -11,8 +11,8 @@ from . import cells as cellmod
 from . import characterise
 from . import kit as kitmod
 from . import liberty
-from .checks import unseen
-from .pool import Pool
+from .checks import pending, second, shift, sta, unseen
+from .pool import JobError, Pool
 
 ROOT = kitmod.ROOT
 BUILD = ROOT / "build"
@@ -62,77 +62,117 @@ def command_lib(options):
     extract(kit, shorts)
 
     workers = options.jobs or os.cpu_count()
-    executor = ProcessPoolExecutor(max_workers=workers)
-    pool = Pool(BUILD / "cache", BUILD / "runs", workers=workers, executor=executor)
     started = time.time()
     cpu_start = os.times()
+    executor = ProcessPoolExecutor(max_workers=workers)
+    try:
+        results, rows, omit, missed, pools, written = _characterise_all(options, kit, shorts, corners, executor, workers)
+    finally:
+        # the workers and their ngspice runs count in cpu time once they are reaped
+        executor.shutdown(wait=True)
+    cpu_end = os.times()
+
+    ngspice = sum(pool.stats["ngspice_cpu_seconds"] for pool in pools.values())
+    total = sum(getattr(cpu_end, name) - getattr(cpu_start, name) for name in ("user", "system", "children_user", "children_system"))
+    summary = {
+        "kit": kit, "cells": shorts, "corners": corners, "refine": options.refine, "workers": workers,
+        "wall_seconds": time.time() - started,
+        "total_cpu_seconds": total,
+        "ngspice_cpu_seconds": ngspice,
+        "pool_overhead": total / ngspice if ngspice else None,
+        "per_cell_corner": {f"{short}/{corner}": pool.stats for (corner, short), pool in pools.items()},
+    }
+    characterise.write_json(BUILD / "char" / kit / "summary.json", summary)
+    print_table(results, rows, omit, missed, written)
+    runs = sum(pool.stats["ngspice_runs"] for pool in pools.values())
+    cached = sum(pool.stats["cache_hits"] for pool in pools.values())
+    overhead = f"{summary['pool_overhead']:.2f}" if ngspice else "n/a"
+    print(f"pool: {runs} ngspice runs, {cached} cached, {ngspice:.0f} ngspice core-s, {total:.0f} core-s in all "
+          f"(overhead {overhead}), {summary['wall_seconds']:.0f} s wall on {workers} workers")
+    for cell, corner, timing in sorted(omit):
+        print(f"MISS {cell}/{corner}/{timing}: grid did not converge at the cap; left out of the library")
+    for key in sorted(missed):
+        row = missed[key]
+        print(f"MISS {'/'.join(key)}: {row['quantity']} {row['edge']} {row['error_pct']:+.2f}% at slew {row['slew_ns']:.4g} ns, "
+              f"load {row['load_ext_pf'] * 1e3:.3g} fF; left out of the library")
+    return 1 if omit or missed else 0
+
+
+def _characterise_all(options, kit, shorts, corners, executor, workers):
     work = [(corner, short) for corner in corners for short in shorts]
+    pools = {item: Pool(BUILD / "cache", BUILD / "runs", workers=workers, executor=executor) for item in work}
+    done = []
 
     def one(item):
         corner, short = item
         grid = None if options.refine else characterise.read_grid(grid_path(kit, corner, short))
-        before = dict(pool.stats)
-        result = characterise.characterise(pool, kit, short, corner, grid=grid)
-        result["pool"] = {key: pool.stats[key] - before.get(key, 0) for key in pool.stats}
+        result = characterise.characterise(pools[item], kit, short, corner, grid=grid)
         characterise.write_json(result_path(kit, corner, short), result)
         if options.refine:
             characterise.write_json(grid_path(kit, corner, short), characterise.grid_of(result))
-        unconverged = [entry for entry in result["tables"] if not entry["converged"]]
-        for entry in unconverged:
-            print(f"not converged: {kit} {short} {corner} {entry['timing_type']} {entry['edge']}: {entry['worst_midpoint']}", file=sys.stderr)
+        done.append(item)
+        print(f"characterised {len(done)}/{len(work)}: {kit} {short} {corner}", file=sys.stderr, flush=True)
         return result
 
     with ThreadPoolExecutor(max_workers=len(work)) as runner:
         results = list(runner.map(one, work))
 
     # write both variants, leaving out tables that did not converge
-    omit = {(result["cell"], entry["timing_type"]) for result in results for entry in result["tables"] if not entry["converged"]}
-    by_corner = {corner: [result for result in results if result["corner"] == corner] for corner in corners}
-    for corner, found in by_corner.items():
+    omit = {(result["cell"], result["corner"], entry["timing_type"])
+            for result in results for entry in result["tables"] if not entry["converged"]}
+    for result in results:
+        for entry in result["tables"]:
+            if not entry["converged"]:
+                print(f"not converged: {result['cell']} {result['corner']} {entry['timing_type']} {entry['edge']}: "
+                      f"{entry['worst_midpoint']}", file=sys.stderr)
+    # cells and corners that the pending list leaves out are measured but not written
+    left_cells, left_corners = pending.left_out(ROOT / "signoff" / "pending", {kit, f"ci_{kit}"})
+    by_corner, aside = {}, {}
+    for corner in corners:
+        here = [result for result in results if result["corner"] == corner]
+        found = [result for result in here if corner not in left_corners and (result["cell"], corner) not in left_cells]
+        by_corner[corner] = found
+        aside[corner] = [result for result in here if result not in found]
         for variant in liberty.VARIANTS:
-            liberty.write_library(library_path(kit, corner, variant), kit, corner, found, variant=variant, omit=omit)
+            path = library_path(kit, corner, variant)
+            if found:
+                liberty.write_library(path, kit, corner, found, variant=variant, omit=omit)
+            elif path.exists():
+                path.unlink()
+
+        # left-out cells keep their tables apart, so that their unseen points are still judged
+        path = BUILD / "lib" / kit / "left_out" / f"{corner}.lib"
+        if aside[corner]:
+            liberty.write_library(path, kit, corner, aside[corner], omit=omit,
+                                  comment="Left out of the delivered libraries; see signoff/pending.")
+        elif path.exists():
+            path.unlink()
 
     # unseen points against the delivered tables
     rows = []
-    for corner, found in by_corner.items():
-        written = unseen.read_tables(library_path(kit, corner, "delivered"))
-        for result in found:
-            if any(cell == result["cell"] for cell, _ in omit):
+    for corner in corners:
+        for found, path in ((by_corner[corner], library_path(kit, corner, "delivered")),
+                            (aside[corner], BUILD / "lib" / kit / "left_out" / f"{corner}.lib")):
+            if not found:
                 continue
-            rows += unseen.check_cell(pool, result, written)
+            library = unseen.read_tables(path)
+            for result in found:
+                skip = {timing for cell, at, timing in omit if cell == result["cell"] and at == corner}
+                rows += unseen.check_cell(pools[(corner, result["short"])], result, library, skip=skip)
     missed = unseen.misses(rows)
-    for corner, found in by_corner.items():
-        leave_out = omit | {(cell, timing) for cell, row_corner, timing in missed if row_corner == corner}
-        if leave_out != omit:
+    if missed:
+        leave_out = omit | set(missed)
+        for corner, found in by_corner.items():
+            if not found:
+                continue
             for variant in liberty.VARIANTS:
                 liberty.write_library(library_path(kit, corner, variant), kit, corner, found, variant=variant, omit=leave_out)
     characterise.write_json(BUILD / "char" / kit / "unseen.json", rows)
-
-    cpu_end = os.times()
-    summary = {
-        "kit": kit, "cells": shorts, "corners": corners, "refine": options.refine,
-        "wall_seconds": time.time() - started,
-        "process_cpu_seconds": (cpu_end.user - cpu_start.user) + (cpu_end.system - cpu_start.system),
-        "children_cpu_seconds": (cpu_end.children_user - cpu_start.children_user) + (cpu_end.children_system - cpu_start.children_system),
-        "pool": pool.stats,
-        "per_cell_corner": {f"{result['short']}/{result['corner']}": result["pool"] for result in results},
-    }
-    characterise.write_json(BUILD / "char" / kit / "summary.json", summary)
-    print_table(results, rows, omit, missed)
-    print(f"pool: {pool.stats['jobs']} jobs, {pool.stats['cache_hits']} cached, {pool.stats['ngspice_runs']} ngspice runs, "
-          f"{pool.stats['ngspice_cpu_seconds']:.0f} ngspice core-s, {summary['wall_seconds']:.0f} s wall")
-    if omit or missed:
-        for cell, corner, timing in sorted(missed):
-            row = missed[(cell, corner, timing)]
-            print(f"MISS {cell}/{corner}/{timing}: {row['quantity']} {row['edge']} {row['error_pct']:+.2f}% "
-                  f"at slew {row['slew_ns']:.4g} ns, load {row['load_ext_pf'] * 1e3:.3g} fF; left out of the library")
-        for cell, timing in sorted(omit):
-            print(f"MISS {cell} {timing}: grid did not converge at the cap; left out of the library")
-        return 1
-    return 0
+    written = {(result["cell"], result["corner"]) for found in by_corner.values() for result in found}
+    return results, rows, omit, missed, pools, written
 
 
-def print_table(results, rows, omit, missed):
+def print_table(results, rows, omit, missed, written):
     worst = unseen.worst_by_arc(rows) if rows else {}
     print(f"{'cell':28} {'corner':14} {'arc':20} {'points':>6} {'worst unseen':>13} {'at':>24} status")
     for result in results:
@@ -141,12 +181,12 @@ def print_table(results, rows, omit, missed):
             points = sum(len(entry["slews"]) * len(entry["loads_ext"]) for entry in entries)
             row = worst.get((result["cell"], result["corner"], timing))
             if row is None:
-                text, where = "not measured", ""
+                text, where = "not checked", "grid did not converge"
             else:
                 text = f"{row['error_pct']:+.2f}%"
                 where = f"{row['quantity']} {row['edge']} {row['ratio']:.2f} of bound"
-            status = "written"
-            if (result["cell"], timing) in omit or (result["cell"], result["corner"], timing) in missed:
+            status = "written" if (result["cell"], result["corner"]) in written else "left out (signoff/pending)"
+            if (result["cell"], result["corner"], timing) in omit or (result["cell"], result["corner"], timing) in missed:
                 status = "LEFT OUT"
             print(f"{result['cell']:28} {result['corner']:14} {timing:20} {points:6d} {text:>13} {where:>24} {status}")
     for result in results:
@@ -155,6 +195,30 @@ def print_table(results, rows, omit, missed):
         z = pins["Z"]["max"]
         print(f"{result['cell']:28} {result['corner']:14} rise/fall capacitance: {caps}  Z (max view) {z['rise'] * 1e3:.3f}/{z['fall'] * 1e3:.3f} fF"
               f"  max_capacitance {(result['max_load_ext'] + min(z['rise'], z['fall'])) * 1e3:.2f} fF")
+
+
+def command_check(options):
+    kit = options.kit
+    rows = pending.check(ROOT / "signoff" / "pending")
+    print(f"pending: {len(rows)} rows, no accuracy gate among them")
+
+    libraries = sorted((BUILD / "lib" / kit).glob("*/*.lib"))
+    if not libraries:
+        raise SystemExit(f"no written library under {BUILD / 'lib' / kit}; run make lib first")
+    for read in sta.read_check(libraries):
+        print(f"opensta: {read.path} read with no warning, {read.cells} cells")
+
+    corners = sorted(path.stem for path in (BUILD / "lib" / kit / "delivered").glob("*.lib"))
+    for corner in corners:
+        entries = shift.compare(library_path(kit, corner, "delivered"), library_path(kit, corner, "raw"))
+        print(f"index shift: {corner}: {entries} entries of the raw and delivered libraries differ only by the Z index shift")
+
+    extract(kit, list(cellmod.DEFAULT_CELLS))
+    pool = Pool(BUILD / "cache", BUILD / "runs", workers=options.jobs)
+    for row in second.run_all(pool, kit=kit):
+        print(f"second simulation: {row.figure}: {row.first:.4g} and {row.second:.4g}, "
+              f"error {row.error:+.3g} within {row.allowed:.3g}")
+    return 0
 
 
 def main(argv=None):
@@ -166,11 +230,17 @@ def main(argv=None):
     lib.add_argument("--corners", help="comma-separated corner names (default: the locked corners)")
     lib.add_argument("--refine", action="store_true", help="build grids afresh and commit them to tests/cases/grids")
     lib.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores)")
+    check = commands.add_parser("check", help="own checks on the written libraries")
+    check.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
+    check.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores)")
     options = parser.parse_args(argv)
     try:
         if options.command == "lib":
             return command_lib(options)
-    except (kitmod.KitError, cellmod.CellError, characterise.CharacteriseError, liberty.LibertyError, unseen.UnseenError) as problem:
+        if options.command == "check":
+            return command_check(options)
+    except (kitmod.KitError, cellmod.CellError, characterise.CharacteriseError, liberty.LibertyError, unseen.UnseenError,
+            pending.PendingError, shift.ShiftError, sta.StaError, second.SecondError, JobError) as problem:
         print(f"hover-bus: {problem}", file=sys.stderr)
         return 2
     return 0

@@ -191,8 +191,9 @@ def write_cell(writer, result, variant, view, omit=()):
     writer.attribute("related_ground_pin", "VGND")
     writer.attribute("related_power_pin", "VPWR")
 
+    enabling = {entry["edge"]: entry for entry in result["tables"] if entry["timing_type"] == "three_state_enable"}
     for arc in cellmod.arcs(cell):
-        if (cell.name, arc.timing_type) in omit:
+        if (cell.name, result["corner"], arc.timing_type) in omit:
             continue
         entries = {entry["edge"]: entry for entry in result["tables"] if entry["timing_type"] == arc.timing_type}
         if set(entries) != {"rise", "fall"}:
@@ -208,13 +209,14 @@ def write_cell(writer, result, variant, view, omit=()):
                 delays = [row[0] for row in entry["values"]["delay"]]
                 span = [loads[0], result["max_load_ext"] + shifts[edge]]
                 writer.table(f"cell_{edge}", entry["slews"], span, [[delay, delay] for delay in delays])
+
+                # OpenSTA merges every arc's slew into Z's, so a zero here would reach min analysis of paths from A
+                enable = enabling[edge]
+                enable_loads = [load + shifts[edge] for load in enable["loads_ext"]]
+                writer.table(f"{edge}_transition", enable["slews"], enable_loads, enable["values"]["transition"])
             else:
                 writer.table(f"cell_{edge}", entry["slews"], loads, entry["values"]["delay"])
                 writer.table(f"{edge}_transition", entry["slews"], loads, entry["values"]["transition"])
-        if arc.timing_type == "three_state_disable":
-            # Z does not move when released; OpenSTA warns on a disable arc with no transition
-            writer.scalar("rise_transition", 0.0)
-            writer.scalar("fall_transition", 0.0)
         writer.close()
     writer.close()
     writer.close()

@@ -272,7 +272,7 @@ class Pool:
         self._count("wall_seconds", time.perf_counter() - start)
         if failure:
             raise failure
-        if total:
+        if total >= 20:
             self._report(done, total, cached)
         return [{name: results[key][name] for name in job.expect} for key, job in zip(keys, jobs)]
 

@@ -109,7 +109,7 @@ def test_max_capacitance_is_largest_index_of_the_smaller_shift(written):
 
 def test_omitted_arc_is_left_out(tmp_path):
     path = liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [synthetic()],
-                                 omit={("sky130_fd_sc_hd__ebufn_1", "three_state_enable")})
+                                 omit={("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80", "three_state_enable")})
     assert "three_state_enable" not in path.read_text()
     assert "three_state_disable" in path.read_text()
 
@@ -134,3 +134,15 @@ def test_area_from_the_kit_lef():
     assert liberty.cell_area("hd", "sky130_fd_sc_hd__ebufn_1") == pytest.approx(3.68 * 2.72)
     with pytest.raises(liberty.LibertyError, match="no SIZE"):
         liberty.cell_area("hd", "sky130_fd_sc_hd__nocell_1")
+
+
+def test_disable_arc_carries_the_enable_transition_of_the_same_edge(written):
+    tables = read_tables(written["delivered"])["sky130_fd_sc_hd__ebufn_1"]["tables"]
+    for kind in ("rise_transition", "fall_transition"):
+        disable = tables[("three_state_disable", "TE_B", kind)]
+        enable = tables[("three_state_enable", "TE_B", kind)]
+        assert disable.index_1 == pytest.approx(enable.index_1)
+        assert disable.index_2 == pytest.approx(enable.index_2)
+        assert disable.values == pytest.approx(enable.values)
+    assert not np.allclose(tables[("three_state_disable", "TE_B", "rise_transition")].values,
+                           tables[("three_state_disable", "TE_B", "fall_transition")].values)

@@ -115,7 +115,7 @@ def test_duplicates_run_once(tmp_path, load):
         pool = make_pool(tmp_path, executor)
         results = pool.run([job, other, job])
 
-    assert pool.progress.getvalue() == "pool: 3/3 jobs, 0 cached, 2 workers\n"
+    assert pool.progress.getvalue() == ""
     assert pool.stats["ngspice_runs"] == 1 and pool.stats["jobs"] == 3
     assert results[0] == results[2] and results[1] == {"slew": results[0]["slew"]}
 

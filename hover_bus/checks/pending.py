@@ -41,3 +41,24 @@ def check(path):
         listed = "; ".join(f"line {number}: {key}" for key, _, number in gates)
         raise PendingError(f"an accuracy gate may never stand on the pending list: {listed}")
     return rows
+
+
+def left_out(path, names):
+    """Cells and corners that the pending list leaves out of the written libraries.
+
+    Rows NAME:liberty:CELL/CORNER/present leave a cell out at a corner and
+    NAME:liberty:CORNER/present a whole corner, for NAME among `names`.
+    """
+    cells, corners = set(), set()
+    for key, _, number in read(path):
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] != "liberty" or parts[0].split("-")[0] not in names:
+            continue
+        item = parts[2].split("/")
+        if len(item) == 3 and item[2] == "present":
+            cells.add((item[0], item[1]))
+        elif len(item) == 2 and item[1] == "present":
+            corners.add(item[0])
+        else:
+            raise PendingError(f"{path}:{number}: cannot read the left-out item {parts[2]!r}")
+    return cells, corners

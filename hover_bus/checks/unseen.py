@@ -46,7 +46,7 @@ QUANTITY = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
             ("transition", "rise"): "rise_transition", ("transition", "fall"): "fall_transition"}
 
 
-def check_cell(pool, result, library):
+def check_cell(pool, result, library, skip=()):
     """Direct ngspice at points the grid never saw, against the written delivered tables."""
     setup = characterise.setup_for(result["kit"], result["short"], result["corner"])
     if result["cell"] not in library:
@@ -55,6 +55,8 @@ def check_cell(pool, result, library):
     arcs = {arc.timing_type: arc for arc in characterise.cellmod.arcs(setup.cell)}
     rows = []
     for entry in result["tables"]:
+        if entry["timing_type"] in skip:
+            continue
         arc = arcs[entry["timing_type"]]
         edge = entry["edge"]
         label = f"{result['cell']}/{result['corner']}/{arc.timing_type}/{edge}"

@@ -1,0 +1,299 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import pandas as pd
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+
+from .. import cells as cellmod
+from .. import kit as kitmod
+from .. import tables
+
+LOADED = ("combinational", "three_state_enable")
+DISABLE = "three_state_disable"
+TABLES = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "fall_transition": "fall"}
+DISABLE_TABLES = ("cell_rise", "cell_fall")
+
+
+class ReferenceCheckError(RuntimeError):
+    pass
+
+
+# liberty reading
+
+def cell_text(text, name, source):
+    """The whole cell group of `name`, found by matching its braces."""
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text, re.M)
+    if not match:
+        raise ReferenceCheckError(f"{source} has no cell {name}")
+    depth = 0
+    quoted = False
+    for position in range(match.end() - 1, len(text)):
+        character = text[position]
+        if character == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start():position + 1]
+    raise ReferenceCheckError(f"{source}: cell {name} is not closed")
+
+
+def _parse(text, source):
+    try:
+        return parse_liberty(text)
+    except ParserError as problem:
+        raise ReferenceCheckError(f"{source} cannot be read as Liberty: {problem}") from None
+
+
+def _floats(value, source):
+    text = str(value).strip('"').replace("\\", "")
+    try:
+        return [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise ReferenceCheckError(f"{source}: {value!r} is not a list of numbers") from None
+
+
+def _capacitance(pin, edge, source):
+    # a pin without rise_capacitance or fall_capacitance takes its capacitance, as Liberty defines
+    value = pin[f"{edge}_capacitance"]
+    if value is None:
+        value = pin["capacitance"]
+    if value is None:
+        raise ReferenceCheckError(f"{source}: Z has neither {edge}_capacitance nor capacitance")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ReferenceCheckError(f"{source}: Z {edge}_capacitance is not a number: {value!r}") from None
+    if not math.isfinite(number) or number < 0:
+        raise ReferenceCheckError(f"{source}: Z {edge}_capacitance is {number}")
+    return number
+
+
+def read_cell(group, source):
+    """Z capacitances and the delay and slew tables of Z, keyed by timing type and table name."""
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    if "Z" not in pins:
+        raise ReferenceCheckError(f"{source} has no pin Z")
+    z = pins["Z"]
+    found = {"capacitance": {edge: _capacitance(z, edge, source) for edge in ("rise", "fall")}, "tables": {}}
+    for timing in z.get_groups("timing"):
+        timing_type = str(timing["timing_type"]).strip('"')
+        related = str(timing["related_pin"]).strip('"')
+        for table in timing.groups:
+            if table.group_name not in TABLES or str(table.args[0]).strip('"') == "scalar":
+                continue
+            key = (timing_type, table.group_name)
+            if key in found["tables"]:
+                raise ReferenceCheckError(f"{source}: two {timing_type} {table.group_name} tables on Z")
+            where = f"{source} {timing_type} {table.group_name}"
+            if table["index_1"] is None or table["index_2"] is None or table["values"] is None:
+                raise ReferenceCheckError(f"{where}: index_1, index_2 or values is missing")
+            rows = [_floats(row, where) for row in table["values"]]
+            try:
+                found["tables"][key] = (related, tables.Table(_floats(table["index_1"][0], where),
+                                                              _floats(table["index_2"][0], where), rows))
+            except ValueError as problem:
+                raise ReferenceCheckError(f"{where}: {problem}") from None
+    return found
+
+
+def read_library(path, names, corner=None):
+    """Cells `names` of a Liberty file, each cut out before parsing, since a kit file takes seconds whole."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReferenceCheckError(f"{path} is missing")
+    text = path.read_text()
+    head = re.search(r"^\s*library\s*\(", text, re.M)
+    if not head:
+        raise ReferenceCheckError(f"{path} holds no library group")
+    if corner is not None:
+        conditions = re.search(r'^\s*default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', text, re.M)
+        if not conditions or conditions.group(1) != corner:
+            stated = conditions.group(1) if conditions else "none"
+            raise ReferenceCheckError(f"{path}: default_operating_conditions is {stated}, not {corner}")
+    found = {}
+    for name in names:
+        source = f"{path} cell {name}"
+        library = _parse(f'library ("cut") {{\n{cell_text(text, name, path)}\n}}\n', source)
+        found[name] = read_cell(library.get_groups("cell")[0], source)
+    return found
+
+
+# comparison
+
+def _median(values, what):
+    values = pd.Series(values, dtype=float)
+    if values.empty:
+        raise ReferenceCheckError(f"no entry to take the median of for {what}")
+    if values.isna().any():
+        raise ReferenceCheckError(f"{what}: an error is not a number")
+    return float(values.median())
+
+
+def _error_pct(ours, theirs, where):
+    if theirs == 0:
+        raise ReferenceCheckError(f"{where}: the kit's value is 0, so no relative error can be formed")
+    return 100 * (ours - theirs) / theirs
+
+
+def _inside(axis, value):
+    margin = 1e-9 * max(abs(axis[0]), abs(axis[-1]))
+    return axis[0] - margin <= value <= axis[-1] + margin
+
+
+def _sample(base, sampled, other, grid, shift, own_on_grid):
+    """Rows at every point of `sampled`, with `other` looked up there and `shift` pF along the load axis."""
+    rows = []
+    for i, slew in enumerate(sampled.index_1):
+        for j, index in enumerate(sampled.index_2):
+            entry = float(sampled.values[i, j])
+            at_index = other.lookup(slew, index)
+            at_load = other.lookup(slew, index + shift)
+            own = (entry, entry) if own_on_grid else (at_index, at_load)
+            kit = (at_index, at_load) if own_on_grid else (entry, entry)
+            where = f"{base['cell']} {base['timing_type']} {base['table']} at {slew:g} ns, {index:g} pF"
+            rows.append({
+                **base, "grid": grid, "i": i, "j": j, "slew_ns": float(slew), "index_pf": float(index),
+                "inside": not own_on_grid or (_inside(other.index_1, slew) and _inside(other.index_2, index)),
+                "shifted_index_pf": float(index + shift),
+                "ours_equal_index_ns": own[0], "kit_equal_index_ns": kit[0],
+                "ours_equal_load_ns": own[1], "kit_equal_load_ns": kit[1],
+                "equal_index_pct": _error_pct(own[0], kit[0], where),
+                "equal_load_pct": _error_pct(own[1], kit[1], where),
+            })
+    return rows
+
+
+def compare_cell(name, ours, kit):
+    """Rows at every kit grid point and at every one of ours, for each delay and slew table of Z."""
+    rows = []
+    wanted = [(timing, table) for timing in LOADED for table in TABLES] + [(DISABLE, table) for table in DISABLE_TABLES]
+    for timing, table in wanted:
+        for side, source in (("kit", kit), ("written", ours)):
+            if (timing, table) not in source["tables"]:
+                raise ReferenceCheckError(f"{name}: the {side} library has no {timing} {table} table on Z")
+        related, reference = kit["tables"][(timing, table)]
+        our_related, own = ours["tables"][(timing, table)]
+        if related != our_related:
+            raise ReferenceCheckError(f"{name} {timing}: related pin is {our_related} here and {related} in the kit")
+        edge = TABLES[table]
+        cz_kit = kit["capacitance"][edge]
+        cz_ours = ours["capacitance"][edge]
+        base = {"cell": name, "timing_type": timing, "related_pin": related, "table": table, "edge": edge,
+                "group": "disable" if timing == DISABLE else "loaded", "cz_kit_pf": cz_kit, "cz_ours_pf": cz_ours}
+        rows += _sample(base, reference, own, "kit", cz_ours - cz_kit, own_on_grid=False)
+
+        # signoff's reference check samples our grid, looks the kit's table up there and leaves out
+        # points beyond the kit's axes, so those rows are kept but not counted
+        rows += _sample(base, own, reference, "ours", cz_kit - cz_ours, own_on_grid=True)
+    return rows
+
+
+def _figures(frame, what):
+    equal_index = _median(frame["equal_index_pct"].abs(), what)
+    equal_load = _median(frame["equal_load_pct"].abs(), what)
+    return {"entries": int(len(frame)), "equal_index_pct": equal_index, "equal_load_pct": equal_load,
+            "offset_pct": equal_index - equal_load}
+
+
+def summarise(frame):
+    """Medians of |error| at equal index and at equal external load, with their offset, on one grid."""
+    if frame.empty:
+        raise ReferenceCheckError("no entry was compared")
+    frame = frame[frame["inside"]]
+    loaded = frame[frame["group"] == "loaded"]
+    disable = frame[frame["group"] == "disable"]
+    summary = {
+        "all": _figures(loaded, "all loaded tables"),
+        "cells": {}, "tables": {},
+        "disable": {"all": _figures(disable, "disable tables"), "cells": {}, "tables": {}},
+    }
+    for name, part in loaded.groupby("cell", sort=False):
+        summary["cells"][name] = _figures(part, name)
+    for (name, timing, table), part in loaded.groupby(["cell", "timing_type", "table"], sort=False):
+        summary["tables"][f"{name}/{timing}/{table}"] = _figures(part, f"{name} {timing} {table}")
+    for name, part in disable.groupby("cell", sort=False):
+        summary["disable"]["cells"][name] = _figures(part, f"{name} disable")
+    for (name, table), part in disable.groupby(["cell", "table"], sort=False):
+        summary["disable"]["tables"][f"{name}/{DISABLE}/{table}"] = _figures(part, f"{name} disable {table}")
+    return summary
+
+
+def medians(our_library_path, kit, corner, cells, kit_library=None):
+    """Our delivered tables against the kit's, as a frame of entries and a summary for each grid."""
+    names = [cellmod.cell(kit, short).name for short in cells]
+    if not names:
+        raise ReferenceCheckError("no cell to compare")
+    reference_path = Path(kit_library) if kit_library else kitmod.liberty_path(kit, corner)
+    ours = read_library(our_library_path, names, corner)
+    theirs = read_library(reference_path, names)
+    rows = []
+    for name in names:
+        rows += compare_cell(name, ours[name], theirs[name])
+    frame = pd.DataFrame(rows)
+    summary = {
+        "kit": kit, "corner": corner, "ours": str(our_library_path), "reference": str(reference_path),
+        "kit_grid": summarise(frame[frame["grid"] == "kit"]),
+        "our_grid": summarise(frame[frame["grid"] == "ours"]),
+        "z_capacitance_pf": {
+            name: {"kit": theirs[name]["capacitance"], "ours": ours[name]["capacitance"]} for name in names
+        },
+    }
+    return frame, summary
+
+
+# report
+
+def report(summary):
+    lines = [f"reference {summary['kit']} {summary['corner']}: {summary['ours']} against {summary['reference']}"]
+
+    def line(scope, figures):
+        lines.append(f"  {scope:60} {figures['entries']:7d} {figures['equal_index_pct']:11.2f}% "
+                     f"{figures['equal_load_pct']:10.2f}% {figures['offset_pct']:+7.2f}%")
+
+    for grid, title in (("kit_grid", "at the kit's grid points"), ("our_grid", "at our grid points, as signoff samples")):
+        part = summary[grid]
+        lines += [title, f"  {'scope':60} {'entries':>7} {'equal index':>12} {'equal load':>11} {'offset':>8}"]
+        line("all delay and slew tables", part["all"])
+        for scope, figures in (*part["cells"].items(), *part["tables"].items()):
+            line(scope, figures)
+        line("three_state_disable, all cells", part["disable"]["all"])
+        for scope, figures in part["disable"]["tables"].items():
+            line(scope, figures)
+    for name, caps in summary["z_capacitance_pf"].items():
+        lines.append(f"{name} Z capacitance rise/fall: kit {caps['kit']['rise'] * 1e3:.3f}/{caps['kit']['fall'] * 1e3:.3f} fF, "
+                     f"ours {caps['ours']['rise'] * 1e3:.3f}/{caps['ours']['fall'] * 1e3:.3f} fF")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hover_bus.checks.reference")
+    parser.add_argument("library", help="our delivered Liberty")
+    parser.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--cells", default=",".join(cellmod.DEFAULT_CELLS), help="comma-separated short names")
+    parser.add_argument("--kit-library", help="reference Liberty (default: the kit's own for the corner)")
+    parser.add_argument("--csv", help="write every entry here")
+    options = parser.parse_args(argv)
+    cells = [short for short in options.cells.split(",") if short]
+    try:
+        frame, summary = medians(options.library, options.kit, options.corner, cells, options.kit_library)
+    except (ReferenceCheckError, kitmod.KitError, cellmod.CellError) as problem:
+        print(f"reference: {problem}", file=sys.stderr)
+        return 2
+    if options.csv:
+        frame.to_csv(options.csv, index=False)
+    print(report(summary))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

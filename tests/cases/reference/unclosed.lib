@@ -1,0 +1,54 @@
+library ("reference_case") {
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+  capacitive_load_unit (1, "pf");
+  default_operating_conditions : "tt_025C_1v80";
+  cell ("sky130_fd_sc_hd__ebufn_1") {
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.0018;
+    }
+    pin ("TE_B") {
+      direction : "input";
+      capacitance : 0.0031;
+    }
+    pin ("Z") {
+      direction : "output";
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.0035;
+      rise_capacitance : 0.003;
+      fall_capacitance : 0.0035;
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_template") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.0035, 0.006, 0.021");
+          values ( \
+            "0.062, 0.072, 0.132", \
+            "0.16, 0.17, 0.23");
+        }
+        cell_fall ("delay_template") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.004, 0.0065, 0.0215");
+          values ( \
+            "0.069, 0.0765, 0.1215", \
+            "0.1425, 0.15, 0.195");
+        }
+        rise_transition ("delay_template") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.0035, 0.006, 0.021");
+          values ( \
+            "0.036, 0.051, 0.141", \
+            "0.085, 0.1, 0.19");
+        }
+        fall_transition ("delay_template") {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.004, 0.0065, 0.0215");
+          values ( \
+            "0.0285, 0.041, 0.116", \
+            "0.0775, 0.09, 0.165");
+        }
+      }

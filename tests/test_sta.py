@@ -1,0 +1,303 @@
+import sys
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from hover_bus.checks import sta
+from hover_bus.tables import Table
+
+pytestmark = pytest.mark.sta
+
+CASES = Path(__file__).parent / "cases" / "sta"
+TBUF = CASES / "tbuf.lib"
+
+# OpenSTA keeps Liberty numbers and its interpolation in single precision
+# (about 7 significant digits) and prints 8 decimals here, so 1e-5 covers its
+# rounding while a wrong interval or axis would miss by more than 1e-2.
+REL = 1e-5
+
+
+def close(printed, expected):
+    return printed == pytest.approx(expected, rel=REL, abs=1e-8)
+
+
+def liberty_table(path, cell, related, timing_type, group):
+    library = parse_liberty(Path(path).read_text())
+
+    def floats(text):
+        return [float(value) for value in str(text).strip('"').replace("\\", "").split(",") if value.strip()]
+
+    for cell_group in library.get_groups("cell"):
+        if str(cell_group.args[0]).strip('"') != cell:
+            continue
+        for pin in cell_group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if str(timing["related_pin"]).strip('"') != related:
+                    continue
+                if str(timing["timing_type"]).strip('"') != timing_type:
+                    continue
+                for table in timing.get_groups(group):
+                    return Table(floats(table["index_1"][0]), floats(table["index_2"][0]),
+                                 [floats(row) for row in table["values"]])
+    raise LookupError(f"{path}: no {group} of {cell} from {related} ({timing_type})")
+
+
+def pin_capacitance(path, cell, pin_name, edge):
+    library = parse_liberty(Path(path).read_text())
+    for cell_group in library.get_groups("cell"):
+        if str(cell_group.args[0]).strip('"') == cell:
+            for pin in cell_group.get_groups("pin"):
+                if str(pin.args[0]).strip('"') == pin_name:
+                    return float(pin[f"{edge}_capacitance"])
+    raise LookupError(f"{path}: no pin {pin_name} on {cell}")
+
+
+def fake_sta(tmp_path, body):
+    script = tmp_path / "fake_sta"
+    script.write_text(f"#!{sys.executable}\n{body}\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+# reading check
+
+def test_read_good():
+    (read,) = sta.read_check([TBUF])
+    assert (read.path, read.library, read.cells) == (TBUF, "sta_cases", 1)
+
+
+def test_read_keeps_order():
+    reads = sta.read_check([CASES / "case2_copy.lib", TBUF])
+    assert [(read.library, read.cells) for read in reads] == [("case2_copy", 2), ("sta_cases", 1)]
+
+
+def test_read_unknown_template_warns():
+    with pytest.raises(sta.StaError, match="table template wide_template not found"):
+        sta.read_check([TBUF, CASES / "unknown_template.lib"])
+
+
+def test_read_disable_without_transition_warns():
+    with pytest.raises(sta.StaError, match="Warning 1210: .* missing rise_transition"):
+        sta.read_check([CASES / "case2_none.lib"])
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(sta.StaError, match="absent.lib is missing"):
+        sta.read_check([TBUF, tmp_path / "absent.lib"])
+
+
+def test_read_garbled_file():
+    with pytest.raises(sta.StaError, match="syntax error"):
+        sta.read_check([CASES / "truncated.lib"])
+
+
+def test_read_library_without_cells(tmp_path):
+    empty = tmp_path / "empty.lib"
+    empty.write_text(TBUF.read_text().split("  cell (tbuf)")[0] + "}\n")
+    with pytest.raises(sta.StaError):
+        sta.read_check([empty])
+
+
+def test_read_nothing_given():
+    with pytest.raises(sta.StaError, match="no Liberty file"):
+        sta.read_check([])
+
+
+def test_read_without_sta(tmp_path):
+    with pytest.raises(sta.StaError, match="not on PATH"):
+        sta.read_check([TBUF], executable=str(tmp_path / "sta"))
+
+
+def test_read_sta_crashes(tmp_path):
+    executable = fake_sta(tmp_path, "import os, signal\nos.kill(os.getpid(), signal.SIGSEGV)")
+    with pytest.raises(sta.StaError, match="signal 11"):
+        sta.read_check([TBUF], executable=executable)
+
+
+def test_read_sta_fails(tmp_path):
+    executable = fake_sta(tmp_path, "import sys\nsys.exit(3)")
+    with pytest.raises(sta.StaError, match="exit 3"):
+        sta.read_check([TBUF], executable=executable)
+
+
+def test_read_sta_silent(tmp_path):
+    executable = fake_sta(tmp_path, "pass")
+    with pytest.raises(sta.StaError, match="0 libraries"):
+        sta.read_check([TBUF], executable=executable)
+
+
+def test_read_sta_stray_line(tmp_path):
+    executable = fake_sta(tmp_path, "print('hover_bus_read 1 sta_cases')\nprint('something else')")
+    with pytest.raises(sta.StaError, match="unexpected OpenSTA output 'something else'"):
+        sta.read_check([TBUF], executable=executable)
+
+
+def test_read_sta_zero_cells(tmp_path):
+    executable = fake_sta(tmp_path, "print('hover_bus_read 0 sta_cases')")
+    with pytest.raises(sta.StaError, match="holds no cell"):
+        sta.read_check([TBUF], executable=executable)
+
+
+def test_read_sta_stderr(tmp_path):
+    executable = fake_sta(tmp_path, "import sys\nprint('hover_bus_read 1 sta_cases')\nprint('boom', file=sys.stderr)")
+    with pytest.raises(sta.StaError, match="standard error"):
+        sta.read_check([TBUF], executable=executable)
+
+
+# interpolation against OpenSTA
+
+SLEW = 0.21
+LOAD = 0.043
+
+
+@pytest.mark.parametrize("related, timing_type, edge", [
+    ("A", "combinational", "rise"),
+    ("A", "combinational", "fall"),
+    ("TE_B", "three_state_enable", "rise"),
+    ("TE_B", "three_state_enable", "fall"),
+])
+def test_dcalc_matches_lookup(related, timing_type, edge):
+    arc = sta.dcalc(TBUF, "tbuf", related, "Z", SLEW, LOAD, edge, kind=timing_type)
+    assert (arc.cell, arc.kind, arc.edge) == ("tbuf", timing_type, edge)
+
+    # the index is the external load plus Z's own capacitance for this edge
+    own = pin_capacitance(TBUF, "tbuf", "Z", edge)
+    assert close(arc.load, LOAD + own)
+    assert close(arc.input_slew, SLEW)
+
+    delay = liberty_table(TBUF, "tbuf", related, timing_type, f"cell_{edge}")
+    slew = liberty_table(TBUF, "tbuf", related, timing_type, f"{edge}_transition")
+
+    # off grid, in the last interval of both axes
+    for table in (delay, slew):
+        assert table.index_1[-2] < arc.input_slew < table.index_1[-1]
+        assert table.index_2[-2] < arc.load < table.index_2[-1]
+
+    assert close(arc.delay.table, delay.lookup(arc.input_slew, arc.load))
+    assert close(arc.slew.table, slew.lookup(arc.input_slew, arc.load))
+    assert arc.pvt == pytest.approx((1.0, 1.8, 25.0))
+    assert (arc.delay.scale, arc.slew.scale) == (1.0, 1.0)
+    assert (arc.delay.result, arc.slew.result) == (arc.delay.table, arc.slew.table)
+
+
+@pytest.mark.parametrize("edge, transition", [("rise", "0Z"), ("fall", "1Z")])
+def test_dcalc_disable(edge, transition):
+    arc = sta.dcalc(TBUF, "tbuf", "TE_B", "Z", SLEW, LOAD, edge, kind="three_state_disable")
+    assert arc.to_transition == transition
+    delay = liberty_table(TBUF, "tbuf", "TE_B", "three_state_disable", f"cell_{edge}")
+    assert close(arc.delay.table, delay.lookup(arc.input_slew, arc.load))
+    assert arc.slew.constant and arc.slew.table == 0.0
+
+
+def test_dcalc_rise_and_fall_differ():
+    rise = sta.dcalc(TBUF, "tbuf", "A", "Z", SLEW, LOAD, "rise")
+    fall = sta.dcalc(TBUF, "tbuf", "A", "Z", SLEW, LOAD, "fall")
+    assert (rise.to_transition, fall.to_transition) == ("^", "v")
+    assert rise.load < fall.load
+
+
+def test_dcalc_needs_kind_when_two_arcs_match():
+    with pytest.raises(sta.StaError, match="2 arcs match rise"):
+        sta.dcalc(TBUF, "tbuf", "TE_B", "Z", SLEW, LOAD, "rise")
+
+
+def test_dcalc_unknown_edge():
+    with pytest.raises(sta.StaError, match="edge must be one of"):
+        sta.dcalc(TBUF, "tbuf", "A", "Z", SLEW, LOAD, "high")
+
+
+def test_dcalc_library_that_warns():
+    with pytest.raises(sta.StaError, match="wide_template"):
+        sta.dcalc(CASES / "unknown_template.lib", "tbuf", "A", "Z", SLEW, LOAD, "rise")
+
+
+def test_dcalc_missing_library(tmp_path):
+    with pytest.raises(sta.StaError, match="is missing"):
+        sta.dcalc(tmp_path / "absent.lib", "tbuf", "A", "Z", SLEW, LOAD, "rise")
+
+
+def test_dcalc_unknown_cell():
+    with pytest.raises(sta.StaError, match="module nocell not found"):
+        sta.dcalc(TBUF, "nocell", "A", "Z", SLEW, LOAD, "rise")
+
+
+# report parsing
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dcalc")
+    netlist = folder / "one.v"
+    netlist.write_text("module one (a, z);\n  input a;\n  output z;\n  tbuf u1 (.A(a), .Z(z));\nendmodule\n")
+    return sta.report_dcalc_text(TBUF, netlist, "one", "u1/A", "u1/Z", SLEW, LOAD)
+
+
+def test_parse_whole_report(report):
+    arcs = sta.parse_dcalc(report)
+    assert [(arc.from_transition, arc.to_transition) for arc in arcs] == [("^", "^"), ("v", "v")]
+    assert "Table value = " in report and "Delay = " in report
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("Table value")],
+    lambda lines: [line for line in lines if not line.startswith("Delay")],
+    lambda lines: [line for line in lines if not line.startswith("......")],
+    lambda lines: [line.replace("total_output_net_capacitance", "output_pin_transition") for line in lines],
+    lambda lines: [line.replace("Delay = ", "Delay = x") for line in lines],
+    lambda lines: [line.replace("PVT scale factor", "PVT factor") for line in lines],
+    lambda lines: [line.replace(" T = ", " T=") for line in lines],
+    lambda lines: [extra for line in lines for extra in ([line, "Wire delay = 0.1"] if line.startswith("Delay") else [line])],
+    lambda lines: lines + ["stray"],
+    lambda lines: lines[:len(lines) // 2],
+    lambda lines: [],
+], ids=["table value", "delay", "separator", "axis", "number", "scale", "operating point", "extra line", "stray end",
+        "cut", "empty"])
+def test_parse_rejects(report, change):
+    with pytest.raises(sta.StaError):
+        sta.parse_dcalc("\n".join(change(report.splitlines())))
+
+
+def test_parse_rejects_short_row(report):
+    lines = report.splitlines()
+    row = next(index for index, line in enumerate(lines) if " | " in line)
+    lines[row] = lines[row].rsplit(None, 1)[0]
+    with pytest.raises(sta.StaError, match="row has 1 values for 2 columns"):
+        sta.parse_dcalc("\n".join(lines))
+
+
+# issue 5, case 2: the disable arc's transition and the min slew of Z
+
+BUS_SLEW = 0.1
+BUS_LOAD = 0.025
+
+
+def case2(name, from_pin, to_pin):
+    liberty = CASES / f"case2_{name}.lib"
+    return liberty, sta.report_dcalc(liberty, CASES / "case2.v", "case2", from_pin, to_pin, BUS_SLEW, BUS_LOAD, "min")
+
+
+@pytest.mark.parametrize("edge", sta.EDGES)
+def test_case2_disable_with_enable_transition(edge):
+    liberty, driver = case2("copy", "driver/A", "driver/Z")
+    _, receiver = case2("copy", "receiver/A", "receiver/X")
+    own = sta.pick(driver, edge)
+    seen = sta.pick(receiver, edge)
+
+    # the receiver sees the A arc's own slew and its delay is looked up there
+    assert close(seen.input_slew, own.slew.table)
+    table = liberty_table(liberty, "rbuf", "A", "combinational", f"cell_{edge}")
+    assert close(seen.delay.table, table.lookup(own.slew.table, seen.load))
+
+
+@pytest.mark.parametrize("edge", sta.EDGES)
+def test_case2_zero_transition_reaches_min_slew(edge):
+    liberty, driver = case2("zero", "driver/A", "driver/Z")
+    _, receiver = case2("zero", "receiver/A", "receiver/X")
+    own = sta.pick(driver, edge)
+    seen = sta.pick(receiver, edge)
+
+    assert own.slew.table > 0.4
+    assert seen.input_slew == 0.0
+    table = liberty_table(liberty, "rbuf", "A", "combinational", f"cell_{edge}")
+    assert close(seen.delay.table, table.lookup(0.0, seen.load))
+    assert seen.delay.table < table.lookup(own.slew.table, seen.load) - 0.05
