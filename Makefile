@@ -30,7 +30,7 @@ check: $(BIN)/hover-bus
 results: $(BIN)/hover-bus
 	$(BIN)/python -m hover_bus.report --kit $(KIT) --command "$(or $(RUN),make lib-ci)" > doc/results/characterisation_$(KIT).md
 
-test: $(BIN)/hover-bus
+test: $(BIN)/hover-bus extract
 	$(BIN)/python -m pytest -q
 
 signoff:
