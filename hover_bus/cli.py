@@ -1,11 +1,9 @@
 import argparse
-import json
 import os
 import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from pathlib import Path
 
 from . import cells as cellmod
 from . import characterise
@@ -61,7 +59,7 @@ def command_lib(options):
         kitmod.corner(kit, corner)
     extract(kit, shorts)
 
-    workers = options.jobs or os.cpu_count()
+    workers = options.jobs or len(os.sched_getaffinity(0))
     started = time.time()
     cpu_start = os.times()
     executor = ProcessPoolExecutor(max_workers=workers)
@@ -125,6 +123,7 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
             if not entry["converged"]:
                 print(f"not converged: {result['cell']} {result['corner']} {entry['timing_type']} {entry['edge']}: "
                       f"{entry['worst_midpoint']}", file=sys.stderr)
+
     # cells and corners that the pending list leaves out are measured but not written
     left_cells, left_corners = pending.left_out(ROOT / "signoff" / "pending", {kit, f"ci_{kit}"})
     by_corner, aside = {}, {}
@@ -148,7 +147,7 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
         elif path.exists():
             path.unlink()
 
-    # unseen points against the delivered tables
+    # unseen points against the written tables, left-out cells included
     rows = []
     for corner in corners:
         for found, path in ((by_corner[corner], library_path(kit, corner, "delivered")),
@@ -229,10 +228,10 @@ def main(argv=None):
     lib.add_argument("--cells", help="comma-separated short names (default: %s)" % ",".join(cellmod.DEFAULT_CELLS))
     lib.add_argument("--corners", help="comma-separated corner names (default: the locked corners)")
     lib.add_argument("--refine", action="store_true", help="build grids afresh and commit them to tests/cases/grids")
-    lib.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores)")
+    lib.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: the cores this process may use)")
     check = commands.add_parser("check", help="own checks on the written libraries")
     check.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
-    check.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: cores)")
+    check.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: the cores this process may use)")
     options = parser.parse_args(argv)
     try:
         if options.command == "lib":

@@ -155,7 +155,7 @@ class Pool:
         self.cache_dir = os.path.abspath(cache_dir)
         self.run_dir = os.path.abspath(run_dir)
         self.executor = executor
-        self.workers = workers or getattr(executor, "_max_workers", None) or os.cpu_count()
+        self.workers = workers or getattr(executor, "_max_workers", None) or len(os.sched_getaffinity(0))
         self.progress = progress
         self.version = None
         self.lock = threading.Lock()
