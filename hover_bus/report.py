@@ -57,7 +57,9 @@ def characterisation(kit, command):
         "",
         "## Runs",
         "",
-        "| cell and corner | ngspice runs | cached | ngspice core-s |",
+        "Each deck is one ngspice process that measures a row of up to 8 points.",
+        "",
+        "| cell and corner | ngspice decks | cached | ngspice core-s |",
         "|---|---|---|---|",
     ]
     for name, stats in sorted(summary["per_cell_corner"].items()):
