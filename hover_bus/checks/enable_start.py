@@ -1,8 +1,8 @@
 import argparse
-from dataclasses import dataclass
 import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells as cellmod

@@ -27,7 +27,7 @@ The load index of every Z table is `total_output_net_capacitance`, which include
 
 Grids start at 7 slews (10 ps to `default_max_transition`) by 7 external loads (0.5 fF to the load at which the A to Z transition at 10 ps reaches `default_max_transition`, which also sets `max_capacitance`). Each interval whose midpoint misses bilinear interpolation by more than 2.5% or 1 ps is split, up to 24 points an axis. Disable tables are refined along the slew axis only. `make lib` refines afresh and writes each converged grid to `tests/cases/grids/`, and CI simulates the committed grids without refinement. A table that still misses at the cap is left out of the library with its arc.
 
-The job pool runs one ngspice process a worker (`-j`, default all cores), each in a run folder of its own under `build/runs/`. Results are cached under `build/cache/` by the SHA-256 of the deck, every file it includes, the `.spiceinit` and the ngspice version. Only complete, error-free runs are cached, and a failed run names its deck.
+The job pool runs one ngspice process a worker (`-j`, by default the cores that the process may use), each in a run folder of its own under `build/runs/`. Results are cached under `build/cache/` by the SHA-256 of the deck, every file it includes, the `.spiceinit` and the ngspice version. Only complete, error-free runs are cached, and a failed run names its deck.
 
 ## Use
 
@@ -52,7 +52,7 @@ Every table of every cell and corner, the left-out ones included, holds its unse
 
 The project needs the machine's `signoff` command (kind `models`), which simulates the written libraries again. Only a last line of `SIGNOFF PASS` is signed off. `signoff/ci_hd.toml` and `signoff/hd.toml` include the locked `signoff/hd.limits.toml`, and take `-D variant=raw` for the raw library.
 
-The whole run of the delivered library ends `SIGNOFF OPEN`, with only the `tool:` rows and the listed leave-outs open. signoff loads a three-state output with the whole index, so it simulates each Z entry with the pin's own capacitance added a second time. On the kit's own `sky130_fd_sc_hd__ebufn_1` at tt it reports the kit's Z tables 9% to 49% below ngspice, while its reference check finds the same tables 0% from themselves. Its arcs items on Z delay and slew tables therefore stand in `signoff/pending` as `tool:` rows. Three own checks stand in for them and fail CI when they miss:
+The whole run of the delivered library ends `SIGNOFF OPEN`, with only the `tool:` rows and the listed leave-outs open. signoff loads a three-state output with the whole index, so it simulates each Z entry with the pin's own capacitance added a second time. On the kit's own `sky130_fd_sc_hd__ebufn_1` at tt (signoff 1.6c, whole run on a library holding the kit's own tt tables of the two cells) it reported the kit's Z tables 9.0% to 49.2% below ngspice, while its reference check found the same tables 0% from themselves. Its arcs items on Z delay and slew tables therefore stand in `signoff/pending` as `tool:` rows. Three own checks stand in for them and fail CI when they miss:
 
 | stand-in | what it shows |
 |---|---|
@@ -71,7 +71,7 @@ signoff starts its enable runs from Z driven, disabled and pulled to the startin
 | unseen points | direct ngspice at 6 points drawn with a fixed seed and one in the last interval of each axis, off the grid in both axes | 5% or 2 ps, whichever is larger |
 | index shift | raw library | exact |
 | reading | OpenSTA `read_liberty` on every written library | no error or warning |
-| interpolation | a table whose corners all differ, and OpenSTA's `report_dcalc` at one point | exact |
+| interpolation | a table whose corners all differ, worked out independently, and OpenSTA's `report_dcalc` at one point | 1e-12 relative, and 1e-5 against OpenSTA, which stores tables in single precision |
 | disable delay | a second deck that reads the hold current's waveform, at 100 ps slew for each edge of each cell at tt | 2% or 0.5 ps |
 | Z charge and input capacitance | a constant 1 uA source from the same steady state, each edge and state at tt | 3% or 0.02 fF |
 
@@ -79,4 +79,4 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 
 ## Python packages
 
-numpy, scipy, pandas, liberty-parser and pytest, installed from PyPI into `build/venv` by the Makefile.
+numpy, pandas, liberty-parser and pytest, installed from PyPI into `build/venv` by the Makefile. scipy is not needed by the code so far and is not installed.
