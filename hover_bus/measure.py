@@ -77,7 +77,7 @@ def _ramp(setup, slew_ns, edge):
     return setup.header.full_swing(slew_ns, edge)
 
 
-def _settle_ns(load_pf):
+def settle_ns(load_pf):
     # generous: a run that ends before the output crosses fails its meas, never reads short
     return 3.0 + 120.0 * load_pf
 
@@ -86,7 +86,7 @@ def _edge_levels(setup, edge):
     return (0.0, setup.vdd) if edge == "rise" else (setup.vdd, 0.0)
 
 
-def _delay_lines(setup, index, pin, in_edge, out_edge):
+def delay_lines(setup, index, pin, in_edge, out_edge):
     lower = setup.threshold(out_edge, "lower")
     upper = setup.threshold(out_edge, "upper")
     first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
@@ -101,10 +101,13 @@ def _delay_lines(setup, index, pin, in_edge, out_edge):
     ]
 
 
-def _tran(stop_ns):
+def stop_time(stop_ns):
     # a stop time off the 5 ps step leaves a last step that ngspice rejects as too small
-    stop = math.ceil(stop_ns * 10 - 1e-9) / 10
-    return f"tran 5p {stop:.1f}n 0 5p"
+    return f"{math.ceil(stop_ns * 10 - 1e-9) / 10:.1f}n"
+
+
+def tran_line(stop_ns):
+    return f"tran 5p {stop_time(stop_ns)} 0 5p"
 
 
 # output edges through A and through the enable pin
@@ -134,8 +137,8 @@ def table_job(setup, arc, out_edge, points):
         lines += [
             f"alter @vin[pulse] = [ {spice(start_level)} {spice(end_level)} {START_NS}n {spice(ramp)}n {spice(ramp)}n 1 2 ]",
             f"alter cload = {spice(load * 1e-12)}",
-            _tran(START_NS + ramp + _settle_ns(load)),
-            *_delay_lines(setup, index, pin, in_edge, out_edge),
+            tran_line(START_NS + ramp + settle_ns(load)),
+            *delay_lines(setup, index, pin, in_edge, out_edge),
             "destroy all",
         ]
         expect += [f"p{index}_delay", f"p{index}_transition"]
@@ -171,7 +174,7 @@ def disable_job(setup, arc, out_edge, slews):
         ramp = _ramp(setup, slew, in_edge)
         lines += [
             f"alter @vin[pulse] = [ {spice(start_level)} {spice(end_level)} {START_NS}n {spice(ramp)}n {spice(ramp)}n 1 2 ]",
-            _tran(START_NS + ramp + 3.0),
+            tran_line(START_NS + ramp + 3.0),
             f"meas tran m_input when v({cell.enable.lower()})={spice(setup.threshold(in_edge, 'delay'))} {in_edge}=1",
             f"meas tran m_before find i(vforce) at={START_NS}n",
             "let m_tenth = 0.1 * m_before",
@@ -212,7 +215,7 @@ def charge_job(setup, pin, state, load_pf=None):
         start_level, end_level = _edge_levels(setup, edge)
         lines += [
             f"alter @vin[pwl] = [ 0 {spice(start_level)} {START_NS}n {spice(start_level)} {spice(end)}n {spice(end_level)} ]",
-            _tran(end + 0.2),
+            tran_line(end + 0.2),
         ]
         for step in range(1, CURVE_STEPS + 1):
             until = START_NS + CHARGE_RAMP_NS * step / CURVE_STEPS

@@ -60,31 +60,19 @@ def pull_job(setup, arc, out_edge, loads, slew=SLEW_NS):
     z_start = 0.0 if out_edge == "rise" else setup.vdd
     release = measure.START_NS - measure.HOLD_RELEASE_NS
     ramp = setup.header.full_swing(slew, in_edge)
-    lower = setup.threshold(out_edge, "lower")
-    upper = setup.threshold(out_edge, "upper")
-    first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
     spice = measure.spice
 
     lines, expect = [], []
     for index, load in enumerate(loads):
         if not (slew > 0 and load > 0):
             raise EnableStartError(f"{setup.label(pin, out_edge)}: slew {slew} and load {load} must be positive")
-
-        # settle time as in the steady-state deck
-        stop = measure.START_NS + ramp + 3.0 + 120.0 * load
         lines += [
             f"alter @vin[pulse] = [ {spice(start_level)} {spice(end_level)} {measure.START_NS}n {spice(ramp)}n {spice(ramp)}n 1 2 ]",
             f"alter cload = {spice(load * 1e-12)}",
-            f"tran 5p {spice(stop)}n 0 5p",
-            f"meas tran m_delay trig v({pin.lower()}) val={spice(setup.threshold(in_edge, 'delay'))} {in_edge}=1"
-            f" targ v(z) val={spice(setup.threshold(out_edge, 'delay'))} {out_edge}=1",
-            f"meas tran m_first when v(z)={spice(first)} {out_edge}=1",
-            f"meas tran m_last when v(z)={spice(last)} {out_edge}=1",
-            f"let m_transition = (m_last - m_first) / {spice(setup.header.derate)}",
+            measure.tran_line(measure.START_NS + ramp + measure.settle_ns(load)),
+            *measure.delay_lines(setup, index, pin, in_edge, out_edge),
             "meas tran m_float find v(z) at=0",
             f"meas tran m_pulled find v(z) at={spice(release)}n",
-            f'echo "p{index}_delay = $&m_delay"',
-            f'echo "p{index}_transition = $&m_transition"',
             f'echo "p{index}_float = $&m_float"',
             f'echo "p{index}_pulled = $&m_pulled"',
             "destroy all",
@@ -242,7 +230,7 @@ def reenable_job(setup, arc, out_edge, slew, load_pf, sequence):
     side_value = cellmod.a_for_output(cell, 1 if out_edge == "rise" else 0)
     z_start = 0.0 if out_edge == "rise" else setup.vdd
     ramp = setup.header.full_swing(slew, arc.enable_edge)
-    lines = measure._delay_lines(setup, 0, cell.enable, arc.enable_edge, out_edge)
+    lines = measure.delay_lines(setup, 0, cell.enable, arc.enable_edge, out_edge)
     lines = [line.replace(" rise=1", f" rise=1 td={sequence.released}n", 1).replace(" fall=1", f" fall=1 td={sequence.released}n", 1)
              if line.startswith("meas") else line for line in lines]
     text = measure.render(
@@ -252,7 +240,7 @@ def reenable_job(setup, arc, out_edge, slew, load_pf, sequence):
         edge_end=f"{measure.spice(sequence.edge + ramp)}n", side="a", side_level=measure.spice(setup.level(side_value)),
         load=measure.spice(load_pf * 1e-12), pull=f"{sequence.pull}n", pull_on=f"{sequence.pull_on}n",
         release=f"{sequence.release}n", released=f"{sequence.released}n", siemens=measure.spice(sequence.siemens),
-        z_start=measure.spice(z_start), stop=f"{math.ceil((sequence.edge + ramp + 3.0) * 10) / 10:.1f}n",
+        z_start=measure.spice(z_start), stop=measure.stop_time(sequence.edge + ramp + 3.0),
         measure="\n".join(lines),
     )
     return Job(text, ("p0_delay", "p0_transition"), setup.label(f"{cell.enable}-Z", "signoff start", out_edge, slew, load_pf))
