@@ -3,9 +3,10 @@ import re
 from dataclasses import dataclass
 
 from .kit import kit_info
+from .errors import HoverBusError
 
 
-class CellError(ValueError):
+class CellError(HoverBusError, ValueError):
     pass
 
 

@@ -10,6 +10,7 @@ from . import cells as cellmod
 from . import kit as kitmod
 from . import measure
 from . import tables
+from .errors import HoverBusError
 
 ROW_POINTS = 8
 AXIS_POINTS = 7
@@ -20,7 +21,7 @@ MAX_CAP_STEPS = 12
 GENERATOR = "hover_bus.characterise (make lib)"
 
 
-class CharacteriseError(RuntimeError):
+class CharacteriseError(HoverBusError):
     pass
 
 

@@ -9,40 +9,29 @@ from . import cells as cellmod
 from . import characterise
 from . import kit as kitmod
 from . import liberty
+from . import layout
 from .checks import pending, second, shift, sta, unseen
-from .pool import JobError, Pool
+from .errors import HoverBusError, message
+from .pool import Pool
 
-ROOT = kitmod.ROOT
-BUILD = ROOT / "build"
-GRIDS = ROOT / "tests/cases/grids"
+class CommandError(HoverBusError):
+    pass
 
 
 def extract(kit, shorts):
     names = [cellmod.cell(kit, short).name for short in shorts]
-    missing = [name for name in names if not (BUILD / "extracted" / f"{name}.spice").is_file()]
+    missing = [name for name in names if not layout.extracted(name).is_file()]
     if not missing:
         return
-    config = ROOT / "signoff" / f"{kit}.toml"
-    command = ["signoff", "extract", str(config.relative_to(ROOT)), *missing]
+    config = layout.signoff_config(kit)
+    command = ["signoff", "extract", str(config.relative_to(layout.ROOT)), *missing]
     print("extract:", " ".join(command), file=sys.stderr)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=layout.ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise SystemExit(f"signoff extract failed ({done.returncode}):\n{done.stdout}{done.stderr}")
+        raise CommandError(f"signoff extract failed ({done.returncode}):\n{done.stdout}{done.stderr}")
     for name in missing:
-        if not (BUILD / "extracted" / f"{name}.spice").is_file():
-            raise SystemExit(f"signoff extract wrote no netlist for {name}:\n{done.stdout}{done.stderr}")
-
-
-def grid_path(kit, corner, short):
-    return GRIDS / kit / corner / f"{short}.json"
-
-
-def result_path(kit, corner, short):
-    return BUILD / "char" / kit / corner / f"{short}.json"
-
-
-def library_path(kit, corner, variant):
-    return BUILD / "lib" / kit / variant / f"{corner}.lib"
+        if not layout.extracted(name).is_file():
+            raise CommandError(f"signoff extract wrote no netlist for {name}:\n{done.stdout}{done.stderr}")
 
 
 def _split(text):
@@ -80,7 +69,7 @@ def command_lib(options):
         "pool_overhead": total / ngspice if ngspice else None,
         "per_cell_corner": {f"{short}/{corner}": pool.stats for (corner, short), pool in pools.items()},
     }
-    characterise.write_json(BUILD / "char" / kit / "summary.json", summary)
+    characterise.write_json(layout.summary(kit), summary)
     print_table(results, rows, omit, missed, written)
     runs = sum(pool.stats["ngspice_runs"] for pool in pools.values())
     cached = sum(pool.stats["cache_hits"] for pool in pools.values())
@@ -98,16 +87,16 @@ def command_lib(options):
 
 def _characterise_all(options, kit, shorts, corners, executor, workers):
     work = [(corner, short) for corner in corners for short in shorts]
-    pools = {item: Pool(BUILD / "cache", BUILD / "runs", workers=workers, executor=executor) for item in work}
+    pools = {item: Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor) for item in work}
     done = []
 
     def one(item):
         corner, short = item
-        grid = None if options.refine else characterise.read_grid(grid_path(kit, corner, short))
+        grid = None if options.refine else characterise.read_grid(layout.grid(kit, corner, short))
         result = characterise.characterise(pools[item], kit, short, corner, grid=grid)
-        characterise.write_json(result_path(kit, corner, short), result)
+        characterise.write_json(layout.result(kit, corner, short), result)
         if options.refine:
-            characterise.write_json(grid_path(kit, corner, short), characterise.grid_of(result))
+            characterise.write_json(layout.grid(kit, corner, short), characterise.grid_of(result))
         done.append(item)
         print(f"characterised {len(done)}/{len(work)}: {kit} {short} {corner}", file=sys.stderr, flush=True)
         return result
@@ -125,7 +114,7 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
                       f"{entry['worst_midpoint']}", file=sys.stderr)
 
     # cells and corners that the pending list leaves out are measured but not written
-    left_cells, left_corners = pending.left_out(ROOT / "signoff" / "pending", {kit, f"ci_{kit}"})
+    left_cells, left_corners = pending.left_out(layout.pending(), {kit, f"ci_{kit}"})
     by_corner, aside = {}, {}
     for corner in corners:
         here = [result for result in results if result["corner"] == corner]
@@ -133,14 +122,14 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
         by_corner[corner] = found
         aside[corner] = [result for result in here if result not in found]
         for variant in liberty.VARIANTS:
-            path = library_path(kit, corner, variant)
+            path = layout.library(kit, corner, variant)
             if found:
                 liberty.write_library(path, kit, corner, found, variant=variant, omit=omit)
             elif path.exists():
                 path.unlink()
 
         # left-out cells keep their tables apart, so that their unseen points are still judged
-        path = BUILD / "lib" / kit / "left_out" / f"{corner}.lib"
+        path = layout.left_out(kit, corner)
         if aside[corner]:
             liberty.write_library(path, kit, corner, aside[corner], omit=omit,
                                   comment="Left out of the delivered libraries; see signoff/pending.")
@@ -150,8 +139,8 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
     # unseen points against the written tables, left-out cells included
     rows = []
     for corner in corners:
-        for found, path in ((by_corner[corner], library_path(kit, corner, "delivered")),
-                            (aside[corner], BUILD / "lib" / kit / "left_out" / f"{corner}.lib")):
+        for found, path in ((by_corner[corner], layout.library(kit, corner, "delivered")),
+                            (aside[corner], layout.left_out(kit, corner))):
             if not found:
                 continue
             library = unseen.read_tables(path)
@@ -165,8 +154,8 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
             if not found:
                 continue
             for variant in liberty.VARIANTS:
-                liberty.write_library(library_path(kit, corner, variant), kit, corner, found, variant=variant, omit=leave_out)
-    characterise.write_json(BUILD / "char" / kit / "unseen.json", rows)
+                liberty.write_library(layout.library(kit, corner, variant), kit, corner, found, variant=variant, omit=leave_out)
+    characterise.write_json(layout.unseen(kit), rows)
     written = {(result["cell"], result["corner"]) for found in by_corner.values() for result in found}
     return results, rows, omit, missed, pools, written
 
@@ -198,22 +187,22 @@ def print_table(results, rows, omit, missed, written):
 
 def command_check(options):
     kit = options.kit
-    rows = pending.check(ROOT / "signoff" / "pending")
+    rows = pending.check(layout.pending())
     print(f"pending: {len(rows)} rows, no accuracy gate among them")
 
-    libraries = sorted((BUILD / "lib" / kit).glob("*/*.lib"))
+    libraries = sorted(layout.library_dir(kit).glob("*/*.lib"))
     if not libraries:
-        raise SystemExit(f"no written library under {BUILD / 'lib' / kit}; run make lib first")
+        raise CommandError(f"no written library under {layout.library_dir(kit)}; run make lib first")
     for read in sta.read_check(libraries):
         print(f"opensta: {read.path} read with no warning, {read.cells} cells")
 
-    corners = sorted(path.stem for path in (BUILD / "lib" / kit / "delivered").glob("*.lib"))
+    corners = sorted(path.stem for path in (layout.library_dir(kit) / "delivered").glob("*.lib"))
     for corner in corners:
-        entries = shift.compare(library_path(kit, corner, "delivered"), library_path(kit, corner, "raw"))
+        entries = shift.compare(layout.library(kit, corner, "delivered"), layout.library(kit, corner, "raw"))
         print(f"index shift: {corner}: {entries} entries of the raw and delivered libraries differ only by the Z index shift")
 
     extract(kit, list(cellmod.DEFAULT_CELLS))
-    pool = Pool(BUILD / "cache", BUILD / "runs", workers=options.jobs)
+    pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs)
     for row in second.run_all(pool, kit=kit):
         print(f"second simulation: {row.figure}: {row.first:.4g} and {row.second:.4g}, "
               f"error {row.error:+.3g} within {row.allowed:.3g}")
@@ -238,9 +227,8 @@ def main(argv=None):
             return command_lib(options)
         if options.command == "check":
             return command_check(options)
-    except (kitmod.KitError, cellmod.CellError, characterise.CharacteriseError, liberty.LibertyError, unseen.UnseenError,
-            pending.PendingError, shift.ShiftError, sta.StaError, second.SecondError, JobError) as problem:
-        print(f"hover-bus: {problem}", file=sys.stderr)
+    except HoverBusError as problem:
+        print(message(problem), file=sys.stderr)
         return 2
     return 0
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import layout
+from .errors import HoverBusError
 
 KITS = {
     "hd": {
@@ -25,7 +26,7 @@ KITS = {
 HEADER_CORNER = "tt_025C_1v80"
 
 
-class KitError(RuntimeError):
+class KitError(HoverBusError):
     pass
 
 
@@ -55,7 +56,7 @@ def kit_info(kit):
 
 def corners(kit, limits_dir=None):
     kit_info(kit)
-    path = Path(limits_dir or ROOT / "signoff") / f"{kit}.limits.toml"
+    path = Path(limits_dir) / f"{kit}.limits.toml" if limits_dir else layout.limits(kit)
     if not path.is_file():
         raise KitError(f"{path} is missing")
     data = tomllib.loads(path.read_text())
@@ -185,7 +186,7 @@ def header(kit):
 
 
 def extracted_netlist(cell):
-    path = ROOT / "build/extracted" / f"{cell}.spice"
+    path = layout.extracted(cell)
     if not path.is_file():
         raise KitError(f"{path} is missing; run signoff extract first (make extract)")
     return path

@@ -6,6 +6,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import kit as kitmod
 from .pool import Job
+from .errors import HoverBusError
 
 DECKS = Path(__file__).resolve().parent / "decks"
 FIELD = re.compile(r"@[a-z_]+@")
@@ -17,7 +18,7 @@ CURVE_STEPS = 10
 FIRST_LOAD_PF = 0.0005
 
 
-class MeasureError(RuntimeError):
+class MeasureError(HoverBusError):
     pass
 
 

@@ -13,6 +13,8 @@ from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 
+from .errors import HoverBusError
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence", re.I)
@@ -27,7 +29,7 @@ class Job:
     label: str
 
 
-class JobError(RuntimeError):
+class JobError(HoverBusError):
     pass
 
 

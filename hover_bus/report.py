@@ -3,13 +3,14 @@ import json
 import sys
 from pathlib import Path
 
+from . import layout
 from .checks import unseen
-from .kit import ROOT
+from .errors import HoverBusError, message
 
 TIMINGS = ("combinational", "three_state_enable", "three_state_disable")
 
 
-class ReportError(RuntimeError):
+class ReportError(HoverBusError):
     pass
 
 
@@ -24,9 +25,8 @@ def _load(path):
 
 
 def characterisation(kit, command):
-    folder = ROOT / "build" / "char" / kit
-    summary = _load(folder / "summary.json")
-    rows = _load(folder / "unseen.json")
+    summary = _load(layout.summary(kit))
+    rows = _load(layout.unseen(kit))
     worst = unseen.worst_by_arc(rows)
     lines = [
         f"# Characterisation of {kit}",
@@ -76,7 +76,7 @@ def characterisation(kit, command):
 
 
 def _in_left_out(kit, key):
-    path = ROOT / "build" / "lib" / kit / "left_out" / f"{key[1]}.lib"
+    path = layout.left_out(kit, key[1])
     return path.is_file() and f'cell ("{key[0]}")' in path.read_text()
 
 
@@ -87,8 +87,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         sys.stdout.write(characterisation(options.kit, options.command))
-    except (ReportError, unseen.UnseenError, KeyError) as problem:
-        print(f"hover_bus.report: {problem}", file=sys.stderr)
+    except HoverBusError as problem:
+        print(message(problem), file=sys.stderr)
         return 2
     return 0
 

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .errors import HoverBusError
+
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_PS = 2.0
 HALF_PCT = ARC_ERROR_PCT / 2
@@ -15,26 +17,30 @@ RATIO_SLACK = 1e-9
 AXES = ("slew", "load")
 
 
+class TableError(HoverBusError, ValueError):
+    pass
+
+
 def _axis(values, name):
     axis = np.asarray(values, dtype=float)
     if axis.ndim != 1 or axis.size == 0:
-        raise ValueError(f"{name} must be a non-empty list of numbers")
+        raise TableError(f"{name} must be a non-empty list of numbers")
     if not np.all(np.isfinite(axis)):
-        raise ValueError(f"{name} contains a value that is not finite: {axis.tolist()}")
+        raise TableError(f"{name} contains a value that is not finite: {axis.tolist()}")
     if np.any(np.diff(axis) <= 0):
-        raise ValueError(f"{name} must be strictly increasing: {axis.tolist()}")
+        raise TableError(f"{name} must be strictly increasing: {axis.tolist()}")
     return axis
 
 
 def _finite(value, name):
     if value is None:
-        raise ValueError(f"{name} is missing")
+        raise TableError(f"{name} is missing")
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number ({value!r})") from None
+        raise TableError(f"{name} is not a number ({value!r})") from None
     if not math.isfinite(number):
-        raise ValueError(f"{name} is not finite ({value!r})")
+        raise TableError(f"{name} is not finite ({value!r})")
     return number
 
 
@@ -61,9 +67,9 @@ class Table:
             grid = grid.reshape(-1, 1)
         shape = (self.index_1.size, self.index_2.size)
         if grid.shape != shape:
-            raise ValueError(f"values have shape {grid.shape}, axes need {shape}")
+            raise TableError(f"values have shape {grid.shape}, axes need {shape}")
         if not np.all(np.isfinite(grid)):
-            raise ValueError("values contain a number that is not finite")
+            raise TableError("values contain a number that is not finite")
         self.values = grid
 
     @classmethod
@@ -71,7 +77,7 @@ class Table:
         """Slew-only values copied along every load, as disable tables are written."""
         column = np.asarray(values, dtype=float)
         if column.ndim != 1:
-            raise ValueError("repeated values must be a single row along index_1")
+            raise TableError("repeated values must be a single row along index_1")
         loads = _axis(index_2, "index_2")
         return cls(index_1, loads, np.repeat(column[:, None], loads.size, axis=1))
 
@@ -98,10 +104,10 @@ def allowed(reference_ns, pct, abs_ps):
     pct = _finite(pct, "pct")
     abs_ps = _finite(abs_ps, "abs_ps")
     if pct < 0 or abs_ps < 0:
-        raise ValueError(f"bound must not be negative (pct={pct}, abs_ps={abs_ps})")
+        raise TableError(f"bound must not be negative (pct={pct}, abs_ps={abs_ps})")
     bound = max(pct / 100 * abs(reference_ns), abs_ps * 1e-3)
     if bound == 0:
-        raise ValueError("bound is zero, so no error ratio can be formed")
+        raise TableError("bound is zero, so no error ratio can be formed")
     return bound
 
 
@@ -121,13 +127,13 @@ def half_bound(value_ns):
 def worst(rows):
     rows = list(rows)
     if not rows:
-        raise ValueError("no rows to compare")
+        raise TableError("no rows to compare")
     ratios = []
     for name, reference, model, pct, abs_ps in rows:
         try:
             ratios.append(error_ratio(reference, model, pct, abs_ps))
         except ValueError as error:
-            raise ValueError(f"{name}: {error}") from error
+            raise TableError(f"{name}: {error}") from error
     return rows[int(np.argmax(ratios))]
 
 
@@ -135,9 +141,9 @@ def log_axis(first, last, count):
     first = _finite(first, "first")
     last = _finite(last, "last")
     if not 0 < first < last:
-        raise ValueError(f"log axis needs 0 < first < last, got {first} and {last}")
+        raise TableError(f"log axis needs 0 < first < last, got {first} and {last}")
     if int(count) != count or count < 2:
-        raise ValueError(f"log axis needs at least two points, got {count}")
+        raise TableError(f"log axis needs at least two points, got {count}")
     return np.geomspace(first, last, int(count))
 
 
@@ -177,12 +183,12 @@ def refine_grid(slews, loads, measure, quantities, pct=HALF_PCT, abs_ps=HALF_PS,
     quantities = (quantities,) if isinstance(quantities, str) else tuple(quantities)
     along = (along,) if isinstance(along, str) else tuple(along)
     if not quantities:
-        raise ValueError("no quantities to refine")
+        raise TableError("no quantities to refine")
     if not along or any(name not in AXES for name in along):
-        raise ValueError(f"along must name axes from {AXES}, got {along!r}")
+        raise TableError(f"along must name axes from {AXES}, got {along!r}")
     for name in along:
         if len(axes[name]) > cap:
-            raise ValueError(f"{name} axis starts with {len(axes[name])} points, cap is {cap}")
+            raise TableError(f"{name} axis starts with {len(axes[name])} points, cap is {cap}")
     allowed(1.0, pct, abs_ps)
 
     cache = {}
@@ -195,7 +201,7 @@ def refine_grid(slews, loads, measure, quantities, pct=HALF_PCT, abs_ps=HALF_PS,
         for point in fresh:
             row = results.get(point)
             if row is None:
-                raise ValueError(f"measure returned nothing for {point}")
+                raise TableError(f"measure returned nothing for {point}")
             cache[point] = {q: _finite(row.get(q), f"{q} at {point}") for q in quantities}
 
     rounds = 0
@@ -251,7 +257,7 @@ def measure_grid(slews, loads, measure, quantities):
     for point in grid:
         row = results.get(point)
         if row is None:
-            raise ValueError(f"measure returned nothing for {point}")
+            raise TableError(f"measure returned nothing for {point}")
         cache[point] = {q: _finite(row.get(q), f"{q} at {point}") for q in quantities}
     return Refinement(np.array(axes["slew"]), np.array(axes["load"]), _gather(axes, cache, quantities),
                       len(cache), 0, True, None)
@@ -268,9 +274,9 @@ def unseen_points(slews, loads, seed, count=6):
     slews = _axis(slews, "slews")
     loads = _axis(loads, "loads")
     if slews.size < 2:
-        raise ValueError("slew axis needs at least two points")
+        raise TableError("slew axis needs at least two points")
     if int(count) != count or count < 1:
-        raise ValueError(f"count must be a positive whole number, got {count}")
+        raise TableError(f"count must be a positive whole number, got {count}")
     rng = np.random.default_rng(seed)
 
     # a fraction in [0.2, 0.8] of an interval keeps every point clear of the grid

@@ -7,6 +7,7 @@ import pytest
 from hover_bus import cells as cellmod
 from hover_bus import characterise
 from hover_bus import kit as kitmod
+from hover_bus import layout
 from hover_bus import measure
 from hover_bus.checks import enable_start
 from hover_bus.checks.enable_start import EnableStartError, first_loads, gap_ps, gaps, largest, read_pull
@@ -124,7 +125,7 @@ def test_garbled_or_missing_grid_fails(tmp_path):
 
 
 def test_committed_grid_starts_at_half_a_femtofarad():
-    loads, _ = first_loads("hd", CORNER, "ebufn_1", places=[enable_start.GRIDS / "hd" / CORNER / "ebufn_1.json"])
+    loads, _ = first_loads("hd", CORNER, "ebufn_1", places=[layout.grid("hd", CORNER, "ebufn_1")])
     assert loads["rise"][0] == measure.FIRST_LOAD_PF
     assert loads["rise"][1] > measure.FIRST_LOAD_PF
 

@@ -9,7 +9,9 @@ from .. import cells as cellmod
 from .. import characterise
 from .. import kit as kitmod
 from .. import measure
-from ..pool import Job, JobError, Pool
+from ..pool import Job, Pool
+from .. import layout
+from ..errors import HoverBusError, message
 
 CORNER = "ss_125C_1v60"
 SLEW_NS = 0.01
@@ -17,11 +19,9 @@ LOAD_COUNT = 2
 PULL_NS = (0.0005, 0.0015)
 PULLED_TOLERANCE = 0.01
 
-BUILD = kitmod.ROOT / "build"
-GRIDS = kitmod.ROOT / "tests/cases/grids"
 
 
-class EnableStartError(RuntimeError):
+class EnableStartError(HoverBusError):
     pass
 
 
@@ -29,7 +29,7 @@ class EnableStartError(RuntimeError):
 
 def first_loads(kit, corner, short, count=LOAD_COUNT, places=None):
     """The first external loads of each enable table, from the run's results or else the committed grid."""
-    places = places or (BUILD / "char" / kit / corner / f"{short}.json", GRIDS / kit / corner / f"{short}.json")
+    places = places or (layout.result(kit, corner, short), layout.grid(kit, corner, short))
     for path in map(Path, places):
         if not path.is_file():
             continue
@@ -184,7 +184,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist holding the cells (default: build/extracted/CELL.spice)")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice workers")
     options = parser.parse_args(argv)
-    pool = Pool(BUILD / "cache", BUILD / "runs" / "enable_start", workers=options.jobs)
+    pool = Pool(layout.CACHE, layout.RUNS / "enable_start", workers=options.jobs)
     rows = []
     try:
         for short in [item for item in options.cells.split(",") if item]:
@@ -192,10 +192,10 @@ def main(argv=None):
             if options.netlist:
                 setup = measure.Setup(setup.cell, setup.corner, setup.header, Path(options.netlist).resolve())
             loads, source = first_loads(options.kit, options.corner, short)
-            print(f"enable_start: {short} loads from {source.relative_to(kitmod.ROOT)}", file=sys.stderr)
+            print(f"enable_start: {short} loads from {source.relative_to(layout.ROOT)}", file=sys.stderr)
             rows += measure_cell(pool, setup, loads)
-    except (EnableStartError, JobError, kitmod.KitError, cellmod.CellError, measure.MeasureError) as problem:
-        print(f"enable_start: {problem}", file=sys.stderr)
+    except HoverBusError as problem:
+        print(message(problem), file=sys.stderr)
         return 2
     print(report(rows))
     return 0

@@ -1,11 +1,13 @@
 import re
 from pathlib import Path
 
+from ..errors import HoverBusError
+
 # own accuracy gates, and the signoff checks that stand for one
 GATES = ("reference", "unseen", "bus_delay", "timed_paths", "z_capacitance", "kit_median")
 
 
-class PendingError(RuntimeError):
+class PendingError(HoverBusError):
     pass
 
 

@@ -11,6 +11,7 @@ from liberty.tokenized import ParserError
 from .. import cells as cellmod
 from .. import kit as kitmod
 from .. import tables
+from ..errors import HoverBusError, message
 
 LOADED = ("combinational", "three_state_enable")
 DISABLE = "three_state_disable"
@@ -18,7 +19,7 @@ TABLES = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise", "
 DISABLE_TABLES = ("cell_rise", "cell_fall")
 
 
-class ReferenceCheckError(RuntimeError):
+class ReferenceCheckError(HoverBusError):
     pass
 
 
@@ -286,8 +287,8 @@ def main(argv=None):
     cells = [short for short in options.cells.split(",") if short]
     try:
         frame, summary = medians(options.library, options.kit, options.corner, cells, options.kit_library)
-    except (ReferenceCheckError, kitmod.KitError, cellmod.CellError) as problem:
-        print(f"reference: {problem}", file=sys.stderr)
+    except HoverBusError as problem:
+        print(message(problem), file=sys.stderr)
         return 2
     if options.csv:
         frame.to_csv(options.csv, index=False)

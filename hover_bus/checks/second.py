@@ -6,6 +6,7 @@ from .. import characterise
 from .. import measure
 from ..pool import Job
 from ..tables import RATIO_SLACK
+from ..errors import HoverBusError
 
 KIT = "hd"
 CORNER = "tt_025C_1v80"
@@ -33,7 +34,7 @@ DISABLE_PCT = 2.0
 DISABLE_FLOOR_PS = 0.5
 
 
-class SecondError(RuntimeError):
+class SecondError(HoverBusError):
     pass
 
 

@@ -1,9 +1,10 @@
 import numpy as np
 
 from .unseen import read_tables
+from ..errors import HoverBusError
 
 
-class ShiftError(RuntimeError):
+class ShiftError(HoverBusError):
     pass
 
 

@@ -7,6 +7,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import HoverBusError, message
+
 TCL = Path(__file__).resolve().parents[1] / "sta"
 EXECUTABLE = "sta"
 
@@ -26,7 +28,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
-class StaError(RuntimeError):
+class StaError(HoverBusError):
     pass
 
 
@@ -314,8 +316,8 @@ def main(argv=None):
     try:
         for read in read_check(paths):
             print(f"{read.path}: {read.library}, {read.cells} cells")
-    except StaError as problem:
-        print(f"sta: {problem}", file=sys.stderr)
+    except HoverBusError as problem:
+        print(message(problem), file=sys.stderr)
         return 1
     return 0
 

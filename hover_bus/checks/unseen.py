@@ -5,12 +5,13 @@ from liberty.parser import parse_liberty
 
 from .. import characterise
 from .. import tables
+from ..errors import HoverBusError
 
 PCT = tables.ARC_ERROR_PCT
 PS = tables.ARC_ERROR_PS
 
 
-class UnseenError(RuntimeError):
+class UnseenError(HoverBusError):
     pass
 
 

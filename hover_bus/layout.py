@@ -1,0 +1,58 @@
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+SIGNOFF = ROOT / "signoff"
+GRIDS = ROOT / "tests/cases/grids"
+
+CACHE = BUILD / "cache"
+RUNS = BUILD / "runs"
+EXTRACTED = BUILD / "extracted"
+
+
+def extracted(cell):
+    return EXTRACTED / f"{cell}.spice"
+
+
+def grid(kit, corner, short):
+    return GRIDS / kit / corner / f"{short}.json"
+
+
+def char_dir(kit):
+    return BUILD / "char" / kit
+
+
+def result(kit, corner, short):
+    return char_dir(kit) / corner / f"{short}.json"
+
+
+def summary(kit):
+    return char_dir(kit) / "summary.json"
+
+
+def unseen(kit):
+    return char_dir(kit) / "unseen.json"
+
+
+def library_dir(kit):
+    return BUILD / "lib" / kit
+
+
+def library(kit, corner, variant):
+    return library_dir(kit) / variant / f"{corner}.lib"
+
+
+def left_out(kit, corner):
+    return library_dir(kit) / "left_out" / f"{corner}.lib"
+
+
+def limits(kit):
+    return SIGNOFF / f"{kit}.limits.toml"
+
+
+def signoff_config(kit):
+    return SIGNOFF / f"{kit}.toml"
+
+
+def pending():
+    return SIGNOFF / "pending"
