@@ -40,7 +40,8 @@ DEFAULT_CELLS = ("ebufn_1", "einvp_2")
 
 def cell(kit, short):
     if short not in KINDS:
-        raise CellError(f"unknown cell {short!r}; known: {', '.join(KINDS)}")
+        later = [name for name in KINDS if name not in DEFAULT_CELLS]
+        raise CellError(f"unknown cell {short!r}; known: {', '.join(DEFAULT_CELLS)} (not built yet: {', '.join(later)})")
     enable, function, three_state = KINDS[short]
     return Cell(kit, short, enable, function, three_state)
 

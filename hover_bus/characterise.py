@@ -14,9 +14,11 @@ from .errors import HoverBusError
 
 ROW_POINTS = 8
 AXIS_POINTS = 7
-FIRST_SLEW_NS = 0.01
+FIRST_SLEW = 10e-12
 MAX_CAP_TOLERANCE = 0.005
 MAX_CAP_STEPS = 12
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+EDGES = ("rise", "fall")
 
 GENERATOR = "hover_bus.characterise (make lib)"
 
@@ -51,7 +53,7 @@ def table_measure(pool, setup, arc, edge):
         found = {}
         for row, values in zip(rows, results):
             for point, (delay, transition) in zip(row, measure.read_table(values, len(row))):
-                found[point] = {"delay": delay * 1e9, "transition": transition * 1e9}
+                found[point] = {"delay": delay, "transition": transition}
         return found
     return run
 
@@ -65,7 +67,7 @@ def disable_measure(pool, setup, arc, edge):
         by_slew = {}
         for row, job, values in zip(rows, jobs, results):
             for slew, delay in zip(row, measure.read_disable(values, len(row), job.label)):
-                by_slew[slew] = delay * 1e9
+                by_slew[slew] = delay
         return {point: {"delay": by_slew[point[0]]} for point in points}
     return run
 
@@ -76,10 +78,10 @@ def charges(pool, setup):
     cell = setup.cell
     enabled = cellmod.enabled_state(cell)
     jobs, keys = [], []
-    jobs.append(measure.charge_job(setup, "A", {cell.enable: enabled}, load_pf=measure.FIRST_LOAD_PF))
+    jobs.append(measure.charge_job(setup, "A", {cell.enable: enabled}, load=measure.FIRST_LOAD))
     keys.append(("A", f"{cell.enable}={enabled}"))
     for a_value in (0, 1):
-        jobs.append(measure.charge_job(setup, cell.enable, {"A": a_value}, load_pf=measure.FIRST_LOAD_PF))
+        jobs.append(measure.charge_job(setup, cell.enable, {"A": a_value}, load=measure.FIRST_LOAD))
         keys.append((cell.enable, f"A={a_value}"))
     for a_value in (0, 1):
         jobs.append(measure.charge_job(setup, "Z", {"A": a_value, cell.enable: 1 - enabled}))
@@ -104,7 +106,7 @@ def pin_capacitance(per_state, pick=max):
 
 # max_capacitance
 
-def max_load(pool, setup, edge, first_guess_pf=0.02):
+def max_load(pool, setup, edge, first_guess=20e-15):
     """External load at which the A to Z transition at the smallest slew reaches default_max_transition."""
     arc = cellmod.arcs(setup.cell)[0]
     target = setup.header.default_max_transition
@@ -113,22 +115,24 @@ def max_load(pool, setup, edge, first_guess_pf=0.02):
 
     def transition(load):
         if load not in seen:
-            seen[load] = run([(FIRST_SLEW_NS, load)])[(FIRST_SLEW_NS, load)]["transition"]
+            seen[load] = run([(FIRST_SLEW, load)])[(FIRST_SLEW, load)]["transition"]
         return seen[load]
 
-    low, high = first_guess_pf, 4 * first_guess_pf
+    low, high = first_guess, 4 * first_guess
     for _ in range(MAX_CAP_STEPS):
         t_low, t_high = transition(low), transition(high)
         if not t_high > t_low:
-            raise CharacteriseError(f"{setup.label('A-Z', edge)}: transition does not grow with load ({t_low} ns, {t_high} ns)")
+            raise CharacteriseError(f"{setup.label('A-Z', edge)}: transition does not grow with load "
+                                    f"({t_low * 1e12:.4g} ps, {t_high * 1e12:.4g} ps)")
         guess = low + (target - t_low) * (high - low) / (t_high - t_low)
-        guess = max(guess, 1e-5)
+        guess = max(guess, 1e-17)
         if abs(transition(guess) - target) <= MAX_CAP_TOLERANCE * target:
             return guess
         low, high = sorted((low, high), key=lambda load: abs(transition(load) - target))[0], guess
         if low == high:
             high = low * 1.01
-    raise CharacteriseError(f"{setup.label('A-Z', edge)}: no load within {MAX_CAP_STEPS} steps gives {target} ns")
+    raise CharacteriseError(f"{setup.label('A-Z', edge)}: no load within {MAX_CAP_STEPS} steps gives "
+                            f"{target * 1e12:.4g} ps")
 
 
 # one cell at one corner
@@ -140,6 +144,7 @@ def table_seed(label):
 def characterise(pool, kit, short, corner_name, grid=None, executor=None):
     """Measure every table of a cell at a corner; refine afresh unless a committed grid is given."""
     setup = setup_for(kit, short, corner_name)
+    half = kitmod.bound(kit).half()
     cell = setup.cell
     header = setup.header
     arcs = cellmod.arcs(cell)
@@ -149,10 +154,10 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
 
     if grid is None:
         ext_max = min(max_load(pool, setup, edge) for edge in ("rise", "fall"))
-        slews = tables.log_axis(FIRST_SLEW_NS, header.default_max_transition, AXIS_POINTS)
-        loads = tables.log_axis(measure.FIRST_LOAD_PF, ext_max, AXIS_POINTS)
-        plan = [(arc, edge, slews, loads) for arc in arcs[:2] for edge in ("rise", "fall")]
-        plan += [(arcs[2], edge, slews, [measure.FIRST_LOAD_PF]) for edge in ("rise", "fall")]
+        slews = tables.log_axis(FIRST_SLEW, header.default_max_transition, AXIS_POINTS)
+        loads = tables.log_axis(measure.FIRST_LOAD, ext_max, AXIS_POINTS)
+        plan = [(arc, edge, slews, loads) for arc in arcs[:2] for edge in EDGES]
+        plan += [(arcs[2], edge, slews, [measure.FIRST_LOAD]) for edge in EDGES]
     else:
         ext_max = grid["max_load_ext"]
         plan = []
@@ -167,7 +172,7 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
         else:
             run, quantities, along = table_measure(pool, setup, arc, edge), ("delay", "transition"), ("slew", "load")
         if grid is None:
-            result = tables.refine_grid(slews, loads, run, quantities, along=along)
+            result = tables.refine_grid(slews, loads, run, quantities, half, along=along)
         else:
             result = tables.measure_grid(slews, loads, run, quantities)
         return arc, edge, result
@@ -204,14 +209,19 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
     }
 
 
+# committed grids, in the Liberty units ns and pF
+
 def grid_of(result):
     """The converged grid of a characterisation, as committed under tests/cases/grids."""
+    time, capacitance = kitmod.TIME_UNIT, kitmod.CAPACITANCE_UNIT
     return {
         "generator": GENERATOR,
         "kit": result["kit"], "cell": result["cell"], "corner": result["corner"],
-        "max_load_ext": result["max_load_ext"],
+        "max_load_ext": result["max_load_ext"] / capacitance,
         "tables": [
-            {"timing_type": entry["timing_type"], "edge": entry["edge"], "slews": entry["slews"], "loads_ext": entry["loads_ext"]}
+            {"timing_type": entry["timing_type"], "edge": entry["edge"],
+             "slews": [slew / time for slew in entry["slews"]],
+             "loads_ext": [load / capacitance for load in entry["loads_ext"]]}
             for entry in result["tables"]
         ],
     }
@@ -225,18 +235,59 @@ def write_json(path, data):
     temporary.replace(path)
 
 
-def read_grid(path):
+def _grid_axis(path, where, name, values):
+    if not isinstance(values, list) or not values:
+        raise CharacteriseError(f"{path}: {where}: axis {name} is not a list of numbers")
+    numbers = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacteriseError(f"{path}: {where}: axis {name} holds {value!r}, not a number")
+        numbers.append(float(value))
+    if numbers[0] <= 0:
+        raise CharacteriseError(f"{path}: {where}: axis {name} starts at {numbers[0]:g}, not above 0")
+    for low, high in zip(numbers, numbers[1:]):
+        if not high > low:
+            raise CharacteriseError(f"{path}: {where}: axis {name} does not increase ({low:g} then {high:g})")
+    return numbers
+
+
+def read_grid(path, cell=None, corner=None):
+    """A committed grid, checked whole and converted to seconds and farads."""
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing")
     try:
         data = json.loads(path.read_text())
-        for entry in data["tables"]:
-            for key in ("timing_type", "edge", "slews", "loads_ext"):
-                entry[key]
-        data["max_load_ext"] = float(data["max_load_ext"])
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
-        raise CharacteriseError(f"{path} is not a grid file: {problem}") from None
-    if not math.isfinite(data["max_load_ext"]) or data["max_load_ext"] <= 0:
-        raise CharacteriseError(f"{path}: max_load_ext must be a positive number")
-    return data
+    except json.JSONDecodeError as problem:
+        raise CharacteriseError(f"{path} is not JSON: {problem}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("tables"), list):
+        raise CharacteriseError(f"{path} is not a grid file: it has no list of tables")
+    for name, wanted in (("cell", cell), ("corner", corner)):
+        if wanted is not None and data.get(name) != wanted:
+            raise CharacteriseError(f"{path}: grid of {name} {data.get(name)!r}, expected {wanted!r}")
+    maximum = data.get("max_load_ext")
+    if isinstance(maximum, bool) or not isinstance(maximum, (int, float)) or not math.isfinite(maximum) or maximum <= 0:
+        raise CharacteriseError(f"{path}: max_load_ext must be a positive number, got {maximum!r}")
+
+    time, capacitance = kitmod.TIME_UNIT, kitmod.CAPACITANCE_UNIT
+    found, seen = [], set()
+    for number, entry in enumerate(data["tables"]):
+        if not isinstance(entry, dict):
+            raise CharacteriseError(f"{path}: table {number} is not an object")
+        timing, edge = entry.get("timing_type"), entry.get("edge")
+        where = f"table {timing}/{edge}"
+        if timing not in TIMING_TYPES or edge not in EDGES:
+            raise CharacteriseError(f"{path}: table {number} has timing_type {timing!r} and edge {edge!r}")
+        if (timing, edge) in seen:
+            raise CharacteriseError(f"{path}: {where} is given twice")
+        seen.add((timing, edge))
+        slews = _grid_axis(path, where, "slews", entry.get("slews"))
+        loads = _grid_axis(path, where, "loads_ext", entry.get("loads_ext"))
+        if loads[-1] > maximum * (1 + 1e-9):
+            raise CharacteriseError(f"{path}: {where}: axis loads_ext reaches {loads[-1]:g} pF, past max_load_ext {maximum:g} pF")
+        found.append({"timing_type": timing, "edge": edge,
+                      "slews": [slew * time for slew in slews], "loads_ext": [load * capacitance for load in loads]})
+    missing = {(timing, edge) for timing in TIMING_TYPES for edge in EDGES} - seen
+    if missing:
+        raise CharacteriseError(f"{path}: no table for {', '.join('/'.join(item) for item in sorted(missing))}")
+    return {**data, "max_load_ext": maximum * capacitance, "tables": found}

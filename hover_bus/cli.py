@@ -38,64 +38,87 @@ def _split(text):
     return [item for item in (text or "").split(",") if item]
 
 
-def command_lib(options):
+def _selection(options):
     kit = options.kit
     shorts = _split(options.cells) or list(cellmod.DEFAULT_CELLS)
     corners = _split(options.corners) or list(kitmod.corners(kit))
     for short in shorts:
         cellmod.cell(kit, short)
+        if short not in cellmod.DEFAULT_CELLS:
+            raise CommandError(f"{short} is not built yet; built: {', '.join(cellmod.DEFAULT_CELLS)}")
     for corner in corners:
         kitmod.corner(kit, corner)
+    return kit, shorts, corners
+
+
+def command_lib(options):
+    kit, shorts, corners = _selection(options)
+
+    # committed grids are read whole before any run, so a bad one stops the command with nothing cached
+    grids = {}
+    if not options.refine:
+        for corner in corners:
+            for short in shorts:
+                grids[(corner, short)] = characterise.read_grid(
+                    layout.grid(kit, corner, short), cell=cellmod.cell(kit, short).name, corner=corner)
     extract(kit, shorts)
 
     workers = options.jobs or len(os.sched_getaffinity(0))
+    bound = kitmod.bound(kit)
     started = time.time()
     cpu_start = os.times()
     executor = ProcessPoolExecutor(max_workers=workers)
     try:
-        results, rows, omit, missed, pools, written = _characterise_all(options, kit, shorts, corners, executor, workers)
+        run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers)
     finally:
         # the workers and their ngspice runs count in cpu time once they are reaped
         executor.shutdown(wait=True)
     cpu_end = os.times()
 
+    pools = run["pools"]
     ngspice = sum(pool.stats["ngspice_cpu_seconds"] for pool in pools.values())
     total = sum(getattr(cpu_end, name) - getattr(cpu_start, name) for name in ("user", "system", "children_user", "children_system"))
     summary = {
         "kit": kit, "cells": shorts, "corners": corners, "refine": options.refine, "workers": workers,
+        "bound": {"pct": bound.pct, "floor": bound.floor},
         "wall_seconds": time.time() - started,
         "total_cpu_seconds": total,
         "ngspice_cpu_seconds": ngspice,
         "pool_overhead": total / ngspice if ngspice else None,
         "per_cell_corner": {f"{short}/{corner}": pool.stats for (corner, short), pool in pools.items()},
+        "libraries": run["libraries"],
+        "arcs": run["arcs"],
     }
     characterise.write_json(layout.summary(kit), summary)
-    print_table(results, rows, omit, missed, written)
+    print_table(run["arcs"], run["rows"], bound, kit)
+    print_capacitances(run["results"])
     runs = sum(pool.stats["ngspice_runs"] for pool in pools.values())
     cached = sum(pool.stats["cache_hits"] for pool in pools.values())
     overhead = f"{summary['pool_overhead']:.2f}" if ngspice else "n/a"
     print(f"pool: {runs} ngspice runs, {cached} cached, {ngspice:.0f} ngspice core-s, {total:.0f} core-s in all "
           f"(overhead {overhead}), {summary['wall_seconds']:.0f} s wall on {workers} workers")
-    for cell, corner, timing in sorted(omit):
-        print(f"MISS {cell}/{corner}/{timing}: grid did not converge at the cap; left out of the library")
-    for key in sorted(missed):
-        row = missed[key]
-        print(f"MISS {'/'.join(key)}: {row['quantity']} {row['edge']} {row['error_pct']:+.2f}% at slew {row['slew_ns']:.4g} ns, "
-              f"load {row['load_ext_pf'] * 1e3:.3g} fF; left out of the library")
-    return 1 if omit or missed else 0
+    failed = [arc for arc in run["arcs"] if arc["status"] in (NOT_CONVERGED, UNSEEN_MISS)]
+    for arc in failed:
+        print(f"MISS {arc['cell']}/{arc['corner']}/{arc['timing_type']}: {arc['status']}; left out of the library")
+    return 1 if failed else 0
 
 
-def _characterise_all(options, kit, shorts, corners, executor, workers):
+WRITTEN = "written"
+PENDING = "left out (signoff/pending)"
+NOT_CONVERGED = "left out (grid did not converge at the cap)"
+UNSEEN_MISS = "left out (unseen point past the bound)"
+
+
+def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, workers):
     work = [(corner, short) for corner in corners for short in shorts]
     pools = {item: Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor) for item in work}
     done = []
 
     def one(item):
         corner, short = item
-        grid = None if options.refine else characterise.read_grid(layout.grid(kit, corner, short))
-        result = characterise.characterise(pools[item], kit, short, corner, grid=grid)
+        result = characterise.characterise(pools[item], kit, short, corner, grid=grids.get(item))
         characterise.write_json(layout.result(kit, corner, short), result)
-        if options.refine:
+        if refine:
             characterise.write_json(layout.grid(kit, corner, short), characterise.grid_of(result))
         done.append(item)
         print(f"characterised {len(done)}/{len(work)}: {kit} {short} {corner}", file=sys.stderr, flush=True)
@@ -104,7 +127,7 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
     with ThreadPoolExecutor(max_workers=len(work)) as runner:
         results = list(runner.map(one, work))
 
-    # write both variants, leaving out tables that did not converge
+    # tables that did not converge at the cap are left out with their arc
     omit = {(result["cell"], result["corner"], entry["timing_type"])
             for result in results for entry in result["tables"] if not entry["converged"]}
     for result in results:
@@ -113,76 +136,97 @@ def _characterise_all(options, kit, shorts, corners, executor, workers):
                 print(f"not converged: {result['cell']} {result['corner']} {entry['timing_type']} {entry['edge']}: "
                       f"{entry['worst_midpoint']}", file=sys.stderr)
 
-    # cells and corners that the pending list leaves out are measured but not written
+    # cells and corners that the pending list leaves out are measured and checked, and written apart
     left_cells, left_corners = pending.left_out(layout.pending(), {kit, f"ci_{kit}"})
-    by_corner, aside = {}, {}
+    groups = {}
     for corner in corners:
         here = [result for result in results if result["corner"] == corner]
-        found = [result for result in here if corner not in left_corners and (result["cell"], corner) not in left_cells]
-        by_corner[corner] = found
-        aside[corner] = [result for result in here if result not in found]
+        delivered = [result for result in here if corner not in left_corners and (result["cell"], corner) not in left_cells]
+        groups[corner] = {"delivered": delivered, "left_out": [result for result in here if result not in delivered]}
+
+    # unseen points judge the tables exactly as they are written
+    rows, texts = [], {}
+    for corner in corners:
+        for kind, found in groups[corner].items():
+            if not found:
+                continue
+            comment = "Left out of the delivered libraries; see signoff/pending." if kind == "left_out" else ""
+            texts[(corner, kind)] = liberty.render_library(kit, corner, found, omit=omit, comment=comment)
+            library = liberty.read_text(texts[(corner, kind)], f"the {kind} library of {kit} {corner}")
+            for result in found:
+                skip = {timing for cell, at, timing in omit if cell == result["cell"] and at == corner}
+                rows += unseen.check_cell(pools[(corner, result["short"])], result, library, skip=skip, bound=bound)
+    missed = set(unseen.misses(rows)) if rows else set()
+    leave_out = omit | missed
+    characterise.write_json(layout.unseen(kit), rows)
+
+    libraries = []
+    for corner in corners:
+        delivered = groups[corner]["delivered"]
         for variant in liberty.VARIANTS:
             path = layout.library(kit, corner, variant)
-            if found:
-                liberty.write_library(path, kit, corner, found, variant=variant, omit=omit)
-            elif path.exists():
-                path.unlink()
-
-        # left-out cells keep their tables apart, so that their unseen points are still judged
+            if not delivered:
+                if path.exists():
+                    path.unlink()
+                continue
+            if variant == "delivered" and not missed:
+                liberty.write_text(path, texts[(corner, "delivered")])
+            else:
+                liberty.write_library(path, kit, corner, delivered, variant=variant, omit=leave_out)
+            libraries.append({"corner": corner, "variant": variant, "path": str(path.relative_to(layout.ROOT)),
+                              "cells": [result["cell"] for result in delivered]})
         path = layout.left_out(kit, corner)
-        if aside[corner]:
-            liberty.write_library(path, kit, corner, aside[corner], omit=omit,
-                                  comment="Left out of the delivered libraries; see signoff/pending.")
+        if groups[corner]["left_out"]:
+            liberty.write_text(path, texts[(corner, "left_out")])
+            libraries.append({"corner": corner, "variant": "left_out", "path": str(path.relative_to(layout.ROOT)),
+                              "cells": [result["cell"] for result in groups[corner]["left_out"]]})
         elif path.exists():
             path.unlink()
 
-    # unseen points against the written tables, left-out cells included
-    rows = []
-    for corner in corners:
-        for found, path in ((by_corner[corner], layout.library(kit, corner, "delivered")),
-                            (aside[corner], layout.left_out(kit, corner))):
-            if not found:
-                continue
-            library = unseen.read_tables(path)
-            for result in found:
-                skip = {timing for cell, at, timing in omit if cell == result["cell"] and at == corner}
-                rows += unseen.check_cell(pools[(corner, result["short"])], result, library, skip=skip)
-    missed = unseen.misses(rows)
-    if missed:
-        leave_out = omit | set(missed)
-        for corner, found in by_corner.items():
-            if not found:
-                continue
-            for variant in liberty.VARIANTS:
-                liberty.write_library(layout.library(kit, corner, variant), kit, corner, found, variant=variant, omit=leave_out)
-    characterise.write_json(layout.unseen(kit), rows)
-    written = {(result["cell"], result["corner"]) for found in by_corner.values() for result in found}
-    return results, rows, omit, missed, pools, written
-
-
-def print_table(results, rows, omit, missed, written):
-    worst = unseen.worst_by_arc(rows) if rows else {}
-    print(f"{'cell':28} {'corner':14} {'arc':20} {'points':>6} {'worst unseen':>13} {'at':>24} status")
+    arcs = []
     for result in results:
-        for timing in ("combinational", "three_state_enable", "three_state_disable"):
-            entries = [entry for entry in result["tables"] if entry["timing_type"] == timing]
-            points = sum(len(entry["slews"]) * len(entry["loads_ext"]) for entry in entries)
-            row = worst.get((result["cell"], result["corner"], timing))
-            if row is None:
-                text, where = "not checked", "grid did not converge"
+        for timing in characterise.TIMING_TYPES:
+            key = (result["cell"], result["corner"], timing)
+            if key in omit:
+                status = NOT_CONVERGED
+            elif key in missed:
+                status = UNSEEN_MISS
+            elif result in groups[result["corner"]]["delivered"]:
+                status = WRITTEN
             else:
-                text = f"{row['error_pct']:+.2f}%"
-                where = f"{row['quantity']} {row['edge']} {row['ratio']:.2f} of bound"
-            status = "written" if (result["cell"], result["corner"]) in written else "left out (signoff/pending)"
-            if (result["cell"], result["corner"], timing) in omit or (result["cell"], result["corner"], timing) in missed:
-                status = "LEFT OUT"
-            print(f"{result['cell']:28} {result['corner']:14} {timing:20} {points:6d} {text:>13} {where:>24} {status}")
+                status = PENDING
+            arcs.append({"cell": result["cell"], "corner": result["corner"], "timing_type": timing, "status": status})
+    return {"results": results, "rows": rows, "pools": pools, "libraries": libraries, "arcs": arcs}
+
+
+def print_table(arcs, rows, bound, kit):
+    worst = unseen.worst_by_arc(rows) if rows else {}
+    counts = unseen.counts(rows)
+    print(f"{'cell':26} {'corner':13} {'arc':19} {'unseen':>6} {'worst':>7} {'worst':>8} {'bound':>6} "
+          f"{'quantity':16} {'slew':>8} {'load':>8}  status")
+    print(f"{'':26} {'':13} {'':19} {'points':>6} {'%':>7} {'ps':>8} {'ps':>6} {'':16} {'ps':>8} {'fF':>8}")
+    for arc in arcs:
+        key = (arc["cell"], arc["corner"], arc["timing_type"])
+        row = worst.get(key)
+        if row is None:
+            figures = f"{0:6d} {'-':>7} {'-':>8} {'-':>6} {'not checked':16} {'-':>8} {'-':>8}"
+        else:
+            error = (row["table"] - row["ngspice"]) * 1e12
+            figures = (f"{counts[key]:6d} {row['error_pct']:+7.2f} {error:+8.2f} {row['allowed'] * 1e12:6.2f} "
+                       f"{row['quantity'] + ' ' + row['edge']:16} {row['slew'] * 1e12:8.1f} {row['load_ext'] * 1e15:8.3f}")
+        print(f"{arc['cell']:26} {arc['corner']:13} {arc['timing_type']:19} {figures}  {arc['status']}")
+    print(f"bound: {bound.pct:g}% or {bound.floor * 1e12:g} ps, whichever is larger ({layout.limits(kit).relative_to(layout.ROOT)});"
+          f" load is the external capacitor; every unseen point: {layout.unseen(kit).relative_to(layout.ROOT)}")
+
+
+def print_capacitances(results):
     for result in results:
         pins = result["pins"]
-        caps = "  ".join(f"{pin} {pins[pin]['rise'] * 1e3:.3f}/{pins[pin]['fall'] * 1e3:.3f} fF" for pin in pins if pin != "Z")
+        caps = "  ".join(f"{pin} {pins[pin]['rise'] * 1e15:.3f}/{pins[pin]['fall'] * 1e15:.3f} fF" for pin in pins if pin != "Z")
         z = pins["Z"]["max"]
-        print(f"{result['cell']:28} {result['corner']:14} rise/fall capacitance: {caps}  Z (max view) {z['rise'] * 1e3:.3f}/{z['fall'] * 1e3:.3f} fF"
-              f"  max_capacitance {(result['max_load_ext'] + min(z['rise'], z['fall'])) * 1e3:.2f} fF")
+        print(f"{result['cell']:26} {result['corner']:13} rise/fall capacitance: {caps}  Z (max view) "
+              f"{z['rise'] * 1e15:.3f}/{z['fall'] * 1e15:.3f} fF  max_capacitance "
+              f"{(result['max_load_ext'] + min(z['rise'], z['fall'])) * 1e15:.2f} fF")
 
 
 def command_check(options):
@@ -212,15 +256,22 @@ def command_check(options):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="hover-bus")
     commands = parser.add_subparsers(dest="command", required=True)
+    later = sorted(set(kitmod.KITS) - set(kitmod.BUILT_KITS))
+    kit_help = f"kit (default: hd; {', '.join(later)} not built yet)" if later else "kit (default: hd)"
+    workers_help = "ngspice workers (default: the cores this process may use)"
+    not_built = [short for short in cellmod.KINDS if short not in cellmod.DEFAULT_CELLS]
+
     lib = commands.add_parser("lib", help="characterise cells and write Liberty")
-    lib.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
-    lib.add_argument("--cells", help="comma-separated short names (default: %s)" % ",".join(cellmod.DEFAULT_CELLS))
+    lib.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
+    lib.add_argument("--cells", help=f"comma-separated short names (default: {','.join(cellmod.DEFAULT_CELLS)}; "
+                                     f"{', '.join(not_built)} not built yet)")
     lib.add_argument("--corners", help="comma-separated corner names (default: the locked corners)")
     lib.add_argument("--refine", action="store_true", help="build grids afresh and commit them to tests/cases/grids")
-    lib.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: the cores this process may use)")
+    lib.add_argument("-j", "--jobs", type=int, default=None, help=workers_help)
+
     check = commands.add_parser("check", help="own checks on the written libraries")
-    check.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
-    check.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: the cores this process may use)")
+    check.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
+    check.add_argument("-j", "--jobs", type=int, default=None, help=workers_help)
     options = parser.parse_args(argv)
     try:
         if options.command == "lib":

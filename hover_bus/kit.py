@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import layout
+from . import layout, tables
 from .errors import HoverBusError
 
 KITS = {
@@ -23,7 +24,14 @@ KITS = {
     },
 }
 
+# kits with signoff configurations and committed grids
+BUILT_KITS = ("hd",)
+
 HEADER_CORNER = "tt_025C_1v80"
+
+# the only units the kits use, checked against each header
+TIME_UNIT = 1e-9
+CAPACITANCE_UNIT = 1e-12
 
 
 class KitError(HoverBusError):
@@ -54,12 +62,34 @@ def kit_info(kit):
     return KITS[kit]
 
 
-def corners(kit, limits_dir=None):
+def _limits(kit, limits_dir=None):
     kit_info(kit)
     path = Path(limits_dir) / f"{kit}.limits.toml" if limits_dir else layout.limits(kit)
     if not path.is_file():
         raise KitError(f"{path} is missing")
-    data = tomllib.loads(path.read_text())
+    try:
+        return path, tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise KitError(f"{path} is not TOML: {problem}") from None
+
+
+def bound(kit, limits_dir=None):
+    """The specification's arc error bound (arc_error_pct, arc_error_ps) of the kit's locked limits, in seconds."""
+    path, data = _limits(kit, limits_dir)
+    limits = data.get("limits")
+    if not isinstance(limits, dict):
+        raise KitError(f"{path} has no [limits]")
+    values = {}
+    for name in ("arc_error_pct", "arc_error_ps"):
+        value = limits.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"{path}: [limits] {name} must be a positive number, got {value!r}")
+        values[name] = float(value)
+    return tables.Bound(values["arc_error_pct"], values["arc_error_ps"] * 1e-12)
+
+
+def corners(kit, limits_dir=None):
+    path, data = _limits(kit, limits_dir)
     found = {}
     for entry in data.get("corner", []):
         try:
@@ -132,7 +162,7 @@ class Header:
     leakage_power_unit: str
 
     def full_swing(self, slew, edge):
-        """Duration of the straight ramp whose index slew is `slew`."""
+        """Duration of the straight ramp whose index slew is `slew`, in the unit of `slew`."""
         span = (self.slew_upper[edge] - self.slew_lower[edge]) / 100
         return slew * self.derate / span
 
@@ -169,7 +199,7 @@ def header(kit):
         slew_lower={edge: _number(library, f"slew_lower_threshold_pct_{edge}", path) for edge in ("rise", "fall")},
         slew_upper={edge: _number(library, f"slew_upper_threshold_pct_{edge}", path) for edge in ("rise", "fall")},
         derate=_number(library, "slew_derate_from_library", path),
-        default_max_transition=_number(library, "default_max_transition", path),
+        default_max_transition=_number(library, "default_max_transition", path) * TIME_UNIT,
         time_unit=_string(library, "time_unit", path),
         voltage_unit=_string(library, "voltage_unit", path),
         capacitive_load_unit=(float(load_unit[0]), str(load_unit[1]).strip('"')),

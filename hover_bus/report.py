@@ -25,9 +25,18 @@ def _load(path):
 
 
 def characterisation(kit, command):
+    try:
+        return _characterisation(kit, command)
+    except KeyError as missing:
+        raise ReportError(f"the run's summary or unseen points lack {missing}; run hover-bus lib again") from None
+
+
+def _characterisation(kit, command):
     summary = _load(layout.summary(kit))
     rows = _load(layout.unseen(kit))
     worst = unseen.worst_by_arc(rows)
+    status = {(arc["cell"], arc["corner"], arc["timing_type"]): arc["status"] for arc in summary["arcs"]}
+    bound = summary["bound"]
     lines = [
         f"# Characterisation of {kit}",
         "",
@@ -37,21 +46,22 @@ def characterisation(kit, command):
         "## Unseen points",
         "",
         "Each row is the worst of the unseen points of one arc, over both edges of Z and over delay and transition."
-        " The bound is 5% or 2 ps, whichever is larger, and the last column gives the error as a share of it.",
+        f" The bound is {bound['pct']:g}% or {bound['floor'] * 1e12:g} ps, whichever is larger, and the share column"
+        " gives the error as a share of it.",
         "",
-        "| cell | corner | arc | points | worst error | quantity | edge | slew (ns) | external load (fF) | share of bound | library |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | corner | arc | points | worst error | worst error (ps) | quantity | edge | slew (ps) | external load (fF)"
+        " | share of bound | library |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    counts = {}
-    for row in rows:
-        key = (row["cell"], row["corner"], row["timing_type"])
-        counts[key] = counts.get(key, 0) + 1
+    counts = unseen.counts(rows)
     for key in sorted(worst, key=lambda key: (key[1], key[0], TIMINGS.index(key[2]))):
         row = worst[key]
-        where = "left out" if _in_left_out(kit, key) else "delivered"
+        if key not in status:
+            raise ReportError(f"{layout.summary(kit)} has no status for {'/'.join(key)}")
         lines.append(
-            f"| {key[0]} | {key[1]} | {key[2]} | {counts[key]} | {row['error_pct']:+.2f}% | {row['quantity']} | {row['edge']} "
-            f"| {row['slew_ns']:.4g} | {row['load_ext_pf'] * 1e3:.3g} | {row['ratio']:.2f} | {where} |"
+            f"| {key[0]} | {key[1]} | {key[2]} | {counts[key]} | {row['error_pct']:+.2f}% | {(row['table'] - row['ngspice']) * 1e12:+.2f}"
+            f" | {row['quantity']} | {row['edge']} | {row['slew'] * 1e12:.4g} | {row['load_ext'] * 1e15:.3g} | {row['ratio']:.2f}"
+            f" | {status[key]} |"
         )
     lines += [
         "",
@@ -73,11 +83,6 @@ def characterisation(kit, command):
         "",
     ]
     return "\n".join(lines)
-
-
-def _in_left_out(kit, key):
-    path = layout.left_out(kit, key[1])
-    return path.is_file() and f'cell ("{key[0]}")' in path.read_text()
 
 
 def main(argv=None):

@@ -5,13 +5,7 @@ import numpy as np
 
 from .errors import HoverBusError
 
-ARC_ERROR_PCT = 5.0
-ARC_ERROR_PS = 2.0
-HALF_PCT = ARC_ERROR_PCT / 2
-HALF_PS = ARC_ERROR_PS / 2
-
-# Allow a miss of exactly the bound to pass, because a difference such as
-# 1.05 - 1.0 rounds to just above 0.05.
+# a miss of exactly the bound passes, because a difference such as 1.05 - 1.0 rounds to just above 0.05
 RATIO_SLACK = 1e-9
 
 AXES = ("slew", "load")
@@ -99,29 +93,49 @@ class Table:
 
 # error bounds
 
-def allowed(reference_ns, pct, abs_ps):
-    reference_ns = _finite(reference_ns, "reference")
+def allowed(reference, pct, floor):
+    """Allowed error at `reference`: pct of it or `floor` (in the reference's unit), whichever is larger."""
+    reference = _finite(reference, "reference")
     pct = _finite(pct, "pct")
-    abs_ps = _finite(abs_ps, "abs_ps")
-    if pct < 0 or abs_ps < 0:
-        raise TableError(f"bound must not be negative (pct={pct}, abs_ps={abs_ps})")
-    bound = max(pct / 100 * abs(reference_ns), abs_ps * 1e-3)
+    floor = _finite(floor, "floor")
+    if pct < 0 or floor < 0:
+        raise TableError(f"bound must not be negative (pct={pct}, floor={floor})")
+    bound = max(pct / 100 * abs(reference), floor)
     if bound == 0:
         raise TableError("bound is zero, so no error ratio can be formed")
     return bound
 
 
-def error_ratio(reference, model, pct, abs_ps):
+def error_ratio(reference, model, pct, floor):
     model = _finite(model, "model")
-    return abs(model - _finite(reference, "reference")) / allowed(reference, pct, abs_ps)
+    return abs(model - _finite(reference, "reference")) / allowed(reference, pct, floor)
 
 
-def within(reference_ns, model_ns, pct, abs_ps):
-    return error_ratio(reference_ns, model_ns, pct, abs_ps) <= 1 + RATIO_SLACK
+def within(reference, model, pct, floor):
+    return error_ratio(reference, model, pct, floor) <= 1 + RATIO_SLACK
 
 
-def half_bound(value_ns):
-    return allowed(value_ns, HALF_PCT, HALF_PS)
+@dataclass(frozen=True)
+class Bound:
+    pct: float
+    floor: float
+
+    def __post_init__(self):
+        allowed(1.0, self.pct, self.floor)
+        if not self.floor > 0:
+            raise TableError(f"bound floor must be positive, got {self.floor}")
+
+    def allowed(self, reference):
+        return allowed(reference, self.pct, self.floor)
+
+    def ratio(self, reference, model):
+        return error_ratio(reference, model, self.pct, self.floor)
+
+    def within(self, reference, model):
+        return within(reference, model, self.pct, self.floor)
+
+    def half(self):
+        return Bound(self.pct / 2, self.floor / 2)
 
 
 def worst(rows):
@@ -129,9 +143,9 @@ def worst(rows):
     if not rows:
         raise TableError("no rows to compare")
     ratios = []
-    for name, reference, model, pct, abs_ps in rows:
+    for name, reference, model, pct, floor in rows:
         try:
-            ratios.append(error_ratio(reference, model, pct, abs_ps))
+            ratios.append(error_ratio(reference, model, pct, floor))
         except ValueError as error:
             raise TableError(f"{name}: {error}") from error
     return rows[int(np.argmax(ratios))]
@@ -172,12 +186,11 @@ class Refinement:
         return Table(self.slews, self.loads, self.values[quantity])
 
 
-def refine_grid(slews, loads, measure, quantities, pct=HALF_PCT, abs_ps=HALF_PS,
-                cap=24, along=AXES):
-    """Grow the slew and load axes until bilinear lookup meets the bound at every midpoint.
+def refine_grid(slews, loads, measure, quantities, bound, cap=24, along=AXES):
+    """Grow the slew and load axes until bilinear lookup meets `bound` at every midpoint.
 
     measure(points) gets a list of (slew, load) tuples and returns a dict from each
-    tuple to a dict of quantity name to value in ns.
+    tuple to a dict of quantity name to value.
     """
     axes = {"slew": _axis(slews, "slews").tolist(), "load": _axis(loads, "loads").tolist()}
     quantities = (quantities,) if isinstance(quantities, str) else tuple(quantities)
@@ -189,7 +202,8 @@ def refine_grid(slews, loads, measure, quantities, pct=HALF_PCT, abs_ps=HALF_PS,
     for name in along:
         if len(axes[name]) > cap:
             raise TableError(f"{name} axis starts with {len(axes[name])} points, cap is {cap}")
-    allowed(1.0, pct, abs_ps)
+    if not isinstance(bound, Bound):
+        raise TableError(f"refinement needs a Bound, got {bound!r}")
 
     cache = {}
 
@@ -231,7 +245,7 @@ def refine_grid(slews, loads, measure, quantities, pct=HALF_PCT, abs_ps=HALF_PS,
             for q in quantities:
                 reference = cache[point][q]
                 model = tables[q].lookup(*point)
-                ratio = error_ratio(reference, model, pct, abs_ps)
+                ratio = bound.ratio(reference, model)
                 if ratio > 1 + RATIO_SLACK:
                     splits[name].add(middle)
                     misses.append(Miss(q, point, reference, model, ratio))

@@ -9,13 +9,42 @@ def test_hd_header_values():
     assert header.slew_lower == {"rise": 20.0, "fall": 20.0}
     assert header.slew_upper == {"rise": 80.0, "fall": 80.0}
     assert header.derate == 1.0
-    assert header.default_max_transition == 1.5
+    assert header.default_max_transition == pytest.approx(1.5e-9, rel=1e-12, abs=0)
     assert (header.time_unit, header.voltage_unit, header.capacitive_load_unit) == ("1ns", "1V", (1.0, "pf"))
 
 
 def test_full_swing_of_index_slew():
     header = kit.header("hd")
-    assert header.full_swing(0.06, "rise") == pytest.approx(0.1)
+    assert header.full_swing(60e-12, "rise") == pytest.approx(100e-12, rel=1e-12, abs=0)
+
+
+# the arc bound comes from the locked limits
+
+def test_bound_from_the_limits():
+    bound = kit.bound("hd")
+    assert (bound.pct, bound.floor) == (5.0, pytest.approx(2e-12, rel=1e-12, abs=0))
+
+
+def limits_file(folder, body):
+    (folder / "hd.limits.toml").write_text('kind = "models"\n' + body)
+    return folder
+
+
+@pytest.mark.parametrize("body, message", [
+    ("", "no \\[limits\\]"),
+    ("[limits]\narc_error_pct = 5\n", "arc_error_ps must be a positive number"),
+    ("[limits]\narc_error_pct = 0\narc_error_ps = 2\n", "arc_error_pct must be a positive number"),
+    ("[limits]\narc_error_pct = 5\narc_error_ps = \"2\"\n", "arc_error_ps must be a positive number"),
+    ("[limits\narc_error_pct = 5\n", "not TOML"),
+])
+def test_bad_limits_fail(tmp_path, body, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.bound("hd", limits_dir=limits_file(tmp_path, body))
+
+
+def test_tighter_limits_are_read(tmp_path):
+    bound = kit.bound("hd", limits_dir=limits_file(tmp_path, "[limits]\narc_error_pct = 4.9\narc_error_ps = 1.5\n"))
+    assert (bound.pct, bound.floor) == (4.9, pytest.approx(1.5e-12, rel=1e-12, abs=0))
 
 
 def test_locked_corners():

@@ -36,13 +36,13 @@ def test_equal_index_lookup_is_the_kit_table_shifted_down_the_load_axis():
     on_kit = chosen[chosen["grid"] == "kit"].iloc[0]
     on_ours = chosen[chosen["grid"] == "ours"].iloc[0]
 
-    # values are linear in the kit index (0.05 + 0.2 s + 4 C), ours moved up by 1 fF
-    assert on_kit["kit_equal_index_ns"] == pytest.approx(0.05 + 0.2 * 0.01 + 4.0 * 0.005)
-    assert on_kit["ours_equal_index_ns"] == pytest.approx(on_kit["kit_equal_index_ns"] - 4.0 * 0.001)
-    assert on_kit["shifted_index_pf"] == pytest.approx(0.006)
-    assert on_ours["index_pf"] == pytest.approx(0.006)
-    assert on_ours["kit_equal_index_ns"] == pytest.approx(on_ours["ours_equal_index_ns"] + 4.0 * 0.001)
-    assert on_ours["shifted_index_pf"] == pytest.approx(0.005)
+    # values are linear in the kit index (0.05 + 0.2 s + 4 C in ns and pF), ours moved up by 1 fF
+    assert on_kit["kit_equal_index"] == pytest.approx((0.05 + 0.2 * 0.01 + 4.0 * 0.005) * 1e-9)
+    assert on_kit["ours_equal_index"] == pytest.approx(on_kit["kit_equal_index"] - 4.0 * 0.001e-9)
+    assert on_kit["shifted_index"] == pytest.approx(6e-15)
+    assert on_ours["index"] == pytest.approx(6e-15)
+    assert on_ours["kit_equal_index"] == pytest.approx(on_ours["ours_equal_index"] + 4.0 * 0.001e-9)
+    assert on_ours["shifted_index"] == pytest.approx(5e-15)
 
 
 def test_our_points_beyond_the_kit_axes_are_left_out():
@@ -62,9 +62,9 @@ def test_inside_the_kit_axis(value, inside):
 
 def test_kit_pin_without_edge_capacitance_takes_capacitance():
     _, summary = compare("shifted.lib")
-    caps = summary["z_capacitance_pf"]["sky130_fd_sc_hd__ebufn_1"]
-    assert caps["kit"] == {"rise": pytest.approx(0.002), "fall": pytest.approx(0.002)}
-    assert caps["ours"] == {"rise": pytest.approx(0.003), "fall": pytest.approx(0.0035)}
+    caps = summary["z_capacitance"]["sky130_fd_sc_hd__ebufn_1"]
+    assert caps["kit"] == {"rise": pytest.approx(2e-15), "fall": pytest.approx(2e-15)}
+    assert caps["ours"] == {"rise": pytest.approx(3e-15), "fall": pytest.approx(3.5e-15)}
 
 
 def test_disable_is_reported_apart():
@@ -87,10 +87,10 @@ def frame_of(errors):
     rows = []
     for error in errors:
         rows.append({"cell": "c", "timing_type": "combinational", "table": "cell_rise", "edge": "rise",
-                     "group": "loaded", "inside": True, "cz_kit_pf": 0.002, "cz_ours_pf": 0.003,
+                     "group": "loaded", "inside": True, "cz_kit": 2e-15, "cz_ours": 3e-15,
                      "equal_index_pct": error, "equal_load_pct": error / 10})
     rows.append({"cell": "c", "timing_type": "three_state_disable", "table": "cell_fall", "edge": "fall",
-                 "group": "disable", "inside": True, "cz_kit_pf": 0.002, "cz_ours_pf": 0.003,
+                 "group": "disable", "inside": True, "cz_kit": 2e-15, "cz_ours": 3e-15,
                  "equal_index_pct": 50.0, "equal_load_pct": 50.0})
     rows.append({**rows[0], "edge": "fall", "table": "cell_fall", "equal_index_pct": 3.0, "equal_load_pct": 0.3})
     return pd.DataFrame(rows)

@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from hover_bus.tables import (
+    Bound,
     Table,
+    TableError,
     allowed,
     error_ratio,
-    half_bound,
     log_axis,
     refine_grid,
     unseen_points,
@@ -101,58 +102,73 @@ def test_log_axis():
 
 # error bounds
 
-@pytest.mark.parametrize("reference, pct, abs_ps, bound", [
-    (1.0, 5, 2, 0.05),
-    (0.02, 5, 2, 0.002),
-    (-1.0, 5, 2, 0.05),
-    (1.0, 2.5, 1, 0.025),
-    (0.02, 2.5, 1, 0.001),
+# values in ns here, so the 2 ps floor is 0.002
+
+@pytest.mark.parametrize("reference, pct, floor, bound", [
+    (1.0, 5, 0.002, 0.05),
+    (0.02, 5, 0.002, 0.002),
+    (-1.0, 5, 0.002, 0.05),
+    (1.0, 2.5, 0.001, 0.025),
+    (0.02, 2.5, 0.001, 0.001),
+    (100e-12, 5, 2e-12, 5e-12),
+    (20e-12, 5, 2e-12, 2e-12),
 ])
-def test_allowed(reference, pct, abs_ps, bound):
-    assert allowed(reference, pct, abs_ps) == pytest.approx(bound, rel=1e-12)
+def test_allowed(reference, pct, floor, bound):
+    assert allowed(reference, pct, floor) == pytest.approx(bound, rel=1e-12)
 
 
-@pytest.mark.parametrize("reference, at_bound, past_bound, pct, abs_ps", [
-    (1.0, 1.05, 1.0501, 5, 2),
-    (1.0, 0.95, 0.9499, 5, 2),
-    (0.02, 0.022, 0.0221, 5, 2),
-    (0.02, 0.018, 0.0179, 5, 2),
-    (1.0, 1.025, 1.0251, 2.5, 1),
-    (0.02, 0.021, 0.02101, 2.5, 1),
+@pytest.mark.parametrize("reference, at_bound, past_bound, pct, floor", [
+    (1.0, 1.05, 1.0501, 5, 0.002),
+    (1.0, 0.95, 0.9499, 5, 0.002),
+    (0.02, 0.022, 0.0221, 5, 0.002),
+    (0.02, 0.018, 0.0179, 5, 0.002),
+    (1.0, 1.025, 1.0251, 2.5, 0.001),
+    (0.02, 0.021, 0.02101, 2.5, 0.001),
+    (20e-12, 22e-12, 22.01e-12, 5, 2e-12),
 ])
-def test_within_at_and_just_past_bound(reference, at_bound, past_bound, pct, abs_ps):
-    assert within(reference, at_bound, pct, abs_ps)
-    assert not within(reference, past_bound, pct, abs_ps)
+def test_within_at_and_just_past_bound(reference, at_bound, past_bound, pct, floor):
+    assert within(reference, at_bound, pct, floor)
+    assert not within(reference, past_bound, pct, floor)
+    bound = Bound(pct, floor)
+    assert bound.within(reference, at_bound) and not bound.within(reference, past_bound)
 
 
 def test_half_bound():
-    assert half_bound(1.0) == pytest.approx(0.025, rel=1e-12)
-    assert half_bound(0.02) == pytest.approx(0.001, rel=1e-12)
+    half = Bound(5, 2e-12).half()
+    assert (half.pct, half.floor) == (2.5, 1e-12)
+    assert half.allowed(1e-9) == pytest.approx(0.025e-9, rel=1e-12)
+    assert half.allowed(0.02e-9) == pytest.approx(1e-12, rel=1e-12)
 
 
-@pytest.mark.parametrize("reference, model, pct, abs_ps", [
-    (math.nan, 1.0, 5, 2),
-    (1.0, None, 5, 2),
-    (1.0, "late", 5, 2),
+@pytest.mark.parametrize("pct, floor", [(5, 0), (-5, 2e-12), (math.nan, 2e-12), (5, None)])
+def test_bound_rejects_bad_values(pct, floor):
+    with pytest.raises(TableError):
+        Bound(pct, floor)
+
+
+@pytest.mark.parametrize("reference, model, pct, floor", [
+    (math.nan, 1.0, 5, 0.002),
+    (1.0, None, 5, 0.002),
+    (1.0, "late", 5, 0.002),
     (0.0, 0.0, 0, 0),
-    (1.0, 1.0, -5, 2),
+    (1.0, 1.0, -5, 0.002),
 ])
-def test_error_ratio_rejects_bad_input(reference, model, pct, abs_ps):
+def test_error_ratio_rejects_bad_input(reference, model, pct, floor):
     with pytest.raises(ValueError):
-        error_ratio(reference, model, pct, abs_ps)
+        error_ratio(reference, model, pct, floor)
 
 
 def test_worst_picks_greatest_ratio_in_either_order():
-    wide = ("wide", 10.0, 10.2, 5, 2)
-    narrow = ("narrow", 0.02, 0.023, 5, 2)
+    wide = ("wide", 10.0, 10.2, 5, 0.002)
+    narrow = ("narrow", 0.02, 0.023, 5, 0.002)
     assert worst([wide, narrow]) is narrow
     assert worst([narrow, wide]) is narrow
 
 
 @pytest.mark.parametrize("rows", [
     [],
-    [("a", 1.0, 1.01, 5, 2), ("b", 1.0, math.nan, 5, 2)],
-    [("a", None, 1.01, 5, 2)],
+    [("a", 1.0, 1.01, 5, 0.002), ("b", 1.0, math.nan, 5, 0.002)],
+    [("a", None, 1.01, 5, 0.002)],
 ])
 def test_worst_rejects_bad_rows(rows):
     with pytest.raises(ValueError):
@@ -160,6 +176,8 @@ def test_worst_rejects_bad_rows(rows):
 
 
 # grid refinement
+
+HALF = Bound(2.5, 0.001)
 
 def arc(slew, load):
     return {
@@ -181,7 +199,7 @@ class Recorder:
 def test_refine_converges_without_repeating_points():
     measure = Recorder(arc)
     slews, loads = log_axis(0.01, 1.5, 3), log_axis(0.0005, 0.2, 3)
-    result = refine_grid(slews, loads, measure, ("delay", "transition"))
+    result = refine_grid(slews, loads, measure, ("delay", "transition"), HALF)
 
     assert result.converged and result.worst is None
     assert len(result.slews) > 3 and len(result.loads) > 3
@@ -192,16 +210,16 @@ def test_refine_converges_without_repeating_points():
         for s0, s1 in zip(result.slews[:-1], result.slews[1:]):
             for load in result.loads:
                 slew = (s0 + s1) / 2
-                assert within(arc(slew, load)[quantity], table.lookup(slew, load), 2.5, 1)
+                assert HALF.within(arc(slew, load)[quantity], table.lookup(slew, load))
         for l0, l1 in zip(result.loads[:-1], result.loads[1:]):
             for slew in result.slews:
                 load = (l0 + l1) / 2
-                assert within(arc(slew, load)[quantity], table.lookup(slew, load), 2.5, 1)
+                assert HALF.within(arc(slew, load)[quantity], table.lookup(slew, load))
 
 
 def test_refine_stops_at_cap_with_worst_miss():
     result = refine_grid([0.01, 0.12, 1.5], [0.0005, 0.01, 0.2], Recorder(arc),
-                         ("delay", "transition"), cap=4)
+                         ("delay", "transition"), HALF, cap=4)
     assert not result.converged
     assert len(result.slews) <= 4 and len(result.loads) <= 4
     miss = result.worst
@@ -218,7 +236,7 @@ def test_refine_splits_just_past_half_bound(bump, loads):
     def bowl(slew, load):
         return {"disable": 0.01 - bump * (load - 1) * (load - 3)}
 
-    result = refine_grid([0.1], [1.0, 3.0], Recorder(bowl), "disable", along=("load",))
+    result = refine_grid([0.1], [1.0, 3.0], Recorder(bowl), "disable", HALF, along=("load",))
     assert result.converged
     assert result.loads.tolist() == loads
 
@@ -227,7 +245,7 @@ def test_refine_slew_only_keeps_single_load():
     def disable(slew, load):
         return {"disable": 0.04 + 0.5 * slew**2}
 
-    result = refine_grid([0.01, 1.5], [0.005], Recorder(disable), ("disable",), along=("slew",))
+    result = refine_grid([0.01, 1.5], [0.005], Recorder(disable), ("disable",), HALF, along=("slew",))
     assert result.converged
     assert result.loads.tolist() == [0.005]
     assert len(result.slews) > 2
@@ -238,7 +256,7 @@ def test_refine_propagates_measure_error():
         raise RuntimeError("ngspice did not converge")
 
     with pytest.raises(RuntimeError, match="ngspice"):
-        refine_grid([0.01, 1.5], [0.001, 0.2], broken, ("delay",))
+        refine_grid([0.01, 1.5], [0.001, 0.2], broken, ("delay",), HALF)
 
 
 @pytest.mark.parametrize("reply", [
@@ -248,7 +266,7 @@ def test_refine_propagates_measure_error():
 ])
 def test_refine_rejects_incomplete_measure(reply):
     with pytest.raises(ValueError):
-        refine_grid([0.01, 1.5], [0.001, 0.2], reply, ("delay",))
+        refine_grid([0.01, 1.5], [0.001, 0.2], reply, ("delay",), HALF)
 
 
 @pytest.mark.parametrize("slews, cap, along", [
@@ -258,7 +276,7 @@ def test_refine_rejects_incomplete_measure(reply):
 ])
 def test_refine_rejects_bad_setup(slews, cap, along):
     with pytest.raises(ValueError):
-        refine_grid(slews, [0.001, 0.2], Recorder(arc), ("delay",), cap=cap, along=along)
+        refine_grid(slews, [0.001, 0.2], Recorder(arc), ("delay",), HALF, cap=cap, along=along)
 
 
 # unseen points

@@ -23,6 +23,11 @@ def test_just_past_the_bound_misses():
     assert list(missed) == [("x", "tt_025C_1v80", "three_state_enable")]
 
 
+def test_counts_by_arc():
+    rows = [row("x", "combinational", 0.4), row("x", "combinational", 0.9, edge="fall"), row("y", "combinational", 0.2)]
+    assert unseen.counts(rows) == {("x", "tt_025C_1v80", "combinational"): 2, ("y", "tt_025C_1v80", "combinational"): 1}
+
+
 def test_nothing_to_judge_or_no_error_fails():
     with pytest.raises(unseen.UnseenError):
         unseen.worst_by_arc([])
@@ -30,14 +35,3 @@ def test_nothing_to_judge_or_no_error_fails():
         unseen.worst_by_arc([row("x", "combinational", math.nan)])
     with pytest.raises(unseen.UnseenError):
         unseen.worst_by_arc([row("x", "combinational", None)])
-
-
-def test_garbled_library_fails(tmp_path):
-    path = tmp_path / "bad.lib"
-    path.write_text('library ("bad") { cell ("x") { pin ("Z") { direction : output; } }')
-    with pytest.raises(Exception):
-        unseen.read_tables(path)
-    missing_z = tmp_path / "noz.lib"
-    missing_z.write_text('library ("noz") {\n  cell ("x") {\n    pin ("A") {\n      direction : "input";\n    }\n  }\n}\n')
-    with pytest.raises(unseen.UnseenError, match="no pin Z"):
-        unseen.read_tables(missing_z)

@@ -1,16 +1,12 @@
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
 import pandas as pd
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
 
 from .. import cells as cellmod
 from .. import kit as kitmod
-from .. import tables
+from .. import liberty
 from ..errors import HoverBusError, message
 
 LOADED = ("combinational", "three_state_enable")
@@ -25,106 +21,27 @@ class ReferenceCheckError(HoverBusError):
 
 # liberty reading
 
-def cell_text(text, name, source):
-    """The whole cell group of `name`, found by matching its braces."""
-    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text, re.M)
-    if not match:
-        raise ReferenceCheckError(f"{source} has no cell {name}")
-    depth = 0
-    quoted = False
-    for position in range(match.end() - 1, len(text)):
-        character = text[position]
-        if character == '"':
-            quoted = not quoted
-        elif quoted:
-            continue
-        elif character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.start():position + 1]
-    raise ReferenceCheckError(f"{source}: cell {name} is not closed")
-
-
-def _parse(text, source):
-    try:
-        return parse_liberty(text)
-    except ParserError as problem:
-        raise ReferenceCheckError(f"{source} cannot be read as Liberty: {problem}") from None
-
-
-def _floats(value, source):
-    text = str(value).strip('"').replace("\\", "")
-    try:
-        return [float(item) for item in text.split(",") if item.strip()]
-    except ValueError:
-        raise ReferenceCheckError(f"{source}: {value!r} is not a list of numbers") from None
-
-
-def _capacitance(pin, edge, source):
-    # a pin without rise_capacitance or fall_capacitance takes its capacitance, as Liberty defines
-    value = pin[f"{edge}_capacitance"]
-    if value is None:
-        value = pin["capacitance"]
-    if value is None:
-        raise ReferenceCheckError(f"{source}: Z has neither {edge}_capacitance nor capacitance")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ReferenceCheckError(f"{source}: Z {edge}_capacitance is not a number: {value!r}") from None
-    if not math.isfinite(number) or number < 0:
-        raise ReferenceCheckError(f"{source}: Z {edge}_capacitance is {number}")
-    return number
-
-
-def read_cell(group, source):
-    """Z capacitances and the delay and slew tables of Z, keyed by timing type and table name."""
-    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
-    if "Z" not in pins:
-        raise ReferenceCheckError(f"{source} has no pin Z")
-    z = pins["Z"]
-    found = {"capacitance": {edge: _capacitance(z, edge, source) for edge in ("rise", "fall")}, "tables": {}}
-    for timing in z.get_groups("timing"):
-        timing_type = str(timing["timing_type"]).strip('"')
-        related = str(timing["related_pin"]).strip('"')
-        for table in timing.groups:
-            if table.group_name not in TABLES or str(table.args[0]).strip('"') == "scalar":
-                continue
-            key = (timing_type, table.group_name)
-            if key in found["tables"]:
-                raise ReferenceCheckError(f"{source}: two {timing_type} {table.group_name} tables on Z")
-            where = f"{source} {timing_type} {table.group_name}"
-            if table["index_1"] is None or table["index_2"] is None or table["values"] is None:
-                raise ReferenceCheckError(f"{where}: index_1, index_2 or values is missing")
-            rows = [_floats(row, where) for row in table["values"]]
-            try:
-                found["tables"][key] = (related, tables.Table(_floats(table["index_1"][0], where),
-                                                              _floats(table["index_2"][0], where), rows))
-            except ValueError as problem:
-                raise ReferenceCheckError(f"{where}: {problem}") from None
-    return found
-
-
 def read_library(path, names, corner=None):
-    """Cells `names` of a Liberty file, each cut out before parsing, since a kit file takes seconds whole."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReferenceCheckError(f"{path} is missing")
-    text = path.read_text()
-    head = re.search(r"^\s*library\s*\(", text, re.M)
-    if not head:
-        raise ReferenceCheckError(f"{path} holds no library group")
-    if corner is not None:
-        conditions = re.search(r'^\s*default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', text, re.M)
-        if not conditions or conditions.group(1) != corner:
-            stated = conditions.group(1) if conditions else "none"
-            raise ReferenceCheckError(f"{path}: default_operating_conditions is {stated}, not {corner}")
+    """Z of each cell named, as the one reader gives it, with exactly one table of each kind and timing type."""
+    try:
+        cells = liberty.read_library(path, names, corner)
+    except liberty.LibertyError as problem:
+        raise ReferenceCheckError(str(problem)) from None
     found = {}
     for name in names:
-        source = f"{path} cell {name}"
-        library = _parse(f'library ("cut") {{\n{cell_text(text, name, path)}\n}}\n', source)
-        found[name] = read_cell(library.get_groups("cell")[0], source)
+        try:
+            z = liberty.output(cells[name], name, path)
+        except liberty.LibertyError as problem:
+            raise ReferenceCheckError(str(problem)) from None
+        for edge, value in z.capacitance.items():
+            if value is None:
+                raise ReferenceCheckError(f"{path} cell {name}: Z has neither {edge}_capacitance nor capacitance")
+        by_kind = {}
+        for (timing_type, related, group), table in z.tables.items():
+            if (timing_type, group) in by_kind:
+                raise ReferenceCheckError(f"{path} cell {name}: two {timing_type} {group} tables on Z")
+            by_kind[(timing_type, group)] = (related, table)
+        found[name] = {"capacitance": dict(z.capacitance), "tables": by_kind}
     return found
 
 
@@ -160,13 +77,13 @@ def _sample(base, sampled, other, grid, shift, own_on_grid):
             at_load = other.lookup(slew, index + shift)
             own = (entry, entry) if own_on_grid else (at_index, at_load)
             kit = (at_index, at_load) if own_on_grid else (entry, entry)
-            where = f"{base['cell']} {base['timing_type']} {base['table']} at {slew:g} ns, {index:g} pF"
+            where = f"{base['cell']} {base['timing_type']} {base['table']} at {slew * 1e12:.4g} ps, {index * 1e15:.4g} fF"
             rows.append({
-                **base, "grid": grid, "i": i, "j": j, "slew_ns": float(slew), "index_pf": float(index),
+                **base, "grid": grid, "i": i, "j": j, "slew": float(slew), "index": float(index),
                 "inside": not own_on_grid or (_inside(other.index_1, slew) and _inside(other.index_2, index)),
-                "shifted_index_pf": float(index + shift),
-                "ours_equal_index_ns": own[0], "kit_equal_index_ns": kit[0],
-                "ours_equal_load_ns": own[1], "kit_equal_load_ns": kit[1],
+                "shifted_index": float(index + shift),
+                "ours_equal_index": own[0], "kit_equal_index": kit[0],
+                "ours_equal_load": own[1], "kit_equal_load": kit[1],
                 "equal_index_pct": _error_pct(own[0], kit[0], where),
                 "equal_load_pct": _error_pct(own[1], kit[1], where),
             })
@@ -189,7 +106,7 @@ def compare_cell(name, ours, kit):
         cz_kit = kit["capacitance"][edge]
         cz_ours = ours["capacitance"][edge]
         base = {"cell": name, "timing_type": timing, "related_pin": related, "table": table, "edge": edge,
-                "group": "disable" if timing == DISABLE else "loaded", "cz_kit_pf": cz_kit, "cz_ours_pf": cz_ours}
+                "group": "disable" if timing == DISABLE else "loaded", "cz_kit": cz_kit, "cz_ours": cz_ours}
         rows += _sample(base, reference, own, "kit", cz_ours - cz_kit, own_on_grid=False)
 
         # signoff's reference check samples our grid, looks the kit's table up there and leaves out
@@ -244,7 +161,7 @@ def medians(our_library_path, kit, corner, cells, kit_library=None):
         "kit": kit, "corner": corner, "ours": str(our_library_path), "reference": str(reference_path),
         "kit_grid": summarise(frame[frame["grid"] == "kit"]),
         "our_grid": summarise(frame[frame["grid"] == "ours"]),
-        "z_capacitance_pf": {
+        "z_capacitance": {
             name: {"kit": theirs[name]["capacitance"], "ours": ours[name]["capacitance"]} for name in names
         },
     }
@@ -269,9 +186,9 @@ def report(summary):
         line("three_state_disable, all cells", part["disable"]["all"])
         for scope, figures in part["disable"]["tables"].items():
             line(scope, figures)
-    for name, caps in summary["z_capacitance_pf"].items():
-        lines.append(f"{name} Z capacitance rise/fall: kit {caps['kit']['rise'] * 1e3:.3f}/{caps['kit']['fall'] * 1e3:.3f} fF, "
-                     f"ours {caps['ours']['rise'] * 1e3:.3f}/{caps['ours']['fall'] * 1e3:.3f} fF")
+    for name, caps in summary["z_capacitance"].items():
+        lines.append(f"{name} Z capacitance rise/fall: kit {caps['kit']['rise'] * 1e15:.3f}/{caps['kit']['fall'] * 1e15:.3f} fF, "
+                     f"ours {caps['ours']['rise'] * 1e15:.3f}/{caps['ours']['fall'] * 1e15:.3f} fF")
     return "\n".join(lines)
 
 
