@@ -13,7 +13,7 @@ $(BIN)/hover-bus: pyproject.toml
 	touch $@
 
 extract: $(BIN)/hover-bus
-	signoff extract signoff/$(KIT).toml
+	$(BIN)/python -m hover_bus.extract --kit $(KIT)
 
 # grids refined afresh, then committed under tests/cases/grids
 lib: $(BIN)/hover-bus extract

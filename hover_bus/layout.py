@@ -14,6 +14,10 @@ def extracted(cell):
     return EXTRACTED / f"{cell}.spice"
 
 
+def extract_logs(kit):
+    return BUILD / "extract" / kit
+
+
 def grid(kit, corner, short):
     return GRIDS / kit / corner / f"{short}.json"
 
