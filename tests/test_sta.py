@@ -301,3 +301,37 @@ def test_case2_zero_transition_reaches_min_slew(edge):
     table = liberty_table(liberty, "rbuf", "A", "combinational", f"cell_{edge}")
     assert close(seen.delay.table, table.lookup(0.0, seen.load))
     assert seen.delay.table < table.lookup(own.slew.table, seen.load) - 0.05
+
+
+# whole reports of case2.tcl against the committed case2_NAME.ok, which are made in tests/cases/sta by
+#   HOVER_BUS_LIBERTY=case2_NAME.lib sta -no_init -no_splash -threads 1 -exit case2.tcl > case2_NAME.ok
+
+def first_difference(expected, printed):
+    for number in range(max(len(expected), len(printed))):
+        want = expected[number] if number < len(expected) else "<end of report>"
+        got = printed[number] if number < len(printed) else "<end of report>"
+        if want != got:
+            return f"line {number + 1}:\n  expected {want!r}\n  printed  {got!r}"
+    return None
+
+
+@pytest.mark.parametrize("name", ["copy", "zero", "none"])
+def test_case2_report(name):
+    # the library is named relative to the case folder, so the report holds no path and is compared whole
+    printed = sta.run(CASES / "case2.tcl", {"HOVER_BUS_LIBERTY": f"case2_{name}.lib"}, CASES)
+    expected = (CASES / f"case2_{name}.ok").read_text()
+    difference = first_difference(expected.splitlines(), printed.splitlines())
+    assert difference is None, f"case2_{name}.ok differs at {difference}"
+
+
+@pytest.mark.parametrize("change, line", [
+    (lambda lines: [line.replace("0.1713", "0.0713") for line in lines], 68),
+    (lambda lines: lines[:100], 101),
+    (lambda lines: lines + ["stray"], 166),
+    (lambda lines: lines[1:], 1),
+], ids=["number", "cut", "extra line", "shifted"])
+def test_case2_report_difference_is_shown(change, line):
+    expected = (CASES / "case2_copy.ok").read_text().splitlines()
+    difference = first_difference(expected, change(expected))
+    assert difference.startswith(f"line {line}:\n")
+    assert first_difference(expected, list(expected)) is None

@@ -1,3 +1,6 @@
+# OpenSTA 3.1.0 takes a disable arc's zero transition into the min slew of Z, so the receiver's min delay comes out short
+# case2_copy.lib carries the enable arc's transition on the disable arc instead
+
 read_liberty $env(HOVER_BUS_LIBERTY)
 read_verilog [file join [file dirname [info script]] case2.v]
 link_design case2
