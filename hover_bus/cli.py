@@ -1,12 +1,12 @@
 import argparse
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 from . import cells as cellmod
 from . import characterise
+from . import extract as extraction
 from . import kit as kitmod
 from . import liberty
 from . import layout
@@ -19,19 +19,7 @@ class CommandError(HoverBusError):
 
 
 def extract(kit, shorts):
-    names = [cellmod.cell(kit, short).name for short in shorts]
-    missing = [name for name in names if not layout.extracted(name).is_file()]
-    if not missing:
-        return
-    config = layout.signoff_config(kit)
-    command = ["signoff", "extract", str(config.relative_to(layout.ROOT)), *missing]
-    print("extract:", " ".join(command), file=sys.stderr)
-    done = subprocess.run(command, cwd=layout.ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CommandError(f"signoff extract failed ({done.returncode}):\n{done.stdout}{done.stderr}")
-    for name in missing:
-        if not layout.extracted(name).is_file():
-            raise CommandError(f"signoff extract wrote no netlist for {name}:\n{done.stdout}{done.stderr}")
+    extraction.extract(kit, [cellmod.cell(kit, short).name for short in shorts])
 
 
 def _split(text):
