@@ -2,10 +2,9 @@ import sys
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
+from hover_bus import liberty
 from hover_bus.checks import sta
-from hover_bus.tables import Table
 
 pytestmark = pytest.mark.sta
 
@@ -19,38 +18,16 @@ REL = 1e-5
 
 
 def close(printed, expected):
-    return printed == pytest.approx(expected, rel=REL, abs=1e-8)
+    # figures are in seconds and farads, so the absolute term stands for 1e-8 of a ns or pF
+    return printed == pytest.approx(expected, rel=REL, abs=1e-20)
 
 
 def liberty_table(path, cell, related, timing_type, group):
-    library = parse_liberty(Path(path).read_text())
-
-    def floats(text):
-        return [float(value) for value in str(text).strip('"').replace("\\", "").split(",") if value.strip()]
-
-    for cell_group in library.get_groups("cell"):
-        if str(cell_group.args[0]).strip('"') != cell:
-            continue
-        for pin in cell_group.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if str(timing["related_pin"]).strip('"') != related:
-                    continue
-                if str(timing["timing_type"]).strip('"') != timing_type:
-                    continue
-                for table in timing.get_groups(group):
-                    return Table(floats(table["index_1"][0]), floats(table["index_2"][0]),
-                                 [floats(row) for row in table["values"]])
-    raise LookupError(f"{path}: no {group} of {cell} from {related} ({timing_type})")
+    return liberty.read_library(path)[cell]["Z" if cell == "tbuf" else "X"].tables[(timing_type, related, group)]
 
 
 def pin_capacitance(path, cell, pin_name, edge):
-    library = parse_liberty(Path(path).read_text())
-    for cell_group in library.get_groups("cell"):
-        if str(cell_group.args[0]).strip('"') == cell:
-            for pin in cell_group.get_groups("pin"):
-                if str(pin.args[0]).strip('"') == pin_name:
-                    return float(pin[f"{edge}_capacitance"])
-    raise LookupError(f"{path}: no pin {pin_name} on {cell}")
+    return liberty.read_library(path)[cell][pin_name].capacitance[edge]
 
 
 def fake_sta(tmp_path, body):
@@ -147,8 +124,8 @@ def test_read_sta_stderr(tmp_path):
 
 # interpolation against OpenSTA
 
-SLEW = 0.21
-LOAD = 0.043
+SLEW = 0.21e-9
+LOAD = 0.043e-12
 
 
 @pytest.mark.parametrize("related, timing_type, edge", [
@@ -267,8 +244,8 @@ def test_parse_rejects_short_row(report):
 
 # issue 5, case 2: the disable arc's transition and the min slew of Z
 
-BUS_SLEW = 0.1
-BUS_LOAD = 0.025
+BUS_SLEW = 0.1e-9
+BUS_LOAD = 0.025e-12
 
 
 def case2(name, from_pin, to_pin):
@@ -296,11 +273,11 @@ def test_case2_zero_transition_reaches_min_slew(edge):
     own = sta.pick(driver, edge)
     seen = sta.pick(receiver, edge)
 
-    assert own.slew.table > 0.4
+    assert own.slew.table > 0.4e-9
     assert seen.input_slew == 0.0
     table = liberty_table(liberty, "rbuf", "A", "combinational", f"cell_{edge}")
     assert close(seen.delay.table, table.lookup(0.0, seen.load))
-    assert seen.delay.table < table.lookup(own.slew.table, seen.load) - 0.05
+    assert seen.delay.table < table.lookup(own.slew.table, seen.load) - 0.05e-9
 
 
 # whole reports of case2.tcl against the committed case2_NAME.ok, which are made in tests/cases/sta by

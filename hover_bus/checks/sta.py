@@ -24,6 +24,11 @@ ARC_KIND = {
 }
 AXIS_NAMES = ("input_net_transition", "total_output_net_capacitance")
 
+# dcalc.tcl sets the report units to ns and pF, and every figure is read into seconds and farads
+TIME = 1e-9
+CAPACITANCE = 1e-12
+AXIS_UNITS = {"input_net_transition": TIME, "total_output_net_capacitance": CAPACITANCE}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -170,7 +175,7 @@ def _number(text, where):
 def _lookup(lines, result_name):
     first = lines.peek()
     if first is not None and first.startswith("Table value constant"):
-        table = _number(lines.take(rf"Table value constant = ({NUMBER})", "a constant table").group(1), "a constant")
+        table = _number(lines.take(rf"Table value constant = ({NUMBER})", "a constant table").group(1), "a constant") * TIME
         axes = {}
         constant = True
     else:
@@ -180,7 +185,7 @@ def _lookup(lines, result_name):
             name = match.group(1)
             if name not in AXIS_NAMES or name in axes:
                 raise StaError(f"report_dcalc line {lines.position}: unexpected table axis {name}")
-            axes[name] = _number(match.group(2), name)
+            axes[name] = _number(match.group(2), name) * AXIS_UNITS[name]
         columns = lines.take(rf"\|((?:\s+{NUMBER})+)", "the table's column index").group(1).split()
         lines.take(r"v\s+-+", "the table's ruling")
         rows = 0
@@ -191,14 +196,14 @@ def _lookup(lines, result_name):
             rows += 1
         if rows == 0:
             raise StaError(f"report_dcalc line {lines.position + 1}: table without rows")
-        table = _number(lines.take(rf"Table value = ({NUMBER})", "the table value").group(1), "the table value")
+        table = _number(lines.take(rf"Table value = ({NUMBER})", "the table value").group(1), "the table value") * TIME
         constant = False
 
     # printed only when the library has operating conditions
     scale = 1.0
     if (lines.peek() or "").startswith("PVT scale factor"):
         scale = _number(lines.take(rf"PVT scale factor = ({NUMBER})", "the PVT scale factor").group(1), "the scale")
-    result = _number(lines.take(rf"{result_name} = ({NUMBER})", result_name).group(1), result_name)
+    result = _number(lines.take(rf"{result_name} = ({NUMBER})", result_name).group(1), result_name) * TIME
     return Lookup(table, result, axes, constant, scale)
 
 
@@ -239,7 +244,7 @@ def parse_dcalc(text):
     return arcs
 
 
-def report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew_ns, load_pf, min_max="max",
+def report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew, load, min_max="max",
                       executable=EXECUTABLE):
     """report_dcalc between two pins of a design, with every input port ramped and every output loaded."""
     if min_max not in MIN_MAX:
@@ -253,8 +258,8 @@ def report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew_ns, lo
         "HOVER_BUS_TOP": top,
         "HOVER_BUS_FROM": from_pin,
         "HOVER_BUS_TO": to_pin,
-        "HOVER_BUS_SLEW": repr(float(input_slew_ns)),
-        "HOVER_BUS_LOAD": repr(float(load_pf)),
+        "HOVER_BUS_SLEW": repr(float(input_slew) / TIME),
+        "HOVER_BUS_LOAD": repr(float(load) / CAPACITANCE),
         "HOVER_BUS_MIN_MAX": min_max,
     }
     with tempfile.TemporaryDirectory(prefix="hover_bus_sta_") as folder:
@@ -271,9 +276,9 @@ def report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew_ns, lo
     return "\n".join(lines[start + 1:end])
 
 
-def report_dcalc(liberty, verilog, top, from_pin, to_pin, input_slew_ns, load_pf, min_max="max",
+def report_dcalc(liberty, verilog, top, from_pin, to_pin, input_slew, load, min_max="max",
                  executable=EXECUTABLE):
-    return parse_dcalc(report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew_ns, load_pf, min_max,
+    return parse_dcalc(report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew, load, min_max,
                                          executable))
 
 
@@ -287,7 +292,7 @@ def pick(arcs, edge, kind=None):
     return chosen[0]
 
 
-def dcalc(liberty, cell, from_pin, to_pin, input_slew_ns, load_pf, edge, kind=None, min_max="max",
+def dcalc(liberty, cell, from_pin, to_pin, input_slew, load, edge, kind=None, min_max="max",
           executable=EXECUTABLE):
     """The arc from_pin to to_pin that ends on edge, in a design of one instance of the cell."""
     for name in (cell, from_pin, to_pin):
@@ -306,7 +311,7 @@ def dcalc(liberty, cell, from_pin, to_pin, input_slew_ns, load_pf, edge, kind=No
     with tempfile.TemporaryDirectory(prefix="hover_bus_dcalc_") as folder:
         verilog = Path(folder) / "dcalc.v"
         verilog.write_text(netlist)
-        arcs = report_dcalc(liberty, verilog, "dcalc", f"u1/{from_pin}", f"u1/{to_pin}", input_slew_ns, load_pf,
+        arcs = report_dcalc(liberty, verilog, "dcalc", f"u1/{from_pin}", f"u1/{to_pin}", input_slew, load,
                             min_max, executable)
     return pick(arcs, edge, kind)
 
