@@ -6,8 +6,6 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import layout, tables
 from .errors import HoverBusError
 
@@ -189,7 +187,10 @@ def header(kit):
     path = liberty_path(kit, HEADER_CORNER)
     if not path.is_file():
         raise KitError(f"{path} is missing")
-    library = parse_liberty(header_text(path))
+    # imported here, because the Liberty module reads its units from this one
+    from . import liberty
+
+    library = liberty.parse(header_text(path), path)
     load_unit = library.get("capacitive_load_unit")
     if not isinstance(load_unit, list) or len(load_unit) != 2:
         raise KitError(f"{path}: capacitive_load_unit is not (number, unit): {load_unit!r}")

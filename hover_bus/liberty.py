@@ -281,6 +281,9 @@ class Pin:
     direction: str
     capacitance: dict
     max_capacitance: float | None
+    function: str | None = None
+    three_state: str | None = None
+    senses: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
 
 
@@ -334,10 +337,12 @@ def _pin(group, where):
         value = _scalar(group, f"{edge}_capacitance", where, CAPACITANCE)
         # a pin without rise_capacitance or fall_capacitance takes its capacitance, as Liberty defines
         edges[edge] = capacitance if value is None else value
-    pin = Pin(name, _strip(group["direction"] or ""), edges, _scalar(group, "max_capacitance", where, CAPACITANCE))
+    pin = Pin(name, _strip(group["direction"] or ""), edges, _scalar(group, "max_capacitance", where, CAPACITANCE),
+              *(None if group[key] is None else _strip(group[key]) for key in ("function", "three_state")))
     for timing in group.get_groups("timing"):
         timing_type = _strip(timing["timing_type"] or "combinational")
         related = _strip(timing["related_pin"])
+        pin.senses[(timing_type, related)] = _strip(timing["timing_sense"] or "")
         for table in timing.groups:
             if table.group_name not in TABLE_GROUPS or _strip(table.args[0]) == "scalar":
                 continue

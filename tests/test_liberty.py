@@ -2,7 +2,6 @@ import re
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
 from hover_bus import liberty
 from hover_bus.checks import shift
@@ -105,15 +104,10 @@ def test_shift_check_catches_an_unshifted_index(written):
 
 
 def test_senses_types_and_three_state(written):
-    text = written["delivered"].read_text()
-    library = parse_liberty(text)
-    cell = next(cell for cell in library.get_groups("cell") if "einvp_2" in str(cell.args[0]))
-    z = next(pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "Z")
-    assert str(z["three_state"]).strip('"') == "!TE"
-    assert str(z["function"]).strip('"') == "!A"
-    found = {(str(t["timing_type"]).strip('"'), str(t["timing_sense"]).strip('"')) for t in z.get_groups("timing")}
-    assert found == {("combinational", "negative_unate"), ("three_state_enable", "positive_unate"),
-                     ("three_state_disable", "negative_unate")}
+    z = liberty.read_library(written["delivered"])["sky130_fd_sc_hd__einvp_2"]["Z"]
+    assert (z.three_state, z.function) == ("!TE", "!A")
+    assert z.senses == {("combinational", "A"): "negative_unate", ("three_state_enable", "TE"): "positive_unate",
+                        ("three_state_disable", "TE"): "negative_unate"}
 
 
 def test_disable_table_repeats_along_the_load_index(written):
