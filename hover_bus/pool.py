@@ -18,6 +18,7 @@ from .errors import HoverBusError
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence", re.I)
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DIRECTIVE = re.compile(r"""\s*\.(include|inc|lib)\b\s*("[^"]*"|'[^']*'|[^\s"']+)?\s*(\S+)?""", re.I)
 
@@ -38,20 +39,29 @@ class JobError(HoverBusError):
 _scans = {}
 
 
+def _directive(line):
+    match = DIRECTIVE.match(line)
+
+    # a bare ".lib name" opens a section, only ".lib file name" reads a file
+    if match and match[2] and (match[1].lower() != "lib" or match[3]):
+        return match
+    return None
+
+
 def _references(text, folder):
     references = []
     for line in text.splitlines():
-        match = DIRECTIVE.match(line)
-
-        # a bare ".lib name" opens a section, only ".lib file name" reads a file
-        if match and match[2] and (match[1].lower() != "lib" or match[3]):
-            path = match[2].strip("\"'")
-            references.append(path if folder is None else os.path.join(folder, path))
+        match = _directive(line)
+        if match:
+            references.append(os.path.join(folder, match[2].strip("\"'")))
     return references
 
 
-def _scan(path):
-    status = os.stat(path)
+def _scan(path, parent, label):
+    try:
+        status = os.stat(path)
+    except FileNotFoundError:
+        raise JobError(f"{label}: missing include file {path} (from {parent})") from None
     memo = (path, status.st_size, status.st_mtime_ns)
     if memo not in _scans:
         with open(path, "rb") as file:
@@ -61,30 +71,36 @@ def _scan(path):
     return _scans[memo]
 
 
-def _included(job):
-    digests, seen = [], set()
+def _contents(job):
+    """Deck text with each include path replaced by its file's digest, and the digests of every file read."""
+    text, pending = [], []
 
-    # a relative include in the deck would resolve against the run folder, not the caller's
-    pending = []
-    for path in _references(job.deck, None):
-        if not os.path.isabs(path):
-            raise JobError(f"{job.label}: include path must be absolute: {path}")
-        pending.append((path, "deck"))
+    # digests stand in for the paths, because a copy of the tree in another folder must hit the same entries
+    for line in job.deck.splitlines(keepends=True):
+        match = _directive(line)
+        if match:
+            path = match[2].strip("\"'")
+
+            # a relative include in the deck would resolve against the run folder, not the caller's
+            if not os.path.isabs(path):
+                raise JobError(f"{job.label}: include path must be absolute: {path}")
+            digest, _ = _scan(path, "deck", job.label)
+            line = line[:match.start(2)] + digest + line[match.end(2):]
+            pending.append((path, "deck"))
+        text.append(line)
 
     # ngspice reads the includes of every .lib section, not only the selected one
+    digests, seen = [], set()
     while pending:
         path, parent = pending.pop(0)
         path = os.path.normpath(path)
         if path in seen:
             continue
         seen.add(path)
-        try:
-            digest, references = _scan(path)
-        except FileNotFoundError:
-            raise JobError(f"{job.label}: missing include file {path} (from {parent})") from None
+        digest, references = _scan(path, parent, job.label)
         digests.append(digest)
         pending += [(target, path) for target in references]
-    return digests
+    return "".join(text), digests
 
 
 # worker side
@@ -176,10 +192,12 @@ class Pool:
 
     def _key(self, job):
         digest = hashlib.sha256()
-        for part in (job.deck, *_included(job), SPICEINIT, self.version):
+        text, digests = _contents(job)
+        for part in (text, *digests, SPICEINIT, self.version):
             digest.update(part.encode() + b"\0")
         return digest.hexdigest()
 
+    # cache entries
     def _entry_path(self, key):
         return os.path.join(self.cache_dir, key[:2], f"{key}.json")
 
@@ -239,6 +257,7 @@ class Pool:
         self._count("cache_hits", cached)
         advance(cached)
 
+        # ngspice for the rest
         missing = [key for key in first if key not in results]
         failure = None
         if missing:
@@ -270,6 +289,7 @@ class Pool:
                 if self.executor is None:
                     executor.shutdown(wait=True)
 
+        # totals
         self._count("jobs", total)
         self._count("wall_seconds", time.perf_counter() - start)
         if failure:
@@ -278,7 +298,7 @@ class Pool:
             self._report(done, total, cached)
         return [{name: results[key][name] for name in job.expect} for key, job in zip(keys, jobs)]
 
-    # run can be called from several threads at once, sharing one executor
+    # counters shared by concurrent runs
     def _count(self, name, amount):
         with self.lock:
             self.stats[name] += amount

@@ -1,12 +1,15 @@
+import dataclasses
 import io
 import json
 import os
 import shutil
+import subprocess
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from hover_bus import cells, characterise, layout, measure, pool as poolmod
 from hover_bus.pool import SPICEINIT, Job, JobError, Pool
 
 pytestmark = pytest.mark.ngspice
@@ -106,6 +109,68 @@ def test_nested_and_lib_includes_are_hashed(tmp_path):
 
     assert pool.stats["ngspice_runs"] == 1
     assert after["delay"] == pytest.approx(before["delay"] * 2, rel=0.05)
+
+
+# keys follow content, not the place of the tree
+
+def tree(folder, load="c1 out 0 10f\n"):
+    (folder / "models").mkdir(parents=True)
+    (folder / "models" / "corners.lib").write_text(".lib tt\n.include \"load.inc\"\n.endl\n")
+    (folder / "models" / "load.inc").write_text(load)
+    (folder / "top.inc").write_text("* lumped load\n.lib 'models/corners.lib' tt\n")
+    return folder
+
+
+def tree_deck(folder, section="tt"):
+    return rc_deck(folder / "top.inc").replace(
+        "r1 in out 1k", f"r1 in out 1k\n.lib \"{folder / 'models' / 'corners.lib'}\" {section}")
+
+
+def key(tmp_path, deck, version="ngspice-45"):
+    pool = make_pool(tmp_path)
+    pool.version = version
+    return pool._key(Job(deck, ("delay",), "rc/tree"))
+
+
+def test_key_ignores_the_place_of_the_tree(tmp_path, monkeypatch):
+    first = tree(tmp_path / "first")
+    second = tree(tmp_path / "elsewhere" / "second")
+    same = key(tmp_path, tree_deck(first))
+    assert tree_deck(first) != tree_deck(second)
+    assert key(tmp_path, tree_deck(second)) == same
+
+    # every byte read, the deck's other text, the .spiceinit and the version still count
+    changed = tree(tmp_path / "changed", load="c1 out 0 11f\n")
+    assert key(tmp_path, tree_deck(changed)) != same
+    assert key(tmp_path, tree_deck(first, "ff")) != same
+    assert key(tmp_path, tree_deck(first).replace("1k", "2k")) != same
+    assert key(tmp_path, tree_deck(first), "ngspice-44") != same
+    monkeypatch.setattr(poolmod, "SPICEINIT", SPICEINIT + "set ngdebug\n")
+    assert key(tmp_path, tree_deck(first)) != same
+
+
+def test_second_clone_reuses_the_cache(tmp_path):
+    clone = tmp_path / "clone"
+    subprocess.run(["git", "clone", "--quiet", str(layout.ROOT), str(clone)], check=True)
+
+    # the netlist is extracted into every tree, so the clone gets a copy
+    setup = characterise.setup_for("hd", "ebufn_1", "tt_025C_1v80")
+    netlist = clone / setup.netlist.relative_to(layout.ROOT)
+    netlist.parent.mkdir(parents=True)
+    shutil.copyfile(setup.netlist, netlist)
+
+    arc = cells.arcs(setup.cell)[0]
+    here = measure.table_job(setup, arc, "rise", [(0.1, 0.005)])
+    there = measure.table_job(dataclasses.replace(setup, netlist=netlist), arc, "rise", [(0.1, 0.005)])
+    assert str(netlist) in there.deck and str(setup.netlist) not in there.deck
+
+    with ThreadPoolExecutor(2) as executor:
+        [first] = make_pool(tmp_path, executor).run([here])
+        shutil.copytree(tmp_path / "cache", clone / "build" / "cache")
+        pool = make_pool(clone / "build", executor)
+        assert pool.run([there]) == [first]
+
+    assert pool.stats["cache_hits"] == 1 and pool.stats["ngspice_runs"] == 0
 
 
 def test_duplicates_run_once(tmp_path, load):
