@@ -19,6 +19,12 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence", re.I)
 
+# cause lines only order the quote, and a warning worded like one never fails a run
+CAUSE = re.compile(
+    r"can't find model|unable to find definition of model|could not find a valid modelname|unknown subckt"
+    r"|could not find include file|unknown parameter|undefined parameter|expression err|no such vector"
+    r"|no such device|out of interval|trouble with node", re.I)
+QUOTED = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DIRECTIVE = re.compile(r"""\s*\.(include|inc|lib)\b\s*("[^"]*"|'[^']*'|[^\s"']+)?\s*(\S+)?""", re.I)
 
@@ -146,16 +152,36 @@ def _simulate(run_dir, deck, expect, label):
     with open(os.path.join(folder, "deck.out"), errors="replace") as file:
         lines = file.read().splitlines()
 
-    problems = [line.strip() for line in lines if FAILURE.search(line)]
+    # exit status, failure lines, results
+    quote = _quote(lines)
     if process.returncode:
         reason = f"ngspice exited with status {process.returncode}"
-    elif problems:
+    elif any(FAILURE.search(line) for line in lines):
         reason = "ngspice reported a failure"
     else:
         values, reason, problems = _parse(lines, expect)
+        quote = problems + quote
     if reason:
-        raise _failure(run_dir, folder, label, reason, problems)
+        raise _failure(run_dir, folder, label, reason, quote)
     return values, usage.ru_utime + usage.ru_stime
+
+
+def _quote(lines):
+    messages = []
+    for line in map(str.strip, lines):
+        if not line:
+            continue
+
+        # ngspice breaks many messages after a colon or "from line", and the next line completes them
+        if messages and re.search(r"(:|from line)$", messages[-1]):
+            messages[-1] += " " + line
+        else:
+            messages.append(line)
+
+    # causes first
+    causes = [message for message in messages if CAUSE.search(message)]
+    failures = [message for message in messages if FAILURE.search(message) and message not in causes]
+    return causes + failures
 
 
 def _failure(run_dir, folder, label, reason, problems):
@@ -164,7 +190,7 @@ def _failure(run_dir, folder, label, reason, problems):
     stem = os.path.join(failed, re.sub(r"[^\w.-]+", "_", label))
     shutil.copyfile(os.path.join(folder, "deck.sp"), stem + ".sp")
     shutil.copyfile(os.path.join(folder, "deck.out"), stem + ".out")
-    detail = "".join(f"\n  ngspice: {line}" for line in list(dict.fromkeys(problems))[:5])
+    detail = "".join(f"\n  ngspice: {line}" for line in list(dict.fromkeys(problems))[:QUOTED])
     return JobError(f"{label}: {reason}\n  deck: {stem}.sp\n  output: {stem}.out{detail}")
 
 

@@ -272,6 +272,43 @@ def test_no_operating_point(tmp_path):
     assert 'doAnalyses: OP:  Timestep too small; trouble with node "a"' in message
 
 
+def quoted(message):
+    return [line.removeprefix("  ngspice: ") for line in message.splitlines() if line.startswith("  ngspice: ")]
+
+
+@pytest.mark.parametrize("deck, causes", [
+    ("misspelt_model.sp", ("warning, can't find model 'nhc' from line m1 out in 0 0 nhc w=1u l=0.15u",
+                           "could not find a valid modelname")),
+    ("unknown_subckt.sp", ("Error: unknown subckt: x1 in out rc_stage",)),
+    ("unparsed_parameter.sp", ("Netlist line no. 2: Expression err: 10f*", "Netlist line no. 5: Undefined parameter [load]")),
+    ("unknown_meas_node.sp", ("Error: measure  m_delay  trig(TARG) : no such vector as 'v(output)'",)),
+])
+def test_failure_quotes_the_cause_first(tmp_path, deck, causes):
+    label = f"cause/{Path(deck).stem}"
+    job = Job((CASES / deck).read_text(), ("delay",), label)
+    with ThreadPoolExecutor(2) as executor, pytest.raises(JobError) as error:
+        make_pool(tmp_path, executor).run([job])
+
+    lines = quoted(check_failure(error, tmp_path, label))
+    assert lines[0] == causes[0] and len(lines) <= 4
+    assert all(cause in lines for cause in causes)
+
+
+def test_warnings_are_no_failure(tmp_path):
+    job = Job((CASES / "warnings.sp").read_text(), ("delay",), "rc/warnings")
+    with ThreadPoolExecutor(2) as executor:
+        [values] = make_pool(tmp_path, executor).run([job])
+
+    [output] = (tmp_path / "run").glob("worker-*/deck.out")
+    lines = output.read_text().splitlines()
+    for warning in ["Warning: Model issue on line 4 :", "unrecognized parameter (bogus) - ignored",
+                    "Warning : Nodeset on non-existent node - absent, ignored", "tran simulation interrupted"]:
+        assert warning in lines
+    assert poolmod._quote(lines) == []
+    assert values["delay"] == pytest.approx(6.93e-12, rel=0.1)
+    assert len(cache_entries(tmp_path)) == 1
+
+
 @pytest.mark.parametrize("prints, reason", [
     (MEASURE[:1], "missing result slew"),
     (MEASURE + MEASURE[1:], "slew printed twice"),

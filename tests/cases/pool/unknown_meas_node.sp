@@ -1,0 +1,10 @@
+rc step measured at a node that is not in the circuit
+v1 in 0 pulse(0 1.8 100p 10p 10p 2n 4n)
+r1 in out 1k
+c1 out 0 10f
+.control
+tran 0.1p 300p
+meas tran m_delay trig v(in) val=0.9 rise=1 targ v(output) val=0.9 rise=1
+echo "delay = $&m_delay"
+.endc
+.end
