@@ -280,7 +280,8 @@ def quoted(message):
     ("misspelt_model.sp", ("warning, can't find model 'nhc' from line m1 out in 0 0 nhc w=1u l=0.15u",
                            "could not find a valid modelname")),
     ("unknown_subckt.sp", ("Error: unknown subckt: x1 in out rc_stage",)),
-    ("unparsed_parameter.sp", ("Netlist line no. 2: Expression err: 10f*", "Netlist line no. 5: Undefined parameter [load]")),
+    ("unparsed_parameter.sp", ("Netlist line no. 2: Expression err: 10f*",
+                               "Netlist line no. 5: Undefined parameter [load]")),
     ("unknown_meas_node.sp", ("Error: measure  m_delay  trig(TARG) : no such vector as 'v(output)'",)),
 ])
 def test_failure_quotes_the_cause_first(tmp_path, deck, causes):
