@@ -279,6 +279,8 @@ def quoted(message):
 @pytest.mark.parametrize("deck, causes", [
     ("misspelt_model.sp", ("warning, can't find model 'nhc' from line m1 out in 0 0 nhc w=1u l=0.15u",
                            "could not find a valid modelname")),
+    ("misspelt_switch.sp", ("warning, can't find model 'swhodl' from line shold out hold holding 0 swhodl",
+                            "Unable to find definition of model swhodl")),
     ("unknown_subckt.sp", ("Error: unknown subckt: x1 in out rc_stage",)),
     ("unparsed_parameter.sp", ("Netlist line no. 2: Expression err: 10f*",
                                "Netlist line no. 5: Undefined parameter [load]")),
