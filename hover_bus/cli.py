@@ -99,7 +99,8 @@ UNSEEN_MISS = "left out (unseen point past the bound)"
 
 def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, workers):
     work = [(corner, short) for corner in corners for short in shorts]
-    pools = {item: Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor) for item in work}
+    pools = {item: Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor, name=f"{kit} {item[1]} {item[0]}")
+             for item in work}
     done = []
 
     def one(item):

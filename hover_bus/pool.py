@@ -195,12 +195,13 @@ def _failure(run_dir, folder, label, reason, problems):
 
 
 class Pool:
-    def __init__(self, cache_dir, run_dir, workers=None, executor=None, progress=sys.stderr):
+    def __init__(self, cache_dir, run_dir, workers=None, executor=None, progress=sys.stderr, name=""):
         self.cache_dir = os.path.abspath(cache_dir)
         self.run_dir = os.path.abspath(run_dir)
         self.executor = executor
         self.workers = workers or getattr(executor, "_max_workers", None) or len(os.sched_getaffinity(0))
         self.progress = progress
+        self.name = name
         self.version = None
         self.lock = threading.Lock()
         self.stats = {"jobs": 0, "cache_hits": 0, "ngspice_runs": 0,
@@ -330,5 +331,6 @@ class Pool:
             self.stats[name] += amount
 
     def _report(self, done, total, cached):
-        line = f"pool: {done}/{total} jobs, {cached} cached, {self.workers} workers"
+        where = f" {self.name}" if self.name else ""
+        line = f"pool{where}: {done}/{total} jobs, {cached} cached, {self.workers} workers"
         print(line, file=self.progress, flush=True)

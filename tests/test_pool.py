@@ -252,6 +252,17 @@ def test_progress_lines(tmp_path, load):
     assert progress.getvalue().splitlines() == expected
 
 
+def test_progress_lines_name_their_cell_and_corner(tmp_path, load):
+    jobs = [Job(rc_deck(load, (f'echo "delay = {index}"',)), ("delay",), f"rc/copy {index}") for index in range(20)]
+    progress = io.StringIO()
+    with ThreadPoolExecutor(2) as executor:
+        Pool(tmp_path / "cache", tmp_path / "run", executor=executor, progress=progress,
+             name="hd ebufn_1 tt_025C_1v80").run(jobs)
+    lines = progress.getvalue().splitlines()
+    assert lines and all(line.startswith("pool hd ebufn_1 tt_025C_1v80: ") for line in lines)
+    assert lines[-1] == "pool hd ebufn_1 tt_025C_1v80: 20/20 jobs, 0 cached, 2 workers"
+
+
 # failures
 
 def check_failure(error, tmp_path, label):
