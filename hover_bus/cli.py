@@ -22,6 +22,10 @@ def extract(kit, shorts):
     extraction.extract(kit, [cellmod.cell(kit, short).name for short in shorts])
 
 
+def shown(path):
+    return path.relative_to(layout.ROOT) if path.is_relative_to(layout.ROOT) else path
+
+
 def _split(text):
     return [item for item in (text or "").split(",") if item]
 
@@ -162,12 +166,12 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
                 liberty.write_text(path, texts[(corner, "delivered")])
             else:
                 liberty.write_library(path, kit, corner, delivered, variant=variant, omit=leave_out)
-            libraries.append({"corner": corner, "variant": variant, "path": str(path.relative_to(layout.ROOT)),
+            libraries.append({"corner": corner, "variant": variant, "path": str(shown(path)),
                               "cells": [result["cell"] for result in delivered]})
         path = layout.left_out(kit, corner)
         if groups[corner]["left_out"]:
             liberty.write_text(path, texts[(corner, "left_out")])
-            libraries.append({"corner": corner, "variant": "left_out", "path": str(path.relative_to(layout.ROOT)),
+            libraries.append({"corner": corner, "variant": "left_out", "path": str(shown(path)),
                               "cells": [result["cell"] for result in groups[corner]["left_out"]]})
         elif path.exists():
             path.unlink()
@@ -204,8 +208,8 @@ def print_table(arcs, rows, bound, kit):
             figures = (f"{counts[key]:6d} {row['error_pct']:+7.2f} {error:+8.2f} {row['allowed'] * 1e12:6.2f} "
                        f"{row['quantity'] + ' ' + row['edge']:16} {row['slew'] * 1e12:8.1f} {row['load_ext'] * 1e15:8.3f}")
         print(f"{arc['cell']:26} {arc['corner']:13} {arc['timing_type']:19} {figures}  {arc['status']}")
-    print(f"bound: {bound.pct:g}% or {bound.floor * 1e12:g} ps, whichever is larger ({layout.limits(kit).relative_to(layout.ROOT)});"
-          f" load is the external capacitor; every unseen point: {layout.unseen(kit).relative_to(layout.ROOT)}")
+    print(f"bound: {bound.pct:g}% or {bound.floor * 1e12:g} ps, whichever is larger ({shown(layout.limits(kit))});"
+          f" load is the external capacitor; every unseen point: {shown(layout.unseen(kit))}")
 
 
 def print_capacitances(results):
