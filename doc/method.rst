@@ -1,0 +1,471 @@
+Method manual
+=============
+
+hover-bus characterises the kit's tri-state drivers in ngspice 45. Every entry
+of a written table is the result of a transient run of a SPICE deck on the
+cell's extracted netlist with the corner's device models. The kit's Liberty
+supplies only the header conventions, and it is the reference that the written
+tables are compared with. Each cell has three timing groups on Z and a
+capacitance on every pin. Each quantity is measured by a deck made for it on a
+grid of input slews and external loads. The grid is refined until bilinear
+interpolation holds between its points, and the written tables are then
+checked at points that the grid never saw.
+
+Cells and arcs
+--------------
+
+Every cell drives Z from A and releases it through an enable pin. Senses are
+derived from the ``function`` and ``three_state`` expressions and are never
+typed per cell. The A arc takes the unateness of ``function`` in A.
+``three_state`` is true when Z is off, so the disable arc takes the unateness
+of ``three_state`` in the enable pin and the enable arc takes the opposite
+sense. The enabled level of the enable pin is the one at which ``three_state``
+is false.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - enable pin
+     - ``function``
+     - ``three_state``
+     - ``combinational``
+     - ``three_state_enable``
+     - ``three_state_disable``
+   * - sky130_fd_sc_hd__ebufn_1
+     - TE_B
+     - A
+     - TE_B
+     - positive_unate
+     - negative_unate
+     - positive_unate
+   * - sky130_fd_sc_hd__einvp_2
+     - TE
+     - !A
+     - !TE
+     - negative_unate
+     - positive_unate
+     - negative_unate
+
+The edge of a table is the edge of Z. For the tri-state groups it names the
+level that Z leaves or reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing group
+     - ``cell_rise`` and ``rise_transition``
+     - ``cell_fall`` and ``fall_transition``
+   * - ``combinational``
+     - Z rises
+     - Z falls
+   * - ``three_state_enable``
+     - Z goes from high impedance to 1
+     - Z goes from high impedance to 0
+   * - ``three_state_disable``
+     - Z goes from 0 to high impedance
+     - Z goes from 1 to high impedance
+
+OpenSTA reads the disable groups the same way. Its ``report_dcalc`` prints the
+0 to Z edge (``0Z``) with the ``cell_rise`` table and the 1 to Z edge (``1Z``)
+with the ``cell_fall`` table.
+
+Conventions
+-----------
+
+Thresholds and units
+~~~~~~~~~~~~~~~~~~~~
+
+Thresholds, slew derate, units and ``default_max_transition`` are read from
+the header of the kit's Liberty at tt_025C_1v80 and are used at every corner.
+A written library repeats them. The hd kit gives these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - hd
+   * - delay threshold, input and output, both edges
+     - 50%
+   * - slew thresholds, both edges
+     - 20% and 80%
+   * - ``slew_derate_from_library``
+     - 1.0
+   * - ``default_max_transition``
+     - 1.5 ns
+   * - units
+     - ns, pF, V
+
+Reading the header fails when the input and output delay thresholds differ or
+when the units are other than these. The corner's process section, supply
+voltage and temperature come from the locked corners in
+``signoff/hd.limits.toml``.
+
+Input ramp, delay and transition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every input is an ideal straight ramp between the rails. An index slew ``s``
+is a ramp whose full swing lasts ``s * derate / (upper - lower)``, with the
+slew thresholds ``upper`` and ``lower`` as fractions of the swing, so that its
+time between the slew thresholds is ``s`` times the derate. The input edge
+begins 0.2 ns into the run.
+
+A delay runs from the input's first crossing of the delay threshold to the
+output's first crossing of it on the measured edge. A measured transition is
+the time between the output's first crossings of the two slew thresholds,
+divided by the derate.
+
+Load index
+~~~~~~~~~~
+
+The load index of every Z table is ``total_output_net_capacitance``. It
+includes the pin's own Z capacitance, because OpenSTA adds every pin
+capacitance on a net to the load of each driver, the driver's own included. An
+entry at index ``C`` is therefore simulated with an external capacitor of ``C
+- Cz``, where ``Cz`` is the written ``rise_capacitance`` of Z for rising
+tables and its ``fall_capacitance`` for falling ones. Grids are built in
+external load, and each table's loads are shifted by the ``Cz`` of its edge
+when the table is written. The first external load is 0.5 fF.
+
+The raw variant of a library is written from the same measurements with the
+external capacitor alone as its index and the same pin capacitances, and its
+header comment says so. signoff's logic, liberty and arcs checks run on it,
+because signoff loads a three-state output with the whole index. The delivered
+and raw variants differ by the index shift alone.
+
+Decks
+-----
+
+There is one deck template for each kind of run. A template is filled with the
+cell, the corner, the sources and the points of one job, and the filled deck
+is the job's whole input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ramped pin
+     - held by ideal sources
+     - on Z
+   * - combinational arc
+     - A
+     - enable pin at its enabled level
+     - external capacitor
+   * - enable arc
+     - enable pin
+     - A
+     - external capacitor, and a switch to the starting rail
+   * - disable arc
+     - enable pin
+     - A
+     - ideal source near the driven rail
+   * - pin capacitance
+     - the measured pin
+     - the other pins at one state
+     - first external load, or the ramp itself when Z is measured
+   * - second disable delay
+     - enable pin
+     - A
+     - ideal source near the driven rail, read through an ammeter
+   * - second pin capacitance
+     - the measured pin, by a constant current
+     - the other pins at one state
+     - as for pin capacitance
+   * - enable-start studies
+     - enable pin
+     - A
+     - a short pull to the starting rail, or signoff's sequence
+
+Every deck holds these cards in this order:
+
+#. A title line that names the kind of run, the cell, the pin and the corner.
+   SPICE reads the first line of a deck as its title and never as a card, so
+   the line is required.
+#. The ``.param`` lines of the corner's section of
+   ``libs.tech/combined/sky130.lib.spice`` and each model file of that section,
+   included one by one by absolute path. A ``.lib`` call is never used,
+   because ngspice then reads the files of every section of the library.
+#. The cell's extracted netlist, written by ``signoff extract`` from the kit's
+   layout.
+#. ``.temp`` at the corner's temperature.
+#. ``.option itl1=500 itl2=200 itl4=100``. The iteration limits bound a run by
+   count, so a point that does not converge fails with ngspice's error.
+   Nothing limits a run by seconds.
+#. VPWR and VPB at the corner's supply voltage, and VGND and VNB at 0 V.
+#. The cell instance, with its ports in the netlist's order.
+#. The sources and load of the run.
+#. A ``.control`` section that runs one transient analysis for each point,
+   alters the input source and the load between points, and prints each
+   result as a ``name = value`` line.
+
+A transient analysis uses a step of 5 ps, which is also its largest step. Its
+stop time is rounded up to a whole 0.1 ns, because a stop time off the step
+grid leaves a last step that ngspice rejects as too small. An arc run stops 3
+ns plus 0.12 ns per fF of external load after the ramp ends, and a disable run
+3 ns after it. A run that ends before the output crosses fails its measurement
+and never reads short.
+
+Every run folder holds a ``.spiceinit`` with these three lines::
+
+    set num_threads=1
+    set ng_nomodcheck
+    set ngbehavior=hsa
+
+Measurements
+------------
+
+Combinational arc
+~~~~~~~~~~~~~~~~~
+
+A ramps between the rails with the enable pin at its enabled level and the
+external capacitor on Z. The run starts from the operating point, so Z starts
+at the steady state of A's starting level. The edge of A that gives each edge
+of Z follows from the arc's sense. Delay and transition are read as in section
+Input ramp, delay and transition.
+
+Enable arc
+~~~~~~~~~~
+
+An enable run starts from the steady state of an idle bus. The driver is
+disabled, A is at the level that drives Z to the measured edge (for
+``cell_rise``, the level that gives Z = 1), and Z is held at the opposite
+rail. The hold is an ideal source behind a switch of 1 Ω that is closed from
+the operating point, so the floating stack nodes start at their leakage
+balance. The switch opens to 1e15 Ω over 1 ps, beginning 100 ps before the
+enable input begins to move. The enable pin then ramps to its enabled level
+with the external capacitor on Z. The delay runs from the enable pin's
+threshold crossing to that of Z, and the transition is that of Z.
+
+signoff starts its enable runs from Z driven, disabled and pulled to the
+starting rail. The difference between the two starts is measured in
+Enable-start gap at ss_125C_1v60.
+
+Disable arc
+~~~~~~~~~~~
+
+The driver is enabled, with A at the level that drives Z to the rail that it
+will release (Z = 0 for ``cell_rise``, Z = 1 for ``cell_fall``). An ideal
+voltage source holds Z at 10% of the swing away from that rail, so the driver
+drives current into the source as it would into another driver that fights it.
+The source's current at the instant the enable input begins to move is the
+reference. The delay runs from the enable input's threshold crossing to the
+first instant after the edge begins at which the source's current has fallen
+to a tenth of the reference. A run whose source carries no current before the
+edge fails.
+
+No external capacitor is placed, because the source fixes Z and the delay does
+not depend on the load. The written ``cell_rise`` and ``cell_fall`` tables
+repeat each slew's delay along a load index of two points, the first index and
+the largest index of that edge.
+
+The arc's ``rise_transition`` and ``fall_transition`` are the enable arc's
+tables for the same edge of Z, on the enable arc's index. Z does not move when
+the driver lets go, but OpenSTA keeps one slew for each pin, edge and min or
+max, merged over every arc into the pin. A zero or missing transition would
+therefore set the min slew of Z to zero for paths from A as well, as shown in
+Issue 5, case 2: the disable arc's transition in min analysis.
+
+Negative disable delay
+^^^^^^^^^^^^^^^^^^^^^^
+
+A disable delay is negative when the driver lets go before the enable input
+reaches its delay threshold. This happens when the enable pin itself drives
+the gate of the device that cuts the driving path, and that device's current
+falls to a tenth while its gate is still short of the threshold. ebufn_1's 1
+to Z edge is such a case, because TE_B drives the gate of the pull-up pfet
+next to VPWR with no internal stage in between. At slow slews the delay then
+approaches minus the time that the ramp takes from the release voltage to the
+threshold, which grows with the slew. The definition's two methods agree
+within the bound of section Second disable delay, and the kit's table has the
+same sign at the same slews (Negative disable delay of ebufn_1). The negative
+entries are therefore not an artefact of the deck. They follow from the
+definition and the device, and the table is written as measured.
+
+OpenSTA 3.1.0 uses a disable arc as an ordinary timing arc (Negative disable
+delay of ebufn_1, section OpenSTA). It adds the arc's delay to the enable
+pin's arrival without clamping it at zero, and it propagates 0 to Z as a
+rising and 1 to Z as a falling edge of Z, with the arc's transition as the
+slew of Z, into everything behind Z. The arrival of each edge of Z is the
+latest over the A, enable and disable arcs in max analysis and the earliest in
+min analysis. A negative delay makes the disable arc less likely to set a max
+arrival. In min analysis a path from the enable pin through the 1 to Z arc
+reaches Z before the edge of the enable pin, and a hold check behind the bus
+sees that earlier arrival. This is on the safe side, and it matches the
+instant at which the driver stops driving.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+A pin capacitance is threshold charge. The other pins are held at one state by
+ideal sources, the circuit starts at its steady state, and the pin is driven
+by a straight ramp of 10 ns over the full swing, rising from 0 V and falling
+from the supply in separate runs. The charge that the source delivers between
+the starting rail and the delay threshold, divided by that voltage step, is
+the capacitance of the edge. The charge is integrated at every tenth of the
+swing, and the whole-swing charge is kept beside the threshold value in the
+results. The threshold value is read at half the swing, so the method requires
+a delay threshold of 50%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - states
+     - on Z
+     - written value
+   * - A
+     - enable pin at its enabled level
+     - first external load
+     - the one state
+   * - enable pin
+     - A low, and A high
+     - first external load
+     - largest over the states, for each edge
+   * - Z
+     - enable pin at its disabled level, with A low, and with A high
+     - the ramp
+     - largest over the states for each edge (max view)
+
+Both states of A let the enable pin switch Z, and A switches Z only with the
+driver enabled. ``capacitance`` is the larger of ``rise_capacitance`` and
+``fall_capacitance``. The least Z value over the states is kept in the results
+for the min view, which comes with later work.
+
+max_capacitance
+~~~~~~~~~~~~~~~
+
+The largest external load of a grid is the load at which the A to Z transition
+at the first slew (section Grids) reaches ``default_max_transition``. It is
+found for each edge of Z by secant steps on runs of the combinational deck, to
+within 0.5% of ``default_max_transition`` in at most 12 steps, and the smaller
+of the two edges' loads is taken. A search in which the transition does not
+grow with load fails. ``max_capacitance`` is that load plus the smaller of the
+written rise and fall capacitances of Z, which is the largest index that both
+edges' tables reach. The raw variant writes the load alone.
+
+Grids
+-----
+
+A grid starts at seven slews, log-spaced from the first slew of 10 ps to
+``default_max_transition``, by seven external loads, log-spaced from the first
+external load to the largest one. A deck measures one slew at up to eight
+loads.
+
+Each refinement round simulates the arithmetic midpoint of every interval of
+an axis at every grid value of the other axis. An interval whose midpoint
+misses bilinear interpolation of the grid by more than half the bound of the
+unseen-point check (2.5% or 1 ps, whichever is larger), in delay or in
+transition, is split at that midpoint, which joins the grid. Only the axis
+whose midpoint misses is split. Rounds repeat until every midpoint holds. An
+axis may grow to 24 points. A table that still misses when a split would pass
+that cap is left out of the written library with its arc, and ``make lib``
+names it.
+
+Interpolation follows OpenSTA. The interval is found as OpenSTA finds it, and
+a point beyond either end of an axis is extrapolated linearly from the edge
+interval.
+
+A disable table is measured at the first external load alone. It grows along
+the slew axis only and is judged on its delay alone, and a deck measures up to
+eight of its slews.
+
+``make lib`` refines every grid afresh and writes each converged grid, with
+its slews, external loads, largest external load and the generator that made
+it, to ``tests/cases/grids/KIT/CORNER/CELL.json``. ``make lib-ci``, which CI
+runs, simulates the committed grids as they stand, without midpoints, splits
+or a search for the largest load.
+
+Unseen-point check
+------------------
+
+Every table of every cell and corner, the left-out ones included, is checked
+against direct ngspice runs of the same decks at points that its grid never
+saw. Each table gets six points drawn with a fixed seed, the CRC-32 of its
+cell, corner, timing group and edge, and one point each in the last slew
+interval and the last load interval. Every coordinate lies between 20% and 80%
+of the way across its interval, so no point lies on a grid line. A disable
+table takes its points at the first external load and has no last-load point.
+
+Each point's delay and transition (the delay alone for a disable table) are
+compared with the written library's lookup at the same slew and at the
+external load plus the written Z capacitance of the edge. The bound is 5% or 2
+ps, whichever is larger. An arc that misses at any point is left out of both
+variants of the written library, and ``make lib`` names it.
+
+Second simulations
+------------------
+
+``make check`` measures the disable delay and the pin capacitances a second
+time at tt_025C_1v80 on every default cell, with separate decks and readings.
+Each second value must agree with the first within its bound. Wherever two
+first values could be swapped, such as the two edges of a pin, the two disable
+edges or the two states of A on Z, they must also differ by more than the sum
+of their bounds, so that a swap would be caught.
+
+Second disable delay
+~~~~~~~~~~~~~~~~~~~~
+
+The second deck holds Z with the same ideal source, read through a 0 V
+ammeter, ramps the enable pin with a piecewise-linear source from 0.3 ns, and
+prints the enable voltage and the hold current every 1 ps, with a largest time
+step of 1 ps, from 50 ps before the edge to 0.6 ns after the ramp. The states
+of A and the enable pin are derived again from ``function`` and
+``three_state``. The reference current is the last sample at or before the
+edge, and both crossings are found by linear interpolation between samples. It
+runs at an index slew of 100 ps for each edge, and the bound is 2% or 0.5 ps,
+whichever is larger.
+
+Second pin capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+The second deck holds the pin at its starting rail through a closed switch
+from the operating point, opens the switch at 0.2 ns and charges the pin with
+a constant current of 1 µA. The capacitance is that current times the time to
+reach the delay threshold, divided by the voltage step. It runs for each edge
+of A with the driver enabled, of the enable pin with A high, and of Z with the
+driver disabled in both states of A. The enable pin is checked with A high
+alone, because with A low the two edges of einvp_2's enable pin lie within
+each other's bounds and a swap would go unseen. The bound is 3% or 0.02 fF,
+whichever is larger. It is 3% because rising A and enable edges, and Z of
+einvp_2 with A low, reach the threshold on a knee of the charge curve, where a
+constant current and the 10 ns ramp differ by up to 2.5%.
+
+Job pool and cache
+------------------
+
+A job is one filled deck, the names of the values that it must print, and a
+label that names the cell, corner, arc, edge and points. The pool runs each
+job as one ngspice process in batch mode, at most ``-j`` at a time (by default
+the cores that the process may use). Each worker runs in a run folder of its
+own under ``build/runs/``, which holds the deck, ngspice's output and the
+``.spiceinit``. Identical jobs given together run once.
+
+A result is cached under ``build/cache/`` by the SHA-256 of these parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the key
+     - note
+   * - the deck's text
+     -
+   * - the bytes of every file that the deck includes
+     - followed through nested includes, and through every section of a file
+       read by ``.lib``, because ngspice reads them all
+   * - the text of the ``.spiceinit``
+     -
+   * - the version line of ``ngspice -v``
+     -
+
+Every include must be an absolute path, because a relative one would resolve
+against the run folder. An entry is written to a temporary file and renamed.
+Only a complete run is cached, one in which ngspice exited with status 0,
+printed no line that reports an error, an abort, a time step too small, a
+singular matrix or no convergence, and printed every expected value exactly
+once as a finite number. An entry that cannot be read is reported and the job
+runs again.
+
+A failed run is never given a value. Its deck and output are copied to
+``build/runs/failed/`` under the job's label, and the error names the label,
+the reason, both files and up to five of ngspice's lines. Runs already started
+then finish, no further job starts, and the first failure is raised.
