@@ -1,14 +1,13 @@
 Design review findings
 ======================
 
-The table below holds the findings R1 to R15 of the design review of the
-architecture. Each row gives the case that showed the fault, its severity, the
-fix taken into the design and the test or run of this repository that covers
-it. The figures in the failing cases are those of the design review. The last
-column gives the state of the first release, which characterises hd ebufn_1
-and einvp_2 at the three locked corners. Where a row says that the cover comes
-with later work, the rule stands in the architecture and applies from the
-start of that work.
+The table below holds the findings R1 to R15 of the design review. Each row
+gives the case that showed the fault, its severity, the fix taken into the
+design and the test or run of this repository that covers it. The figures in
+the failing cases are those of the design review. The last column gives the
+state of the first release, which characterises hd ebufn_1 and einvp_2 at the
+three locked corners. Where a row says that the cover comes with later work,
+the fix is a rule of that work and applies from its start.
 
 Findings
 --------
@@ -29,8 +28,7 @@ Findings
      - high
      - The load is every pin on the net as OpenSTA forms it, the enabling
        driver's own Z included.
-     - Comes with later work (bus calculator). The rule stands in the
-       architecture, section Bus delay.
+     - Comes with later work (bus calculator).
    * - R2
      - signoff loads a three-state output with the whole index, so the
        delivered library's arcs items on Z delay and slew miss by 10% to 49%.
@@ -55,8 +53,7 @@ Findings
      - Map with a techmap of ``$_TBUF_`` to ebufn and of ``$_NOT_`` to einvp
        with TE tied high, without ``abc``. The multiple-driver warning on the
        bus net is the one expected message.
-     - Comes with later work (Yosys mapping). The rule stands in the
-       architecture, section Verification.
+     - Comes with later work (Yosys mapping).
    * - R4
      - Z capacitance taken as whole-swing charge missed full-bus ngspice by
        -5.5% to +16.5% on two hd ebufn_1 at tt, and one enabled with seven
@@ -68,39 +65,41 @@ Findings
      - Z capacitance is threshold charge per edge and per state of A, from
        the steady state. Max and min views each carry their own index shift,
        and the calculator uses the charge curve of the case's A state.
-     - Threshold charge per edge and state of A and the max view are built,
-       with a second simulation of the Z charge in
-       ``hover_bus/checks/second.py``. The min view and the calculator part
-       come with later work. Their rules stand in the architecture, sections
-       Conventions and Bus delay.
+     - Threshold charge per edge and state of A and the max view are built
+       (Method manual, section Pin capacitance), with a second simulation of
+       the Z charge (Method manual, section Second pin capacitance). The min
+       view and the calculator part come with later work.
    * - R5
-     - The kit's Z index includes its own pin capacitance (2.26 fF on hd
-       ebufn_1) and the written index another value (3.47 fF in the first
-       plan). At equal index the tables are simulated 1.2 fF apart, worth
-       4.6% to 6.9% of median against the 10% bound.
+     - The kit's Z index includes its own pin capacitance (its value for hd
+       ebufn_1 is in Kit median at equal index and at equal external load)
+       and the written index another value (3.47 fF in the first plan). At
+       equal index the tables are simulated 1.2 fF apart, worth 4.6% to 6.9%
+       of median against the 10% bound.
      - medium
      - The project's histograms compare at equal external load. signoff's
        equal-index median is reported with the offset beside it, per kit and
        corner.
-     - ``hover_bus/checks/reference.py``, figures in
-       ``doc/results/kit_median.md``. With our threshold charge the offset is
-       larger than estimated: einvp_2 at tt misses at equal index (25.5%)
-       while it holds at equal external load (4.0%), so it is left out at tt
-       and listed in ``signoff/pending``.
+     - ``hover_bus/checks/reference.py``, with its figures in Kit median at
+       equal index and at equal external load. With the threshold charge of
+       this method the offset is larger than the review estimated. einvp_2 at
+       tt misses at equal index and holds at equal external load, so it is
+       left out at tt and listed in ``signoff/pending``.
    * - R6
      - hd ebufn_1 at ss_125C_1v60 with 0.5 fF, TE_B falling in 10 ps and A
        high gives 52.8 ps when held at the rail since the operating point and
        49.5 to 50.6 ps from a short pull, as signoff starts. The gap of 2.2
        to 3.3 ps is near the 2.5 ps allowance.
      - medium
-     - The idle-bus steady state is kept. The gap is measured per cell at
-       ss_125C_1v60 on the first two loads, and a raw-library item that
-       misses by it stands as a ``tool:`` row with the gap.
-     - ``hover_bus/checks/enable_start.py``, reported in
-       ``doc/results/enable_start_gap.md``, and the raw-library signoff run
-       in CI. One raw item misses (einvp_2, TE to Z falling, slew 466.5 ps,
-       2.919 fF) by a gap of 6.9 ps, which the project's deck reproduces
-       with signoff's start, and stands as a ``tool:`` row.
+     - The idle-bus steady state is kept (Method manual, section Enable arc).
+       The gap is measured per cell at ss_125C_1v60 on the first two loads,
+       and a raw-library item that misses by it stands as a ``tool:`` row
+       with the gap.
+     - ``hover_bus/checks/enable_start.py``, reported in Enable-start gap at
+       ss_125C_1v60, and the raw-library signoff run in CI. One raw item of
+       einvp_2 misses by the gap, which the project's deck reproduces with
+       signoff's start, and stands as a ``tool:`` row (Enable-start gap at
+       ss_125C_1v60, section signoff's own start at the raw item it
+       misses).
    * - R7
      - ngspice 45 takes a card without ``binunit`` as 1 (um), but the plan
        read any value other than 1 as metres, which gives about 2e10 instead
@@ -108,15 +107,14 @@ Findings
      - medium
      - A missing ``binunit`` is 1. Only an explicit other value selects
        metres.
-     - Comes with later work (device evaluator). The rule stands in the
-       architecture, section Device evaluator.
+     - Comes with later work (device evaluator).
    * - R8
      - An ngspice run whose operating point failed ran past 60 s, and the
        pool had no bound on a run.
      - medium
-     - Iteration limits (``itl1``, ``itl2``, ``itl4``) bound each run by
-       count, so a point that does not converge fails with ngspice's own
-       error. Nothing is limited by seconds.
+     - Iteration limits bound each run by count, so a point that does not
+       converge fails with ngspice's own error, and nothing is limited by
+       seconds (Method manual, section Decks).
      - ``test_no_operating_point`` in ``tests/test_pool.py``, in which a deck
        with no DC solution fails with its path and ngspice's message.
    * - R9
@@ -125,9 +123,10 @@ Findings
        beyond 2 ps). The grid converged at 16 by 19 after 646 runs, and hd
        einvn_8 also reached 12 at tt, ss_125C and ff_n40C.
      - high
-     - Only the axis whose own midpoint misses is split, up to 24 points an
-       axis. A table still missing at the cap leaves its arc out of the
-       library and stands in ``signoff/pending`` with its error.
+     - Only the axis whose own midpoint misses is split, up to a cap on the
+       points of an axis (Method manual, section Grids). A table still
+       missing at the cap leaves its arc out of the library and stands in
+       ``signoff/pending`` with its error.
      - The grid builder and its cap in ``hover_bus/tables.py``, tested on
        synthetic cases in ``tests/test_tables.py``. The two named cases are
        cells of later work.
@@ -141,10 +140,11 @@ Findings
        Converged grids are committed in ``tests/cases/grids/`` and CI
        simulates them without refinement. The CI sample is 6 cell-corners,
        and the budget is restated from counted runs.
-     - Model files one by one and committed grids are built. The timed CI
-       run (``.ci/run`` under ``taskset -c 0,1`` with an empty cache) comes
-       with later work, and its figures go in ``doc/results/ci_time.md``.
-       The budget stands in the architecture, section Budgets.
+     - Model files are included one by one (Method manual, section Decks),
+       and CI simulates the committed grids (Method manual, section Grids).
+       The timed CI run (``.ci/run`` under ``taskset -c 0,1`` with an empty
+       cache) and the budgets that it is held to are in CI time on two
+       cores.
    * - R11
      - The Z charge of hd ebufn_1 (A high, Z rising, tt) depends on where the
        floating stack node starts. It is 3.47 fF from the operating point,
@@ -153,8 +153,7 @@ Findings
      - medium
      - Deck and computation start floating nodes at one stated voltage, and
        the spread is reported beside the figure.
-     - Comes with later work (computed Z charge and the start study). The
-       rule stands in the architecture, section Device evaluator.
+     - Comes with later work (computed Z charge and the start study).
    * - R12
      - A 55 fF bus on hd ebufn_1 at ss_125C_1v60 lies beyond the driver's
        max_capacitance there (44.9 fF in the kit at ss_100C), so the lookup
@@ -163,16 +162,16 @@ Findings
      - A bus case keeps every enabling driver within its max_capacitance at
        each corner. A load beyond it is reported as an electrical violation,
        never as a delay.
-     - Comes with later work (bus calculator). The rule stands in the
-       architecture, section Bus delay.
+     - ``max_capacitance`` is written for every cell (Method manual,
+       section max_capacitance). The bus cases come with later work (bus
+       calculator).
    * - R13
      - hdll has no technology LEF with ``RPERSQ``, ``CPERSQDIST`` or
        ``EDGECAPACITANCE``, so an hdll bus case had no wire RC.
      - medium
      - Both kits take the wire RC from the technology LEF of the sky130hd
        platform, since they share the metal stack.
-     - Comes with later work (bus calculator). The rule stands in the
-       architecture, section Bus delay.
+     - Comes with later work (bus calculator).
    * - R14
      - The turnaround margin subtracted a disable delay (to the end of drive)
        from an enable delay (to the 50% crossing), two events that do not
@@ -180,15 +179,14 @@ Findings
      - medium
      - The contention window is measured in the full-bus handover run, by
        the rule of the first case below.
-     - Comes with later work (full-bus ngspice). The rule stands in the
-       architecture, section Bus delay.
+     - Comes with later work (full-bus ngspice).
    * - R15
      - The planted fault's device was named X0 of hd ebufn_1, which is an
        nfet in the kit's plain netlist and the Z pfet in the extracted one.
      - low
      - The device is named by its terminals in the extracted netlist.
-     - Comes with later work (device evaluator and its ``[[fault]]`` entry).
-       The rule stands in the architecture, section Verification.
+     - Comes with later work (device evaluator and its ``[[fault]]``
+       entry).
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -207,17 +205,18 @@ Cases from the second review of the plan
 #. A transition of 0 on the disable arcs sets the bus slew to 0 in the min
    analysis of OpenSTA.
    OpenSTA 3.1.0 takes the zero into the min slew of Z on both edges, so a
-   receiver behind the delivered tt ebufn_1 came out about 80 ps short in min
-   analysis.
+   receiver behind the delivered tt ebufn_1 came out short in min analysis
+   (Issue 5, case 2: the disable arc's transition in min analysis).
    State: fixed. Each disable arc now carries the enable arc's transition
-   table for the same edge of Z (``doc/results/issue5_case2.md``). Min paths
-   through a bus belong to the timed-path check, which stands in
+   table for the same edge of Z (Method manual, section Disable arc). Min
+   paths through a bus belong to the timed-path check, which stands in
    ``signoff/pending``.
 
 #. The driver that holds the bus cannot be in the A state that the bus checks
    require. For a rising edge an einvn_8 holds the bus low only with A high
-   (21.3 fF), while the min-view check needs A low (8.2 fF), a gap of
-   13.1 fF. The rule for the full-bus deck is that the holder's A first sets
-   the starting rail and, once the holder is disabled, moves to the state
-   that the check requires and settles before the new driver is enabled.
+   (its charge is in the first case), while the min-view check needs A low
+   (its charge is in R4), a gap of 13.1 fF. The rule for the full-bus deck is
+   that the holder's A first sets the starting rail and, once the holder is
+   disabled, moves to the state that the check requires and settles before
+   the new driver is enabled.
    State: not built yet. The case stands in ``signoff/pending``.
