@@ -97,7 +97,11 @@ A written library repeats them. The hd kit gives these values.
      - ns, pF, V
 
 Reading the header fails when the input and output delay thresholds differ or
-when the units are other than these. The corner's process section, supply
+when the units are other than these. Inside hover-bus every time is in
+seconds, every capacitance in farads and every charge in coulombs. Values are
+converted once where they are read (Liberty, OpenSTA reports and committed
+grids, all in ns and pF) and once where they are printed (tables in ps and fF,
+deck text in ns). The corner's process section, supply
 voltage and temperature come from the locked corners in
 ``signoff/hd.limits.toml``.
 
@@ -354,7 +358,7 @@ loads.
 Each refinement round simulates the arithmetic midpoint of every interval of
 an axis at every grid value of the other axis. An interval whose midpoint
 misses bilinear interpolation of the grid by more than half the bound of the
-unseen-point check (2.5% or 1 ps, whichever is larger), in delay or in
+unseen-point check, in delay or in
 transition, is split at that midpoint, which joins the grid. Only the axis
 whose midpoint misses is split. Rounds repeat until every midpoint holds. An
 axis may grow to 24 points. A table that still misses when a split would pass
@@ -388,9 +392,12 @@ table takes its points at the first external load and has no last-load point.
 
 Each point's delay and transition (the delay alone for a disable table) are
 compared with the written library's lookup at the same slew and at the
-external load plus the written Z capacitance of the edge. The bound is 5% or 2
-ps, whichever is larger. An arc that misses at any point is left out of both
-variants of the written library, and ``make lib`` names it.
+external load plus the written Z capacitance of the edge. The bound is the
+specification's arc bound, ``arc_error_pct`` or ``arc_error_ps`` of the kit's
+locked limits (5% or 2 ps), whichever is larger. The tables are judged as
+they will be written, from the library text in memory, and the libraries are
+written to disk once the judgement is made. An arc that misses at any point is
+left out of both variants of the written library, and ``make lib`` names it.
 
 Second simulations
 ------------------
@@ -448,7 +455,8 @@ A result is cached under ``build/cache/`` by the SHA-256 of these parts.
    * - part of the key
      - note
    * - the deck's text
-     -
+     - with the path of each include replaced by the SHA-256 of the file it
+       names, so that a copy of the tree in another folder reuses the cache
    * - the bytes of every file that the deck includes
      - followed through nested includes, and through every section of a file
        read by ``.lib``, because ngspice reads them all
@@ -467,5 +475,7 @@ runs again.
 
 A failed run is never given a value. Its deck and output are copied to
 ``build/runs/failed/`` under the job's label, and the error names the label,
-the reason, both files and up to five of ngspice's lines. Runs already started
+the reason, both files and up to four of ngspice's lines, its own cause first
+(an unknown model or subcircuit, a parameter that cannot be parsed, a missing
+vector). Runs already started
 then finish, no further job starts, and the first failure is raised.

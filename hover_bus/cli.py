@@ -246,7 +246,7 @@ def command_check(options):
     return 0
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="hover-bus")
     commands = parser.add_subparsers(dest="command", required=True)
     later = sorted(set(kitmod.KITS) - set(kitmod.BUILT_KITS))
@@ -265,7 +265,11 @@ def main(argv=None):
     check = commands.add_parser("check", help="own checks on the written libraries")
     check.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
     check.add_argument("-j", "--jobs", type=int, default=None, help=workers_help)
-    options = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    options = build_parser().parse_args(argv)
     try:
         if options.command == "lib":
             return command_lib(options)

@@ -10,49 +10,45 @@ The first cells are `sky130_fd_sc_hd__ebufn_1` (TE_B, buffer) and `sky130_fd_sc_
 | ss_125C_1v60 | ss | 1.60 | 125 |
 | ff_n40C_1v95 | ff | 1.95 | -40 |
 
-Each cell has three timing groups on Z: `combinational` from A, and `three_state_enable` and `three_state_disable` from the enable pin. Their senses are derived from the `function` and `three_state` expressions.
+Each cell has three timing groups on Z: `combinational` from A, and `three_state_enable` and `three_state_disable` from the enable pin. The method (conventions, decks, the definition of each measurement, grids, the unseen-point check, the job pool and its cache) is given in the Method manual.
 
-## Method
+## Documents
 
-Deck templates live in `hover_bus/decks/`. Each deck includes the corner's model files of `libs.tech/combined/sky130.lib.spice` one by one, sets `.temp`, bounds Newton iterations by count (`itl1`, `itl2`, `itl4`), and measures a row of points in a `.control` sequence. An index slew `s` is a straight ramp whose full swing lasts `s * derate / (upper - lower)`, and a measured transition is the time between the output's slew thresholds divided by the derate.
-
-| table | how it is measured |
+| title | file |
 |---|---|
-| combinational | A ramps with the enable pin asserted. Z starts at the opposite rail from the operating point. |
-| three_state_enable | Z is held at the rail opposite to the one it will reach from the operating point, and released 100 ps before the enable pin moves. `cell_rise` is Z to 1. |
-| three_state_disable | An ideal source holds Z at 10% of the swing away from the rail the driver holds. The delay ends when the source's current falls to 10% of its value before the event. `cell_rise` is 0 to Z. The table is load independent and is written repeated along the load index. Its `rise_transition` and `fall_transition` are the enable arc's tables for the same edge of Z, because OpenSTA merges every arc's slew into Z and a zero would reach the min analysis of paths from A (`doc/results/issue5_case2.md`). |
-| pin capacitance | A 10 ns ramp on the pin from the steady state. The threshold charge from the starting rail to 50% is divided by that step. Inputs take the largest value over the states that let the pin switch Z. Z is measured with the driver disabled in each state of A, and the max view writes the largest. |
+| Method manual | `doc/method.rst` |
+| Design review findings | `doc/design_review.rst` |
+| Characterisation of hd | `doc/results/characterisation_hd.md`, written by `make results` |
+| Kit median at equal index and at equal external load | `doc/results/kit_median.md` |
+| Enable-start gap at ss_125C_1v60 | `doc/results/enable_start_gap.md` |
+| Negative disable delay of ebufn_1 | `doc/results/disable_negative.md` |
+| Issue 5, case 2: the disable arc's transition in min analysis | `doc/results/issue5_case2.md` |
+| CI time on two cores | `doc/results/ci_time.md` |
 
-The load index of every Z table is `total_output_net_capacitance`, which includes the pin's own Z capacitance, as OpenSTA forms it. An entry at index `C` is therefore simulated with an external capacitor of `C - Cz`, where `Cz` is the written `rise_capacitance` for rising tables and `fall_capacitance` for falling ones. A raw library is written from the same measurements with the external capacitor alone as its index (`build/lib/hd/raw/`).
+## Set-up
 
-Grids start at 7 slews (10 ps to `default_max_transition`) by 7 external loads (0.5 fF to the load at which the A to Z transition at 10 ps reaches `default_max_transition`, which also sets `max_capacitance`). Each interval whose midpoint misses bilinear interpolation by more than 2.5% or 1 ps is split, up to 24 points an axis. Disable tables are refined along the slew axis only. `make lib` refines afresh and writes each converged grid to `tests/cases/grids/`, and CI simulates the committed grids without refinement. A table that still misses at the cap is left out of the library with its arc.
-
-The job pool runs one ngspice process a worker (`-j`, by default the cores that the process may use), each in a run folder of its own under `build/runs/`. Results are cached under `build/cache/` by the SHA-256 of the deck, every file it includes, the `.spiceinit` and the ngspice version. Only complete, error-free runs are cached, and a failed run names its deck.
-
-## Use
-
-Two commands do all the set-up on a fresh machine with the chip tools on its PATH:
+The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magic and the `signoff` command on its PATH. `PDK_ROOT` must be set to the folder that holds the open_pdks install of `sky130A` (`/opt/pdk` on the project's machines), because the device models, the kit's Liberty and the cells' layout are read from there. `.ci/run` sets it to that folder when it is unset. Two commands then do all the set-up:
 
     make lib     # characterise the default cells at the three corners, print what was written with its measured error
     make test    # the tests
 
-`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`, and prints one row for each cell, corner and arc with its worst error at unseen points. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead. `make lib-ci` runs the same from the committed grids, `make check` runs the own checks on what was written, and `make results` writes the characterisation page under `doc/results/`.
+`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`, and prints one row for each cell, corner and arc: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, and whether the arc was written or left out and why. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
 
 ## Results
 
 | part | state | figures |
 |---|---|---|
-| sky130_fd_sc_hd__ebufn_1 | written at tt_025C_1v80 and ss_125C_1v60 | `doc/results/characterisation_hd.md` |
-| sky130_fd_sc_hd__einvp_2 | written at ss_125C_1v60, left out at tt_025C_1v80 | kit median at equal index 25.5%, at equal external load 4.0% (`doc/results/kit_median.md`) |
-| ff_n40C_1v95 | left out | kit median 12.72% in signoff, 13.0% at equal external load (`doc/results/kit_median.md`) |
+| sky130_fd_sc_hd__ebufn_1 | written at tt_025C_1v80 and ss_125C_1v60 | Characterisation of hd |
+| sky130_fd_sc_hd__einvp_2 | written at ss_125C_1v60, left out at tt_025C_1v80 | Kit median at equal index and at equal external load |
+| ff_n40C_1v95 | left out | Kit median at equal index and at equal external load |
 
-Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge (5.4 fF and 6.6 fF in the max view against the kit's 2.44 fF), which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables.
+Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. Each figure and its run are in the pages named in the table.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (kind `models`), which simulates the written libraries again. Only a last line of `SIGNOFF PASS` is signed off. `signoff/ci_hd.toml` and `signoff/hd.toml` include the locked `signoff/hd.limits.toml`, and take `-D variant=raw` for the raw library.
 
-The whole run of the delivered library ends `SIGNOFF OPEN`, with only the `tool:` rows and the listed leave-outs open. signoff loads a three-state output with the whole index, so it simulates each Z entry with the pin's own capacitance added a second time. On the kit's own `sky130_fd_sc_hd__ebufn_1` at tt (signoff 1.6c, whole run on a library holding the kit's own tt tables of the two cells) it reported the kit's Z tables 9.0% to 49.2% below ngspice, while its reference check found the same tables 0% from themselves. Its arcs items on Z delay and slew tables therefore stand in `signoff/pending` as `tool:` rows. Three own checks stand in for them and fail CI when they miss:
+The whole run of the delivered library ends `SIGNOFF OPEN`, with only the `tool:` rows and the listed leave-outs open. signoff loads a three-state output with the whole index, so it simulates each Z entry with the pin's own capacitance added a second time (Design review findings, R2, has the measurement on the kit's own ebufn_1). Its arcs items on Z delay and slew tables therefore stand in `signoff/pending` as `tool:` rows. Three own checks stand in for them and fail CI when they miss:
 
 | stand-in | what it shows |
 |---|---|
@@ -62,20 +58,63 @@ The whole run of the delivered library ends `SIGNOFF OPEN`, with only the `tool:
 
 `signoff run --release` stays refused until signoff loads three-state outputs as OpenSTA does.
 
-signoff starts its enable runs from Z driven, disabled and pulled to the starting rail, where the project starts from the steady state of an idle bus. The raw library's einvp_2 enable item at ss_125C_1v60 (slew 466.5 ps, 2.919 fF) misses by that gap, 6.9 ps, which the project's deck reproduces with signoff's start (`doc/results/enable_start_gap.md`). It stands as a `tool:` row, so the raw run ends `SIGNOFF PARTIAL` with only listed items open.
+signoff starts its enable runs from Z driven, disabled and pulled to the starting rail, where the project starts from the steady state of an idle bus. The raw library's einvp_2 enable item at ss_125C_1v60 misses by that gap, which the project's deck reproduces with signoff's start (Enable-start gap at ss_125C_1v60). It stands as a `tool:` row, so the raw run ends `SIGNOFF PARTIAL` with only listed items open.
 
 ## Own checks
 
 | check | reference | bound |
 |---|---|---|
-| unseen points | direct ngspice at 6 points drawn with a fixed seed and one in the last interval of each axis, off the grid in both axes | 5% or 2 ps, whichever is larger |
+| unseen points | direct ngspice off the grid in both axes (Method manual, section Unseen-point check) | the arc bound of `signoff/hd.limits.toml` |
 | index shift | raw library | exact |
 | reading | OpenSTA `read_liberty` on every written library | no error or warning |
 | interpolation | a table whose corners all differ, worked out independently, and OpenSTA's `report_dcalc` at one point | 1e-12 relative, and 1e-5 against OpenSTA, which stores tables in single precision |
-| disable delay | a second deck that reads the hold current's waveform, at 100 ps slew for each edge of each cell at tt | 2% or 0.5 ps |
-| Z charge and input capacitance | a constant 1 uA source from the same steady state, each edge and state at tt | 3% or 0.02 fF |
+| disable delay | a second deck that reads the hold current's waveform (Method manual, section Second disable delay) | as given there |
+| Z charge and input capacitance | a constant current from the same steady state (Method manual, section Second pin capacitance) | as given there |
 
 A cell, arc or corner whose model misses its bound is left out of the written library and stands in `signoff/pending` by name with its measured error until it passes. No accuracy check ever stands there. `signoff/pending` also lists every part of the specification that is not built yet, and `.ci/run` prints it.
+
+## Reference
+
+### Commands
+
+| command | options | what it does |
+|---|---|---|
+| `make lib` | `KIT=hd`, `JOBS=N` | extracts the netlists, refines every grid afresh, writes the libraries and the grids under `tests/cases/grids/` |
+| `make lib-ci` | `KIT`, `JOBS` | the same from the committed grids, without refinement, as CI runs it |
+| `make check` | `KIT`, `JOBS` | the own checks on what was written: the pending list, OpenSTA reading, the index shift, the second simulations |
+| `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run |
+| `make test` | | extracts the netlists and runs the tests |
+| `make signoff`, `make signoff-raw` | `KIT` | signoff on the delivered library whole, and its logic, liberty and arcs checks on the raw one |
+| `make extract` | `KIT` | `python -m hover_bus.extract`: writes the netlists that are missing, and leaves `build/extracted/` as it was when signoff fails |
+| `hover-bus lib` | `--kit`, `--cells a,b`, `--corners c,d`, `--refine`, `-j N` (`--jobs`) | what `make lib` and `make lib-ci` call |
+| `hover-bus check` | `--kit`, `-j N` (`--jobs`) | what `make check` calls |
+| `python -m hover_bus.extract` | `--kit`, `--force`, cell names | extraction alone |
+| `python -m hover_bus.report` | `--kit`, `--command` | the characterisation page on standard output |
+| `python -m hover_bus.checks.reference LIBRARY` | `--kit`, `--corner`, `--cells`, `--kit-library`, `--csv FILE` | kit medians at equal index and at equal external load |
+| `python -m hover_bus.checks.enable_start` | `--kit`, `--corner`, `--cells`, `--netlist`, `-j N` | the enable-start gap between the steady state and a short pull |
+| `python -m hover_bus.checks.sta LIBRARY ...` | | OpenSTA's reading check alone |
+
+`-j` defaults to the cores that the process may use. `--kit` offers hd, and `--cells` offers ebufn_1 and einvp_2. The other kit and cells of the specification are not built yet, and the commands say so. Every error is one line that starts `hover-bus:`, and the command then exits with status 2.
+
+### Files
+
+Committed grids (`tests/cases/grids/KIT/CORNER/CELL.json`) are written by `make lib` and read by `make lib-ci`. Their figures are in the Liberty units, ns and pF.
+
+| key | holds |
+|---|---|
+| `generator`, `kit`, `cell`, `corner` | where the grid came from and what it is for; `cell` and `corner` must match the file's place |
+| `max_load_ext` | the largest external load (pF) |
+| `tables` | one entry for each timing type and edge of Z, six in all, each with `timing_type`, `edge`, `slews` (ns) and `loads_ext` (pF), both strictly increasing and above 0, loads no larger than `max_load_ext` |
+
+A grid is read whole before any run, and a bad one stops the command with a one-line error that names the file, the table and the axis.
+
+A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs and volts.
+
+| file | holds |
+|---|---|
+| `CORNER/CELL.json` | one cell at one corner: `charges` (for each pin, state and edge, the threshold and whole-swing capacitance and the charge curve), `pins` (the written capacitances, Z in the max and min views), `max_load_ext`, and `tables`, each with its slews, external loads, values of delay and transition, whether it converged and how many points were simulated |
+| `summary.json` | the run: kit, cells, corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `libraries` (each written file with its corner, variant and cells) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason) |
+| `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
 
 ## Python packages
 

@@ -33,7 +33,7 @@ The largest gap is +11.74 ps on ebufn_1 and +15.25 ps on einvp_2, both on the ri
 
 ## Plain netlist
 
-The architecture quotes a gap measured on the kit's plain netlist. For hd ebufn_1 at ss_125C_1v60 with 0.5 fF, TE_B falling in 10 ps and A high, it gives 52.8 ps from the held start and 49.5 to 50.6 ps from a short pull, a gap of 2.2 to 3.3 ps. The same decks were run on the plain netlist for comparison:
+Design review finding R6 quotes a gap measured on the kit's plain netlist. For hd ebufn_1 at ss_125C_1v60 with 0.5 fF, TE_B falling in 10 ps and A high, it gives 52.8 ps from the held start and 49.5 to 50.6 ps from a short pull, a gap of 2.2 to 3.3 ps. The same decks were run on the plain netlist for comparison:
 
 ```
 python -m hover_bus.checks.enable_start --kit hd --corner ss_125C_1v60 --cells ebufn_1,einvp_2 -j 2 --netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -24,8 +24,10 @@ One tri-state driver (`tbuf`, A to Z with three_state TE_B) drives a bus that go
 Each library was run in OpenSTA 3.1.0 from `tests/cases/sta/` with the script `case2.tcl` (`report_slews`, `report_dcalc -min` on the driver and on the receiver, `report_checks -path_delay min` and `max` from `a` to `y`):
 
 ```
-HOVER_BUS_LIBERTY=case2_zero.lib sta -no_init -no_splash -exit case2.tcl
+HOVER_BUS_LIBERTY=case2_zero.lib sta -no_init -no_splash -threads 1 -exit case2.tcl
 ```
+
+The three reports are committed beside the script as `case2_zero.ok`, `case2_copy.ok` and `case2_none.ok`, and the tests run the script again and compare its output with them line by line.
 
 ## Results
 
@@ -45,6 +47,8 @@ The same held for the written library before the fix. The delivered `tt_025C_1v8
 |---|---|---|---|---|
 | rise | 565.7 | 0 | 240.7 | 320.5 |
 | fall | 201.5 | 0 | 164.6 | 245.3 |
+
+This table is open to doubt. Both libraries read in that run hold a cell named `sky130_fd_sc_hd__ebufn_1`, and OpenSTA 3.1.0 takes the timing arcs of such a cell from the library read last (seen with the delivered and kit libraries read in either order, Negative disable delay of ebufn_1, section OpenSTA). The order of that run was not recorded, so its A arc slews may be the kit's. The run has not been repeated.
 
 ## Conclusion
 
