@@ -120,7 +120,7 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
     with ThreadPoolExecutor(max_workers=len(work)) as runner:
         results = list(runner.map(one, work))
 
-    # tables that did not converge at the cap are left out with their arc
+    # tables not converged at the cap
     omit = {(result["cell"], result["corner"], entry["timing_type"])
             for result in results for entry in result["tables"] if not entry["converged"]}
     for result in results:
@@ -129,7 +129,7 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
                 print(f"not converged: {result['cell']} {result['corner']} {entry['timing_type']} {entry['edge']}: "
                       f"{entry['worst_midpoint']}", file=sys.stderr)
 
-    # cells and corners that the pending list leaves out are measured and checked, and written apart
+    # cells and corners left out by the pending list
     left_cells, left_corners = pending.left_out(layout.pending(), {kit, f"ci_{kit}"})
     groups = {}
     for corner in corners:
@@ -137,7 +137,7 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
         delivered = [result for result in here if corner not in left_corners and (result["cell"], corner) not in left_cells]
         groups[corner] = {"delivered": delivered, "left_out": [result for result in here if result not in delivered]}
 
-    # unseen points judge the tables exactly as they are written
+    # unseen points on the text that will be written
     rows, texts = [], {}
     for corner in corners:
         for kind, found in groups[corner].items():

@@ -22,7 +22,7 @@ KITS = {
     },
 }
 
-# kits with signoff configurations and committed grids
+# kits with configurations and committed grids
 BUILT_KITS = ("hd",)
 
 HEADER_CORNER = "tt_025C_1v80"

@@ -68,7 +68,7 @@ def _inside(axis, value):
 
 
 def _sample(base, sampled, other, grid, shift, own_on_grid):
-    """Rows at every point of `sampled`, with `other` looked up there and `shift` pF along the load axis."""
+    """Rows at every point of `sampled`, with `other` looked up there and `shift` farads along the load axis."""
     rows = []
     for i, slew in enumerate(sampled.index_1):
         for j, index in enumerate(sampled.index_2):
