@@ -11,16 +11,25 @@ from .errors import HoverBusError
 DECKS = Path(__file__).resolve().parent / "decks"
 FIELD = re.compile(r"@[a-z_]+@")
 
-START_NS = 0.2
-HOLD_RELEASE_NS = 0.1
-CHARGE_RAMP_NS = 10.0
+START = 0.2e-9
+HOLD_RELEASE = 0.1e-9
+SWITCH_RAMP = 1e-12
+CHARGE_RAMP = 10e-9
+CHARGE_TAIL = 0.2e-9
 CURVE_STEPS = 10
-FIRST_LOAD_PF = 0.0005
+FIRST_LOAD = 0.5e-15
+
+# generous, so a run that ends before the output crosses fails its meas and never reads short
+SETTLE = 3e-9
+SETTLE_PER_FARAD = 120e-9 / 1e-12
+DISABLE_SETTLE = 3e-9
 
 
 class MeasureError(HoverBusError):
     pass
 
+
+# deck text
 
 def render(name, **fields):
     text = (DECKS / name).read_text()
@@ -34,6 +43,25 @@ def render(name, **fields):
 
 def spice(value):
     return f"{value:.6g}"
+
+
+def nanoseconds(time, digits=6):
+    return f"{time * 1e9:.{digits}g}n"
+
+
+def stop_time(stop):
+    # a stop time off the 5 ps step leaves a last step that ngspice rejects as too small
+    return f"{math.ceil(stop * 1e10 - 1e-9) / 10:.1f}n"
+
+
+def settle(load):
+    return SETTLE + SETTLE_PER_FARAD * load
+
+
+# points reach ngspice as list variables, because a vector of one value cannot be indexed,
+# and ngspice substitutes them with six digits, as spice() writes them
+def words(values):
+    return " ".join(values)
 
 
 @dataclass(frozen=True)
@@ -74,129 +102,186 @@ class Setup:
         return percent / 100 * self.vdd
 
 
-def _ramp(setup, slew_ns, edge):
-    return setup.header.full_swing(slew_ns, edge)
-
-
-def settle_ns(load_pf):
-    # generous: a run that ends before the output crosses fails its meas, never reads short
-    return 3.0 + 120.0 * load_pf
-
-
 def _edge_levels(setup, edge):
     return (0.0, setup.vdd) if edge == "rise" else (setup.vdd, 0.0)
 
 
-def delay_lines(setup, index, pin, in_edge, out_edge):
+def _check_points(label, points, names=("slew", "load"), units=("s", "F")):
+    if not points:
+        raise MeasureError(f"{label}: no point to measure")
+    for index, point in enumerate(points, 1):
+        if not all(0 < value < math.inf for value in point):
+            text = " and ".join(f"{name} {value:g} {unit}" for name, value, unit in zip(names, point, units))
+            raise MeasureError(f"{label}: point {index} has {text}, which must be positive")
+
+
+def _names(count, *quantities):
+    return tuple(f"p{index}_{quantity}" for index in range(1, count + 1) for quantity in quantities)
+
+
+def delay_lines(setup, pin, in_edge, out_edge, start):
+    """Meas lines of the delay and transition, counting edges from `start` (s) on."""
     lower = setup.threshold(out_edge, "lower")
     upper = setup.threshold(out_edge, "upper")
     first, last = (lower, upper) if out_edge == "rise" else (upper, lower)
+    after = f"td={nanoseconds(start, 10)}"
     return [
-        f"meas tran m_delay trig v({pin.lower()}) val={spice(setup.threshold(in_edge, 'delay'))} {in_edge}=1"
-        f" targ v(z) val={spice(setup.threshold(out_edge, 'delay'))} {out_edge}=1",
-        f"meas tran m_first when v(z)={spice(first)} {out_edge}=1",
-        f"meas tran m_last when v(z)={spice(last)} {out_edge}=1",
+        f"meas tran m_delay trig v({pin.lower()}) val={spice(setup.threshold(in_edge, 'delay'))} {in_edge}=1 {after}"
+        f" targ v(z) val={spice(setup.threshold(out_edge, 'delay'))} {out_edge}=1 {after}",
+        f"meas tran m_first when v(z)={spice(first)} {out_edge}=1 {after}",
+        f"meas tran m_last when v(z)={spice(last)} {out_edge}=1 {after}",
         f"let m_transition = (m_last - m_first) / {spice(setup.header.derate)}",
-        f'echo "p{index}_delay = $&m_delay"',
-        f'echo "p{index}_transition = $&m_transition"',
     ]
 
 
-def stop_time(stop_ns):
-    # a stop time off the 5 ps step leaves a last step that ngspice rejects as too small
-    return f"{math.ceil(stop_ns * 10 - 1e-9) / 10:.1f}n"
+def _indented(lines):
+    return "\n  ".join(lines)
 
 
-def tran_line(stop_ns):
-    return f"tran 5p {stop_time(stop_ns)} 0 5p"
+# starts of an enable run
+
+@dataclass(frozen=True)
+class Hold:
+    """Z held at its starting rail from the operating point, let go before the enable moves."""
 
 
-# output edges through A and through the enable pin
+@dataclass(frozen=True)
+class Pull:
+    """Z floating at the operating point, pulled to its starting rail from `begin` to `end` (s)."""
+    begin: float
+    end: float
 
-def _arc_setup(setup, arc, out_edge):
-    cell = setup.cell
-    if arc.timing_type == "combinational":
-        in_edge = out_edge if arc.timing_sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
-        side, side_value = cell.enable, cellmod.enabled_state(cell)
-        return "arc.sp", "A", in_edge, side, side_value
-    if arc.timing_type == "three_state_enable":
-        side_value = cellmod.a_for_output(cell, 1 if out_edge == "rise" else 0)
-        return "enable.sp", cell.enable, arc.enable_edge, "A", side_value
-    raise MeasureError(f"{arc.timing_type} has no load table")
 
+@dataclass(frozen=True)
+class Sequence:
+    """Z driven, disabled and pulled to its starting rail by a conductance; times in s, conductance in S."""
+    disable: float
+    disabled: float
+    pull: float
+    pull_on: float
+    release: float
+    released: float
+    edge: float
+    siemens: float
+
+
+HOLD = Hold()
+
+
+def _start_fields(setup, start, in_edge, z_start):
+    """Deck fields of one start of Z, with the times of its input edge, its release and its first counted edge."""
+    start_level, end_level = _edge_levels(setup, in_edge)
+    if isinstance(start, (Hold, Pull)):
+        release = START - HOLD_RELEASE
+        fields = dict(
+            source=f"pulse({spice(start_level)} {spice(end_level)} {nanoseconds(START)} 10p 10p 1 2)",
+            shape="pulse", wave=f"{spice(start_level)} {spice(end_level)} {nanoseconds(START)} $ramps[$&k] $ramps[$&k] 1 2",
+            edge=START, release=release, after=0.0,
+        )
+        times = dict(z_start=spice(z_start), release=nanoseconds(release), released=nanoseconds(release + SWITCH_RAMP))
+        if isinstance(start, Hold):
+            return dict(fields, title="a held Z", tag=None, circuit=render("start_hold.sp", **times))
+        circuit = render("start_pull.sp", pull=nanoseconds(start.begin), pulled=nanoseconds(start.end), **times)
+        return dict(fields, title="a short pull", tag="short pull", circuit=circuit)
+
+    # signoff's times are kept to every digit it logged
+    if isinstance(start, Sequence):
+        on, off = spice(end_level), spice(start_level)
+        disable, disabled, edge = (nanoseconds(time, 10) for time in (start.disable, start.disabled, start.edge))
+        circuit = render(
+            "start_sequence.sp", z_start=spice(z_start), siemens=spice(start.siemens),
+            **{name: nanoseconds(getattr(start, name), 10) for name in ("pull", "pull_on", "release", "released")},
+        )
+        return dict(
+            title="a driven, disabled and pulled Z", tag="signoff start", circuit=circuit,
+            source=f"pwl(0 {on} {disable} {on} {disabled} {off} {edge} {off} {nanoseconds(start.edge + 10e-12, 10)} {on})",
+            shape="pwl", wave=f"0 {on} {disable} {on} {disabled} {off} {edge} {off} $ramp_ends[$&k] {on}",
+            edge=start.edge, release=start.release, after=start.released,
+        )
+    raise MeasureError(f"unknown start of an enable run: {start!r}")
+
+
+# delays through A and through the enable pin
 
 def table_job(setup, arc, out_edge, points):
-    """One deck for a row of (slew ns, external load pF) points of a delay arc."""
-    deck, pin, in_edge, side, side_value = _arc_setup(setup, arc, out_edge)
+    """One deck for a row of (slew s, external load F) points of a delay arc."""
+    if arc.timing_type == "three_state_enable":
+        return enable_job(setup, arc, out_edge, points)
+    if arc.timing_type != "combinational":
+        raise MeasureError(f"{arc.timing_type} has no load table")
+    cell = setup.cell
+    in_edge = out_edge if arc.timing_sense == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
+    label = setup.label("A-Z", arc.timing_type, out_edge, f"{len(points)} points")
+    _check_points(label, points)
     start_level, end_level = _edge_levels(setup, in_edge)
-    lines = []
-    expect = []
-    for index, (slew, load) in enumerate(points):
-        if not (slew > 0 and load > 0):
-            raise MeasureError(f"{setup.label(arc.related, out_edge)}: slew {slew} and load {load} must be positive")
-        ramp = _ramp(setup, slew, in_edge)
-        lines += [
-            f"alter @vin[pulse] = [ {spice(start_level)} {spice(end_level)} {START_NS}n {spice(ramp)}n {spice(ramp)}n 1 2 ]",
-            f"alter cload = {spice(load * 1e-12)}",
-            tran_line(START_NS + ramp + settle_ns(load)),
-            *delay_lines(setup, index, pin, in_edge, out_edge),
-            "destroy all",
-        ]
-        expect += [f"p{index}_delay", f"p{index}_transition"]
-    fields = dict(
-        common=setup.common(), cell=setup.cell.name, corner=setup.corner.name, pin=pin.lower(),
-        side=side.lower(), side_level=spice(setup.level(side_value)),
-        start=f"{START_NS}n", points="\n".join(lines),
+    ramps = [setup.header.full_swing(slew, in_edge) for slew, _ in points]
+    text = render(
+        "arc.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin="a",
+        side=cell.enable.lower(), side_level=spice(setup.level(cellmod.enabled_state(cell))),
+        start=nanoseconds(START), ramps=words(map(nanoseconds, ramps)),
+        loads=words(spice(load) for _, load in points),
+        stops=words(stop_time(START + ramp + settle(load)) for ramp, (_, load) in zip(ramps, points)),
+        delay=_indented(delay_lines(setup, "A", in_edge, out_edge, 0.0)),
         **{"from": spice(start_level), "to": spice(end_level)},
     )
-    if deck == "enable.sp":
-        z_start = 0.0 if out_edge == "rise" else setup.vdd
-        release = START_NS - HOLD_RELEASE_NS
-        fields.update(z_start=spice(z_start), release=f"{spice(release)}n", released=f"{spice(release + 0.001)}n")
-    text = render(deck, **fields)
-    label = setup.label(f"{pin}-Z", arc.timing_type, out_edge, f"{len(points)} points")
-    return Job(text, tuple(expect), label)
+    return Job(text, _names(len(points), "delay", "transition"), label)
+
+
+def enable_job(setup, arc, out_edge, points, start=HOLD):
+    """Enable delays at (slew s, external load F) points, from one of the starts of Z."""
+    if arc.timing_type != "three_state_enable":
+        raise MeasureError(f"{arc.timing_type} is not an enable arc")
+    cell = setup.cell
+    pin = cell.enable
+    in_edge = arc.enable_edge
+    fields = _start_fields(setup, start, in_edge, 0.0 if out_edge == "rise" else setup.vdd)
+    tags = [fields["tag"]] if fields["tag"] else []
+    label = setup.label(f"{pin}-Z", arc.timing_type, out_edge, *tags, f"{len(points)} points")
+    _check_points(label, points)
+    ramps = [setup.header.full_swing(slew, in_edge) for slew, _ in points]
+    text = render(
+        "enable.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=pin.lower(),
+        start=fields["title"], source=fields["source"], circuit=fields["circuit"].rstrip("\n"),
+        side_level=spice(setup.level(cellmod.a_for_output(cell, 1 if out_edge == "rise" else 0))),
+        ramps=words(map(nanoseconds, ramps)),
+        ramp_ends=words(nanoseconds(fields["edge"] + ramp) for ramp in ramps),
+        loads=words(spice(load) for _, load in points),
+        stops=words(stop_time(fields["edge"] + ramp + settle(load)) for ramp, (_, load) in zip(ramps, points)),
+        shape=fields["shape"], wave=fields["wave"],
+        delay=_indented(delay_lines(setup, pin, in_edge, out_edge, fields["after"])),
+        release=nanoseconds(fields["release"], 10),
+    )
+    return Job(text, _names(len(points), "delay", "transition", "initial", "release"), label)
 
 
 def read_table(values, count):
-    return [(values[f"p{index}_delay"], values[f"p{index}_transition"]) for index in range(count)]
+    return [(values[f"p{index}_delay"], values[f"p{index}_transition"]) for index in range(1, count + 1)]
 
 
 def disable_job(setup, arc, out_edge, slews):
-    """Disable delays at a row of slews; `out_edge` rise is 0 to Z, fall is 1 to Z."""
+    """Disable delays at a row of slews (s); `out_edge` rise is 0 to Z, fall is 1 to Z."""
     cell = setup.cell
     held = 0 if out_edge == "rise" else 1
-    side_value = cellmod.a_for_output(cell, held)
     in_edge = arc.enable_edge
+    label = setup.label(f"{cell.enable}-Z", "three_state_disable", out_edge, f"{len(slews)} points")
+    _check_points(label, [(slew,) for slew in slews], ("slew",), ("s",))
     start_level, end_level = _edge_levels(setup, in_edge)
-    force = 0.1 * setup.vdd if held == 0 else 0.9 * setup.vdd
-    lines, expect = [], []
-    for index, slew in enumerate(slews):
-        ramp = _ramp(setup, slew, in_edge)
-        lines += [
-            f"alter @vin[pulse] = [ {spice(start_level)} {spice(end_level)} {START_NS}n {spice(ramp)}n {spice(ramp)}n 1 2 ]",
-            tran_line(START_NS + ramp + 3.0),
-            f"meas tran m_input when v({cell.enable.lower()})={spice(setup.threshold(in_edge, 'delay'))} {in_edge}=1",
-            f"meas tran m_before find i(vforce) at={START_NS}n",
-            "let m_tenth = 0.1 * m_before",
-            f"meas tran m_released when i(vforce)=$&m_tenth td={START_NS}n cross=1",
-            "let m_delay = m_released - m_input",
-            f'echo "p{index}_delay = $&m_delay"',
-            f'echo "p{index}_before = $&m_before"',
-            "destroy all",
-        ]
-        expect += [f"p{index}_delay", f"p{index}_before"]
+    ramps = [setup.header.full_swing(slew, in_edge) for slew in slews]
     text = render(
         "disable.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=cell.enable.lower(),
-        side="a", side_level=spice(setup.level(side_value)), z_force=spice(force),
-        start=f"{START_NS}n", points="\n".join(lines), **{"from": spice(start_level), "to": spice(end_level)},
+        side_level=spice(setup.level(cellmod.a_for_output(cell, held))),
+        z_force=spice(0.1 * setup.vdd if held == 0 else 0.9 * setup.vdd),
+        start=nanoseconds(START), ramps=words(map(nanoseconds, ramps)),
+        stops=words(stop_time(START + ramp + DISABLE_SETTLE) for ramp in ramps),
+        threshold=spice(setup.threshold(in_edge, "delay")), edge=in_edge,
+        **{"from": spice(start_level), "to": spice(end_level)},
     )
-    return Job(text, tuple(expect), setup.label(f"{cell.enable}-Z", "three_state_disable", out_edge, f"{len(slews)} points"))
+    return Job(text, _names(len(slews), "delay", "before"), label)
 
 
 def read_disable(values, count, label=""):
     delays = []
-    for index in range(count):
+    for index in range(1, count + 1):
         if values[f"p{index}_before"] == 0:
             raise MeasureError(f"{label}: the hold source carries no current before the disable event")
         delays.append(values[f"p{index}_delay"])
@@ -205,40 +290,29 @@ def read_disable(values, count, label=""):
 
 # threshold charge
 
-def charge_job(setup, pin, state, load_pf=None):
-    """Charge drawn by `pin` on a slow ramp in both directions, other pins held at `state`."""
+def charge_job(setup, pin, state, load=None):
+    """Charge drawn by `pin` on a slow ramp in both directions, other pins held at `state`, Z loaded by `load` (F)."""
     cell = setup.cell
-    end = START_NS + CHARGE_RAMP_NS
+    end = START + CHARGE_RAMP
     sides = [f"vside_{name.lower()} {name.lower()} 0 {spice(setup.level(value))}" for name, value in state.items()]
-    load = f"cload z 0 {spice(load_pf * 1e-12)}" if load_pf else ""
-    lines, expect = [], []
-    for edge in ("rise", "fall"):
-        start_level, end_level = _edge_levels(setup, edge)
-        lines += [
-            f"alter @vin[pwl] = [ 0 {spice(start_level)} {START_NS}n {spice(start_level)} {spice(end)}n {spice(end_level)} ]",
-            tran_line(end + 0.2),
-        ]
-        for step in range(1, CURVE_STEPS + 1):
-            until = START_NS + CHARGE_RAMP_NS * step / CURVE_STEPS
-            lines += [
-                f"meas tran m_q{step} integ i(vin) from={START_NS}n to={spice(until)}n",
-                f'echo "{edge}_q{step} = $&m_q{step}"',
-            ]
-            expect.append(f"{edge}_q{step}")
-        lines.append("destroy all")
-    start_level, end_level = _edge_levels(setup, "rise")
+    if load is not None and not 0 < load < math.inf:
+        raise MeasureError(f"{setup.label(pin, 'charge')}: load {load!r} F must be positive")
+    low, high = _edge_levels(setup, "rise")
+    untils = [START + CHARGE_RAMP * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
     text = render(
         "charge.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=pin.lower(),
-        sides="\n".join(sides), load=load, start=f"{START_NS}n", end=f"{spice(end)}n", points="\n".join(lines),
-        **{"from": spice(start_level), "to": spice(end_level)},
+        sides="\n".join(sides), load=f"cload z 0 {spice(load)}" if load else "",
+        start=nanoseconds(START), end=nanoseconds(end), stop=stop_time(end + CHARGE_TAIL),
+        untils=words(map(nanoseconds, untils)), low=spice(low), high=spice(high),
     )
+    expect = tuple(f"{edge}_q{step}" for edge in ("rise", "fall") for step in range(1, CURVE_STEPS + 1))
     state_text = " ".join(f"{name}={value}" for name, value in state.items())
-    return Job(text, tuple(expect), setup.label(pin, "charge", state_text))
+    return Job(text, expect, setup.label(pin, "charge", state_text))
 
 
 @dataclass(frozen=True)
 class Charge:
-    """Charge a pin takes on a slow ramp; capacitances in pF, charge in pC."""
+    """Charge a pin takes on a slow ramp; capacitances in F, the curve as (volts, coulombs) pairs."""
     edge: str
     threshold: float
     whole: float
@@ -249,14 +323,15 @@ def read_charge(setup, values, label=""):
     result = {}
     for edge in ("rise", "fall"):
         sign = 1.0 if edge == "rise" else -1.0
-        # current into the source's positive node is positive, so delivered charge is minus its integral
-        charges = [-values[f"{edge}_q{step}"] * 1e12 for step in range(1, CURVE_STEPS + 1)]
+
+        # current into the source's positive node is positive, so the charge delivered is minus its integral
+        charges = [-values[f"{edge}_q{step}"] for step in range(1, CURVE_STEPS + 1)]
         steps = [sign * setup.vdd * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
         middle = CURVE_STEPS // 2
         threshold = charges[middle - 1] / steps[middle - 1]
         whole = charges[-1] / steps[-1]
         if not (threshold > 0 and whole > 0) or not all(map(math.isfinite, charges)):
-            raise MeasureError(f"{label}: {edge} charge is not positive ({charges[middle - 1]:.4g} pC at half swing)")
+            raise MeasureError(f"{label}: {edge} charge is not positive ({charges[middle - 1] * 1e15:.4g} fC at half swing)")
         if setup.header.delay_threshold[edge] != 50.0:
             raise MeasureError(f"{label}: the charge curve is read at 50%, the kit's threshold is {setup.header.delay_threshold[edge]}%")
         result[edge] = Charge(edge, threshold, whole, tuple(zip(steps, charges)))

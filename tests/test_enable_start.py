@@ -10,7 +10,7 @@ from hover_bus import kit as kitmod
 from hover_bus import layout
 from hover_bus import measure
 from hover_bus.checks import enable_start
-from hover_bus.checks.enable_start import EnableStartError, first_loads, gap_ps, gaps, largest, read_pull
+from hover_bus.checks.enable_start import EnableStartError, first_loads, gap, gaps, largest, read_pull
 from hover_bus.pool import Pool
 
 CORNER = "ss_125C_1v60"
@@ -18,26 +18,26 @@ CORNER = "ss_125C_1v60"
 
 # gap
 
-def test_gap_is_steady_minus_pull_in_ps():
-    assert gap_ps(0.0528, 0.0500) == pytest.approx(2.8)
-    assert gap_ps(0.0500, 0.0528) == pytest.approx(-2.8)
+def test_gap_is_steady_minus_pull():
+    assert gap(52.8e-12, 50.0e-12) == pytest.approx(2.8e-12)
+    assert gap(50.0e-12, 52.8e-12) == pytest.approx(-2.8e-12)
 
 
-@pytest.mark.parametrize("steady, pull", [(None, 0.05), (0.05, None), (math.nan, 0.05), (0.05, math.inf)])
+@pytest.mark.parametrize("steady, pull", [(None, 50e-12), (50e-12, None), (math.nan, 50e-12), (50e-12, math.inf)])
 def test_gap_without_both_values_fails(steady, pull):
     with pytest.raises(EnableStartError):
-        gap_ps(steady, pull)
+        gap(steady, pull)
 
 
 def test_gaps_pair_points():
-    found = gaps({0.0005: 0.0922, 0.0011: 0.1044}, {0.0011: 0.0927, 0.0005: 0.0805})
-    assert found[0.0005] == pytest.approx(11.7)
-    assert found[0.0011] == pytest.approx(11.7)
+    found = gaps({0.5e-15: 92.2e-12, 1.1e-15: 104.4e-12}, {1.1e-15: 92.7e-12, 0.5e-15: 80.5e-12})
+    assert found[0.5e-15] == pytest.approx(11.7e-12)
+    assert found[1.1e-15] == pytest.approx(11.7e-12)
 
 
 @pytest.mark.parametrize("steady, pull", [
-    ({0.0005: 0.09, 0.0011: 0.1}, {0.0005: 0.08}),
-    ({0.0005: 0.09}, {0.0005: 0.08, 0.0011: 0.1}),
+    ({0.5e-15: 90e-12, 1.1e-15: 100e-12}, {0.5e-15: 80e-12}),
+    ({0.5e-15: 90e-12}, {0.5e-15: 80e-12, 1.1e-15: 100e-12}),
     ({}, {}),
 ])
 def test_point_from_one_start_only_fails(steady, pull):
@@ -46,17 +46,17 @@ def test_point_from_one_start_only_fails(steady, pull):
 
 
 @pytest.mark.parametrize("values, expected", [
-    ([2.0, 3.0], 3.0),
-    ([3.0, 2.0], 3.0),
-    ([2.0, -3.0], -3.0),
-    ([-3.0, 2.0], -3.0),
+    ([2e-12, 3e-12], 3e-12),
+    ([3e-12, 2e-12], 3e-12),
+    ([2e-12, -3e-12], -3e-12),
+    ([-3e-12, 2e-12], -3e-12),
 ])
 def test_largest_gap_by_magnitude_keeps_its_sign(values, expected):
-    rows = [{"gap_ps": value, "edge": f"e{number}"} for number, value in enumerate(values)]
-    assert largest(rows)["gap_ps"] == expected
+    rows = [{"gap": value, "edge": f"e{number}"} for number, value in enumerate(values)]
+    assert largest(rows)["gap"] == expected
 
 
-@pytest.mark.parametrize("rows", [[], [{"gap_ps": 1.0}, {"edge": "rise"}], [{"gap_ps": math.nan}]])
+@pytest.mark.parametrize("rows", [[], [{"gap": 1e-12}, {"edge": "rise"}], [{"gap": math.nan}]])
 def test_largest_without_gaps_fails(rows):
     with pytest.raises(EnableStartError):
         largest(rows)
@@ -70,12 +70,13 @@ def setup():
 
 
 def pulled_values(pulled):
-    return {"p0_delay": 80e-12, "p0_transition": 40e-12, "p0_float": 1.56, "p0_pulled": pulled}
+    return {"p1_delay": 80e-12, "p1_transition": 40e-12, "p1_initial": 1.56, "p1_release": pulled}
 
 
 def test_pull_that_reached_the_rail_is_read(setup):
     found = read_pull(setup, pulled_values(0.015), "rise", 1)
-    assert found[0]["delay"] == pytest.approx(0.08)
+    assert found[0]["delay"] == pytest.approx(80e-12)
+    assert found[0]["float"] == pytest.approx(1.56)
 
 
 @pytest.mark.parametrize("edge, pulled", [("rise", 0.017), ("fall", 1.6 - 0.017)])
@@ -101,13 +102,13 @@ def test_loads_from_the_first_file_that_exists(tmp_path):
     second = grid_file(tmp_path, "grid.json", {"rise": [0.0005, 0.0011, 0.002], "fall": [0.0005, 0.0012]})
     loads, source = first_loads("hd", CORNER, "ebufn_1", places=[tmp_path / "absent.json", second])
     assert source == second
-    assert loads == {"rise": [0.0005, 0.0011], "fall": [0.0005, 0.0012]}
+    assert loads == {"rise": pytest.approx([0.5e-15, 1.1e-15]), "fall": pytest.approx([0.5e-15, 1.2e-15])}
 
 
 @pytest.mark.parametrize("enable_loads, message", [
     ({"rise": [0.0005, 0.0011]}, "both edges"),
     ({"rise": [0.0005], "fall": [0.0005]}, "both edges"),
-    ({"rise": [0.0006, 0.0011], "fall": [0.0005, 0.0011]}, "starts at 0.0006"),
+    ({"rise": [0.0006, 0.0011], "fall": [0.0005, 0.0011]}, "starts at 0.6 fF"),
 ])
 def test_unusable_grid_fails(tmp_path, enable_loads, message):
     path = grid_file(tmp_path, "grid.json", enable_loads)
@@ -126,44 +127,56 @@ def test_garbled_or_missing_grid_fails(tmp_path):
 
 def test_committed_grid_starts_at_half_a_femtofarad():
     loads, _ = first_loads("hd", CORNER, "ebufn_1", places=[layout.grid("hd", CORNER, "ebufn_1")])
-    assert loads["rise"][0] == measure.FIRST_LOAD_PF
-    assert loads["rise"][1] > measure.FIRST_LOAD_PF
+    assert loads["rise"][0] == pytest.approx(measure.FIRST_LOAD, rel=1e-12)
+    assert loads["rise"][1] > 1.5 * measure.FIRST_LOAD
 
 
-# deck
+# decks
 
 def test_pull_deck_opens_the_switch_at_the_operating_point():
     setup = characterise.setup_for("hd", "ebufn_1", CORNER)
     arc = cellmod.arcs(setup.cell)[1]
-    deck = enable_start.pull_job(setup, arc, "rise", [0.0005]).deck
+    deck = measure.enable_job(setup, arc, "rise", [(enable_start.SLEW, 0.5e-15)], enable_start.PULL).deck
     assert "vholding holding 0 pwl(0 0 0.0005n 0 0.0015n 1 0.1n 1 0.101n 0)" in deck
     assert "vhold zhold 0 0\n" in deck
     assert "vside a 0 1.6\n" in deck
 
 
-# one real run
+def test_signoff_start_keeps_its_logged_times():
+    setup = characterise.setup_for("hd", "einvp_2", CORNER)
+    arc = cellmod.arcs(setup.cell)[1]
+    deck = measure.enable_job(setup, arc, "fall", [(0.4665268e-9, 2.918588e-15)], enable_start.EINVP_2_SS_FALL).deck
+    assert "vin te 0 pwl(0 1.6 1.9583333n 1.6 2.0416667n 0 4.3887723n 0 4.3987723n 1.6)\n" in deck
+    assert "vpulling pulling 0 pwl(0 0 2.4312n 0 2.4624n 0.000176297 3.9288n 0.000176297 3.96n 0)\n" in deck
+    assert "set ramp_ends = ( 5.16632n )\n" in deck
+    assert "td=3.96n targ v(z) val=0.8 fall=1 td=3.96n\n" in deck
+
+
+# real runs
 
 @pytest.mark.ngspice
 def test_gap_at_the_first_load(tmp_path):
     setup = characterise.setup_for("hd", "ebufn_1", CORNER)
     pool = Pool(tmp_path / "cache", tmp_path / "runs", workers=2)
-    rows = enable_start.measure_cell(pool, setup, {"rise": [measure.FIRST_LOAD_PF]})
+    rows = enable_start.measure_cell(pool, setup, {"rise": [measure.FIRST_LOAD]})
     assert len(rows) == 1
     row = rows[0]
-    assert row["gap_ps"] == pytest.approx(row["steady_ps"] - row["pull_ps"])
-    assert 20 < row["pull_ps"] < row["steady_ps"] < 300
-    assert 0 < row["gap_ps"] < 30
+    assert row["gap"] == pytest.approx(row["steady"] - row["pull"])
+    assert 20e-12 < row["pull"] < row["steady"] < 300e-12
+    assert 0 < row["gap"] < 30e-12
 
 
+@pytest.mark.ngspice
 def test_signoff_start_reproduces_its_raw_item(tmp_path):
     # signoff's raw run gave 125.9 ps delay and 83.68 ps slew at this point; the table holds 132.4 ps
     setup = characterise.setup_for("hd", "einvp_2", "ss_125C_1v60")
     arc = cellmod.arcs(setup.cell)[1]
     pool = Pool(tmp_path / "cache", tmp_path / "runs", workers=2)
+    point = [(0.4665268e-9, 2.918588e-15)]
     steady, signoff_start = pool.run([
-        measure.table_job(setup, arc, "fall", [(0.4665268, 0.002918588)]),
-        enable_start.reenable_job(setup, arc, "fall", 0.4665268, 0.002918588, enable_start.EINVP_2_SS_FALL),
+        measure.table_job(setup, arc, "fall", point),
+        measure.enable_job(setup, arc, "fall", point, enable_start.EINVP_2_SS_FALL),
     ])
-    assert signoff_start["p0_delay"] * 1e12 == pytest.approx(125.9, abs=1.0)
-    assert signoff_start["p0_transition"] * 1e12 == pytest.approx(83.68, abs=1.0)
-    assert steady["p0_delay"] - signoff_start["p0_delay"] > 5e-12
+    assert signoff_start["p1_delay"] == pytest.approx(125.9e-12, abs=1e-12)
+    assert signoff_start["p1_transition"] == pytest.approx(83.68e-12, abs=1e-12)
+    assert steady["p1_delay"] - signoff_start["p1_delay"] > 5e-12

@@ -1,14 +1,28 @@
-* hover-bus enable arc @cell@ @pin@ to Z at @corner@
+* hover-bus enable arc @cell@ @pin@ to Z at @corner@ from @start@
 @common@
-vin @pin@ 0 pulse(@from@ @to@ @start@ 10p 10p 1 2)
-vside @side@ 0 @side_level@
+vin @pin@ 0 @source@
+vside a 0 @side_level@
 cload z 0 1f
-* Z is held at its starting rail from the operating point and let go before the enable moves
-vhold zhold 0 @z_start@
-shold z zhold holding 0 swhold
-vholding holding 0 pwl(0 1 @release@ 1 @released@ 0)
-.model swhold sw vt=0.5 vh=0 ron=1 roff=1e15
+@circuit@
 .control
-@points@
+set ramps = ( @ramps@ )
+set ramp_ends = ( @ramp_ends@ )
+set loads = ( @loads@ )
+set stops = ( @stops@ )
+let k = 1
+while k <= $#loads
+  alter @vin[@shape@] = [ @wave@ ]
+  alter cload = $loads[$&k]
+  tran 5p $stops[$&k] 0 5p
+  @delay@
+  meas tran m_initial find v(z) at=0
+  meas tran m_release find v(z) at=@release@
+  echo "p{$&k}_delay = $&m_delay"
+  echo "p{$&k}_transition = $&m_transition"
+  echo "p{$&k}_initial = $&m_initial"
+  echo "p{$&k}_release = $&m_release"
+  destroy all
+  let k = k + 1
+end
 .endc
 .end
