@@ -163,8 +163,7 @@ def test_read_charge_is_in_farads(ebufn_tt):
         measure.read_charge(ebufn_tt, {**values, "rise_q5": 1e-15}, "a")
 
 
-# results against the code before the decks looped: "make extract" and one Pool(workers=2) run of each
-# single-point job, results as ngspice printed them
+# results of the same jobs on commit 1bbc860, before the decks looped, as ngspice 45 printed them
 
 REFERENCE = {
     "arc": {"p1_delay": 1.92194e-10, "p1_transition": 1.70219e-10},
