@@ -241,8 +241,7 @@ def command_check(options):
     extract(kit, list(cellmod.DEFAULT_CELLS))
     pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs)
     for row in second.run_all(pool, kit=kit):
-        print(f"second simulation: {row.figure}: {row.first:.4g} and {row.second:.4g}, "
-              f"error {row.error:+.3g} within {row.allowed:.3g}")
+        print(f"second simulation: {row.text()}")
     return 0
 
 

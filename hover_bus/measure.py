@@ -106,13 +106,20 @@ def _edge_levels(setup, edge):
     return (0.0, setup.vdd) if edge == "rise" else (setup.vdd, 0.0)
 
 
+# a slew or load past these is a slip of units, and would run for minutes of simulated time
+LARGEST = {"slew": 1e-6, "load": 1e-9}
+
+
 def _check_points(label, points, names=("slew", "load"), units=("s", "F")):
     if not points:
         raise MeasureError(f"{label}: no point to measure")
     for index, point in enumerate(points, 1):
+        text = " and ".join(f"{name} {value:g} {unit}" for name, value, unit in zip(names, point, units))
         if not all(0 < value < math.inf for value in point):
-            text = " and ".join(f"{name} {value:g} {unit}" for name, value, unit in zip(names, point, units))
             raise MeasureError(f"{label}: point {index} has {text}, which must be positive")
+        if any(value > LARGEST[name] for name, value in zip(names, point)):
+            limits = " and ".join(f"{name} {LARGEST[name]:g} {unit}" for name, unit in zip(names, units))
+            raise MeasureError(f"{label}: point {index} has {text}, past {limits}; are the units seconds and farads?")
 
 
 def _names(count, *quantities):

@@ -100,9 +100,18 @@ def grid_file(folder, name, enable_loads):
 
 def test_loads_from_the_first_file_that_exists(tmp_path):
     second = grid_file(tmp_path, "grid.json", {"rise": [0.0005, 0.0011, 0.002], "fall": [0.0005, 0.0012]})
-    loads, source = first_loads("hd", CORNER, "ebufn_1", places=[tmp_path / "absent.json", second])
+    loads, source = first_loads("hd", CORNER, "ebufn_1", places=[(tmp_path / "absent.json", enable_start.RESULT), (second, enable_start.GRID)])
     assert source == second
-    assert loads == {"rise": pytest.approx([0.5e-15, 1.1e-15]), "fall": pytest.approx([0.5e-15, 1.2e-15])}
+    assert loads == {"rise": pytest.approx([0.5e-15, 1.1e-15], rel=1e-9, abs=0),
+                     "fall": pytest.approx([0.5e-15, 1.2e-15], rel=1e-9, abs=0)}
+
+
+def test_results_are_read_in_farads(tmp_path):
+    path = grid_file(tmp_path, "result.json", {"rise": [0.5e-15, 1.1e-15], "fall": [0.5e-15, 1.2e-15]})
+    loads, _ = first_loads("hd", CORNER, "ebufn_1", places=[(path, enable_start.RESULT)])
+    assert loads["fall"] == pytest.approx([0.5e-15, 1.2e-15], rel=1e-9, abs=0)
+    with pytest.raises(EnableStartError, match="starts at 5e-13 fF"):
+        first_loads("hd", CORNER, "ebufn_1", places=[(path, enable_start.GRID)])
 
 
 @pytest.mark.parametrize("enable_loads, message", [
@@ -113,21 +122,21 @@ def test_loads_from_the_first_file_that_exists(tmp_path):
 def test_unusable_grid_fails(tmp_path, enable_loads, message):
     path = grid_file(tmp_path, "grid.json", enable_loads)
     with pytest.raises(EnableStartError, match=message):
-        first_loads("hd", CORNER, "ebufn_1", places=[path])
+        first_loads("hd", CORNER, "ebufn_1", places=[(path, enable_start.GRID)])
 
 
 def test_garbled_or_missing_grid_fails(tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"tables": [{"timing_type": ')
     with pytest.raises(EnableStartError, match="cannot be read"):
-        first_loads("hd", CORNER, "ebufn_1", places=[garbled])
+        first_loads("hd", CORNER, "ebufn_1", places=[(garbled, enable_start.GRID)])
     with pytest.raises(EnableStartError, match="no results or committed grid"):
-        first_loads("hd", CORNER, "ebufn_1", places=[tmp_path / "absent.json"])
+        first_loads("hd", CORNER, "ebufn_1", places=[(tmp_path / "absent.json", enable_start.GRID)])
 
 
 def test_committed_grid_starts_at_half_a_femtofarad():
-    loads, _ = first_loads("hd", CORNER, "ebufn_1", places=[layout.grid("hd", CORNER, "ebufn_1")])
-    assert loads["rise"][0] == pytest.approx(measure.FIRST_LOAD, rel=1e-12)
+    loads, _ = first_loads("hd", CORNER, "ebufn_1", places=[(layout.grid("hd", CORNER, "ebufn_1"), enable_start.GRID)])
+    assert loads["rise"][0] == pytest.approx(measure.FIRST_LOAD, rel=1e-12, abs=0)
     assert loads["rise"][1] > 1.5 * measure.FIRST_LOAD
 
 

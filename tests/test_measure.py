@@ -139,6 +139,19 @@ def test_non_positive_disable_slew_fails(ebufn_tt, slews):
         measure.disable_job(ebufn_tt, arc(ebufn_tt, "three_state_disable"), "rise", slews)
 
 
+@pytest.mark.parametrize("points, message", [
+    ([(SLEW, 1e-15), (1.0001e-6, 1e-15)], "point 2 has slew 1.0001e-06 s and load 1e-15 F, past slew 1e-06 s"),
+    ([(SLEW, 1e-15), (0.1, 0.005)], "point 2 has slew 0.1 s and load 0.005 F, past"),
+    ([(SLEW, 1.0001e-9)], "point 1 has slew .* and load 1.0001e-09 F, past"),
+])
+def test_point_in_other_units_fails(ebufn_tt, points, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.table_job(ebufn_tt, arc(ebufn_tt, "combinational"), "rise", points)
+    measure.table_job(ebufn_tt, arc(ebufn_tt, "combinational"), "rise", [(1e-6, 1e-9)])
+    with pytest.raises(MeasureError, match="point 1 has slew 2e-06 s, past slew 1e-06 s"):
+        measure.disable_job(ebufn_tt, arc(ebufn_tt, "three_state_disable"), "rise", [2e-6])
+
+
 def test_empty_row_and_bad_load_fail(ebufn_tt):
     with pytest.raises(MeasureError, match="no point"):
         measure.table_job(ebufn_tt, arc(ebufn_tt, "combinational"), "rise", [])

@@ -160,8 +160,8 @@ def test_second_clone_reuses_the_cache(tmp_path):
     shutil.copyfile(setup.netlist, netlist)
 
     arc = cells.arcs(setup.cell)[0]
-    here = measure.table_job(setup, arc, "rise", [(0.1, 0.005)])
-    there = measure.table_job(dataclasses.replace(setup, netlist=netlist), arc, "rise", [(0.1, 0.005)])
+    here = measure.table_job(setup, arc, "rise", [(0.1e-9, 5e-15)])
+    there = measure.table_job(dataclasses.replace(setup, netlist=netlist), arc, "rise", [(0.1e-9, 5e-15)])
     assert str(netlist) in there.deck and str(setup.netlist) not in there.deck
 
     with ThreadPoolExecutor(2) as executor:

@@ -22,8 +22,9 @@ PULLED_TOLERANCE = 0.01
 EINVP_2_SS_FALL = measure.Sequence(1.9583333e-9, 2.0416667e-9, 2.4312e-9, 2.4624e-9, 3.9288e-9, 3.96e-9, 4.3887723e-9,
                                    0.000176296831)
 
-# grid files give loads in pF
-GRID_LOAD = 1e-12
+# a run's results hold farads, a committed grid pF
+RESULT = "result"
+GRID = "grid"
 
 
 class EnableStartError(HoverBusError):
@@ -34,14 +35,18 @@ class EnableStartError(HoverBusError):
 
 def first_loads(kit, corner, short, count=LOAD_COUNT, places=None):
     """The first external loads of each enable table, from the run's results or else the committed grid."""
-    places = places or (layout.result(kit, corner, short), layout.grid(kit, corner, short))
-    for path in map(Path, places):
+    places = places or ((layout.result(kit, corner, short), RESULT), (layout.grid(kit, corner, short), GRID))
+    for path, kind in places:
+        path = Path(path)
         if not path.is_file():
             continue
+        if kind not in (RESULT, GRID):
+            raise EnableStartError(f"{path}: unknown kind of file {kind!r}")
+        scale = 1.0 if kind == RESULT else kitmod.CAPACITANCE_UNIT
         try:
             entries = [entry for entry in json.loads(path.read_text())["tables"]
                        if entry["timing_type"] == "three_state_enable"]
-            loads = {entry["edge"]: [float(load) * GRID_LOAD for load in entry["loads_ext"][:count]] for entry in entries}
+            loads = {entry["edge"]: [float(load) * scale for load in entry["loads_ext"][:count]] for entry in entries}
         except (json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
             raise EnableStartError(f"{path} cannot be read as a grid: {problem}") from None
         if set(loads) != {"rise", "fall"} or any(len(row) != count for row in loads.values()):
