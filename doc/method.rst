@@ -178,7 +178,8 @@ is the job's whole input.
    * - enable-start studies
      - enable pin
      - A
-     - a short pull to the starting rail, or signoff's sequence
+     - the enable deck with another start: a short pull to the starting rail,
+       or signoff's sequence of driving, disabling and pulling Z
 
 Every deck holds these cards in this order:
 
@@ -198,9 +199,13 @@ Every deck holds these cards in this order:
 #. VPWR and VPB at the corner's supply voltage, and VGND and VNB at 0 V.
 #. The cell instance, with its ports in the netlist's order.
 #. The sources and load of the run.
-#. A ``.control`` section that runs one transient analysis for each point,
-   alters the input source and the load between points, and prints each
-   result as a ``name = value`` line.
+#. A ``.control`` section that holds the job's points as lists (ramp times,
+   external loads, stop times) and loops over them. Each pass alters the input
+   source and the load, runs one transient analysis, measures, and prints each
+   result as a ``name = value`` line whose name carries the point's number
+   from 1. ngspice's ``let`` refuses a vector of literal values and cannot
+   index a vector of one value, so the points are list variables
+   (``set loads = ( ... )``), each written with six significant digits.
 
 A transient analysis uses a step of 5 ps, which is also its largest step. Its
 stop time is rounded up to a whole 0.1 ns, because a stop time off the step

@@ -1,6 +1,6 @@
 # Enable-start gap at ss_125C_1v60
 
-An enable arc of the written libraries starts from the steady state of an idle bus. The driver is disabled, and Z is held at the rail opposite to the one it will reach through a 1 Ω switch that is closed from the operating point and opens 100 ps before the enable input moves (`hover_bus/decks/enable.sp`). signoff starts its own enable runs from a short pull instead. The short-pull deck (`hover_bus/decks/enable_pull.sp`) leaves the same switch open at the operating point, so Z and the stack nodes start where the leakage of the disabled cell puts them. The switch then closes at 1 ps and opens at the same instant as in the steady-state deck.
+An enable arc of the written libraries starts from the steady state of an idle bus. The driver is disabled, and Z is held at the rail opposite to the one it will reach through a 1 Ω switch that is closed from the operating point and opens 100 ps before the enable input moves (the enable deck with its hold start). signoff starts its own enable runs from a short pull instead. The short-pull start of the same deck leaves the same switch open at the operating point, so Z and the stack nodes start where the leakage of the disabled cell puts them. The switch then closes at 1 ps and opens at the same instant as in the steady-state deck.
 
 The gap is the steady-state delay minus the short-pull delay. A positive gap means that the written table is slower than a run that starts from a short pull.
 
@@ -58,7 +58,7 @@ The short pull here is a stand-in. The enable decks that signoff's arcs check wr
 
 ## signoff's own start at the raw item it misses
 
-The raw-library run of `signoff run signoff/ci_hd.toml -D variant=raw --only logic,liberty,arcs` misses one enable item, sky130_fd_sc_hd__einvp_2 at ss_125C_1v60 with TE rising and Z falling, at a slew of 466.5 ps and 2.919 fF. signoff's logged deck for that item (`build/signoff/ci_hd-raw/models/sky130_fd_sc_hd__einvp_2/ss_125C_1v60/arcs3-0.sp`) starts with the cell enabled and Z driven to 0. TE then falls at 1.96 ns, a conductance of 0.176 mS pulls Z to 1.6 V from 2.43 ns to 3.96 ns, and TE rises from 4.39 ns. `hover_bus/decks/enable_reenable.sp` repeats that sequence with the project's own measurement (`enable_start.reenable_job` with `EINVP_2_SS_FALL`, run by `tests/test_enable_start.py::test_signoff_start_reproduces_its_raw_item`).
+The raw-library run of `signoff run signoff/ci_hd.toml -D variant=raw --only logic,liberty,arcs` misses one enable item, sky130_fd_sc_hd__einvp_2 at ss_125C_1v60 with TE rising and Z falling, at a slew of 466.5 ps and 2.919 fF. signoff's logged deck for that item (`build/signoff/ci_hd-raw/models/sky130_fd_sc_hd__einvp_2/ss_125C_1v60/arcs3-0.sp`) starts with the cell enabled and Z driven to 0. TE then falls at 1.96 ns, a conductance of 0.176 mS pulls Z to 1.6 V from 2.43 ns to 3.96 ns, and TE rises from 4.39 ns. The enable deck with signoff's sequence as its start repeats that sequence with the project's own measurement (`measure.enable_job` with `enable_start.EINVP_2_SS_FALL`, run by `tests/test_enable_start.py::test_signoff_start_reproduces_its_raw_item`).
 
 | start | delay (ps) | transition (ps) |
 |---|---|---|
