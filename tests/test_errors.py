@@ -5,7 +5,7 @@ import pkgutil
 import pytest
 
 import hover_bus
-from hover_bus import cli, report
+from hover_bus import cli, extract, report
 from hover_bus.checks import enable_start, reference, sta
 from hover_bus.errors import PREFIX, HoverBusError
 
@@ -34,10 +34,11 @@ def test_every_error_derives_from_one_base():
     (enable_start.main, ["--cells", "nocell"]),
     (reference.main, ["tests/cases/nofile.lib", "--corner", "tt_025C_1v80"]),
     (sta.main, ["tests/cases/nofile.lib"]),
+    (extract.main, ["--kit", "nokit"]),
 ])
 def test_entry_points_print_one_prefix(entry, argv, capsys):
     status = entry(argv)
-    assert status != 0
+    assert status == 2
     error = capsys.readouterr().err.strip().splitlines()
     assert error and error[-1].startswith(PREFIX), error
     assert not any("Traceback" in line for line in error)

@@ -323,7 +323,7 @@ def main(argv=None):
             print(f"{read.path}: {read.library}, {read.cells} cells")
     except HoverBusError as problem:
         print(message(problem), file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 
