@@ -3,6 +3,7 @@ import math
 import pytest
 
 from hover_bus.checks import unseen
+from hover_bus.tables import Bound
 
 
 def row(cell, timing, ratio, edge="rise", quantity="delay"):
@@ -35,3 +36,18 @@ def test_nothing_to_judge_or_no_error_fails():
         unseen.worst_by_arc([row("x", "combinational", math.nan)])
     with pytest.raises(unseen.UnseenError):
         unseen.worst_by_arc([row("x", "combinational", None)])
+
+
+@pytest.mark.parametrize("reference, model, percent, ratio", [
+    (-61e-12, -62.17e-12, -1.918, 0.3836),
+    (61e-12, 62.17e-12, 1.918, 0.3836),
+    (-61e-12, -59.83e-12, 1.918, 0.3836),
+    (100e-12, 105.01e-12, 5.01, 1.002),
+])
+def test_point_error_takes_the_sign_of_the_difference(reference, model, percent, ratio):
+    result = {"cell": "x", "corner": "tt_025C_1v80"}
+    row = unseen.point_row(result, "three_state_enable", "fall", "delay", "drawn", 1e-9, 3e-15, reference, model,
+                           Bound(5, 2e-12))
+    assert row["error_pct"] == pytest.approx(percent, rel=1e-3)
+    assert row["ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert row["allowed"] == pytest.approx(max(0.05 * abs(reference), 2e-12), rel=1e-12)

@@ -51,18 +51,22 @@ def check_cell(pool, result, library, skip=(), bound=None):
             table = z.tables[key]
             for slew, load, tag in points:
                 index = load if arc.timing_type == "three_state_disable" else load + shift
-                model = table.lookup(slew, index)
-                reference = measured[(slew, load)][quantity]
-                rows.append({
-                    "cell": result["cell"], "corner": result["corner"], "timing_type": arc.timing_type,
-                    "edge": edge, "quantity": quantity, "tag": tag, "slew": slew, "load_ext": load,
-                    "ngspice": reference, "table": model, "allowed": bound.allowed(reference),
-                    "error_pct": 100 * (model - reference) / reference if reference else math.inf,
-                    "ratio": bound.ratio(reference, model),
-                })
+                rows.append(point_row(result, arc.timing_type, edge, quantity, tag, slew, load,
+                                      measured[(slew, load)][quantity], table.lookup(slew, index), bound))
     if not rows:
         raise UnseenError(f"{result['cell']} at {result['corner']}: no unseen point was measured")
     return rows
+
+
+def point_row(result, timing_type, edge, quantity, tag, slew, load, reference, model, bound):
+    """One unseen point; its error in % takes the sign of model minus ngspice, also where a delay is negative."""
+    return {
+        "cell": result["cell"], "corner": result["corner"], "timing_type": timing_type,
+        "edge": edge, "quantity": quantity, "tag": tag, "slew": slew, "load_ext": load,
+        "ngspice": reference, "table": model, "allowed": bound.allowed(reference),
+        "error_pct": 100 * (model - reference) / abs(reference) if reference else math.inf,
+        "ratio": bound.ratio(reference, model),
+    }
 
 
 def worst_by_arc(rows):
