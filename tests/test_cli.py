@@ -81,3 +81,13 @@ def test_printed_table(run):
     assert row.endswith(cli.UNSEEN_MISS)
     assert any(line.startswith("bound: 5% or 2 ps") and "build/char/hd/unseen.json" in line for line in lines)
     assert any(line.startswith("MISS sky130_fd_sc_hd__einvp_2/ss_125C_1v60/three_state_enable") for line in lines)
+
+
+def test_help_and_errors_mark_what_is_not_built(capsys):
+    help_text = cli.build_parser()._subparsers._group_actions[0].choices["lib"].format_help()
+    assert "ebufn_4, einvn_8 not built yet" in " ".join(help_text.split())
+    assert "hdll not built yet" in " ".join(help_text.split())
+    assert cli.main(["lib", "--cells", "ebufn_4"]) == 2
+    assert "ebufn_4 is not built yet" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        cli.main(["lib", "--kit", "hdll"])
