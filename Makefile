@@ -40,4 +40,4 @@ signoff-raw:
 	signoff run signoff/ci_$(KIT).toml -D variant=raw --only logic,liberty,arcs
 
 clean:
-	rm -rf build/lib build/char build/runs build/signoff
+	rm -rf build/lib build/char build/runs build/signoff build/extract

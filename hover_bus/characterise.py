@@ -211,17 +211,22 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
 
 # committed grids, in the Liberty units ns and pF
 
+def _in(value, unit):
+    # twelve digits drop the round-off of the unit change, so a grid refined again is written as committed
+    return float(f"{value / unit:.12g}")
+
+
 def grid_of(result):
     """The converged grid of a characterisation, as committed under tests/cases/grids."""
     time, capacitance = kitmod.TIME_UNIT, kitmod.CAPACITANCE_UNIT
     return {
         "generator": GENERATOR,
         "kit": result["kit"], "cell": result["cell"], "corner": result["corner"],
-        "max_load_ext": result["max_load_ext"] / capacitance,
+        "max_load_ext": _in(result["max_load_ext"], capacitance),
         "tables": [
             {"timing_type": entry["timing_type"], "edge": entry["edge"],
-             "slews": [slew / time for slew in entry["slews"]],
-             "loads_ext": [load / capacitance for load in entry["loads_ext"]]}
+             "slews": [_in(slew, time) for slew in entry["slews"]],
+             "loads_ext": [_in(load, capacitance) for load in entry["loads_ext"]]}
             for entry in result["tables"]
         ],
     }

@@ -106,3 +106,14 @@ def test_bad_committed_grid_stops_lib_with_nothing_cached(tmp_path, monkeypatch,
     assert len(error) == 1 and error[0].startswith(PREFIX)
     assert "einvp_2.json" in error[0] and "three_state_disable/rise" in error[0] and "slews" in error[0]
     assert not (tmp_path / "cache").exists() and not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95"])
+def test_committed_grid_is_written_again_as_it_stands(corner, tmp_path):
+    # a refinement that converges to the same grid must leave the committed file unchanged
+    for short in ("ebufn_1", "einvp_2"):
+        path = layout.grid("hd", corner, short)
+        grid = characterise.read_grid(path)
+        again = tmp_path / f"{short}.json"
+        characterise.write_json(again, characterise.grid_of({**grid, "tables": grid["tables"]}))
+        assert again.read_text() == path.read_text()
