@@ -11,7 +11,7 @@ from . import kit as kitmod
 from . import liberty
 from . import layout
 from .checks import pending, second, shift, sta, unseen
-from .errors import HoverBusError, message
+from .errors import HoverBusError, failed
 from .pool import Pool
 
 class CommandError(HoverBusError):
@@ -275,8 +275,7 @@ def main(argv=None):
         if options.command == "check":
             return command_check(options)
     except HoverBusError as problem:
-        print(message(problem), file=sys.stderr)
-        return 2
+        return failed(problem)
     return 0
 
 

@@ -1,3 +1,6 @@
+import sys
+
+
 class HoverBusError(RuntimeError):
     """Base of every error that the package raises on purpose."""
 
@@ -7,3 +10,9 @@ PREFIX = "hover-bus: "
 
 def message(problem):
     return f"{PREFIX}{problem}"
+
+
+def failed(problem):
+    """One line on standard error and the exit status of every entry point on an error."""
+    print(message(problem), file=sys.stderr)
+    return 2

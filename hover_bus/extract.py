@@ -8,7 +8,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import kit as kitmod
 from . import layout
-from .errors import HoverBusError, message
+from .errors import HoverBusError, failed
 
 
 class ExtractError(HoverBusError):
@@ -89,8 +89,7 @@ def main(argv=None):
     try:
         written = extract(options.kit, options.cells or None, options.force)
     except HoverBusError as problem:
-        print(message(problem), file=sys.stderr)
-        return 2
+        return failed(problem)
     for path in written:
         print(f"wrote {shown(path)}")
     if not written:

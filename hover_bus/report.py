@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import layout
 from .checks import unseen
-from .errors import HoverBusError, message
+from .errors import HoverBusError, failed
 
 TIMINGS = ("combinational", "three_state_enable", "three_state_disable")
 
@@ -93,8 +93,7 @@ def main(argv=None):
     try:
         sys.stdout.write(characterisation(options.kit, options.command))
     except HoverBusError as problem:
-        print(message(problem), file=sys.stderr)
-        return 2
+        return failed(problem)
     return 0
 
 

@@ -10,7 +10,7 @@ from .. import kit as kitmod
 from .. import measure
 from ..pool import Pool
 from .. import layout
-from ..errors import HoverBusError, message
+from ..errors import HoverBusError, failed
 
 CORNER = "ss_125C_1v60"
 SLEW = 0.01e-9
@@ -168,8 +168,7 @@ def main(argv=None):
             print(f"enable_start: {short} loads from {source.relative_to(layout.ROOT)}", file=sys.stderr)
             rows += measure_cell(pool, setup, loads)
     except HoverBusError as problem:
-        print(message(problem), file=sys.stderr)
-        return 2
+        return failed(problem)
     print(report(rows))
     return 0
 

@@ -7,7 +7,7 @@ import pandas as pd
 from .. import cells as cellmod
 from .. import kit as kitmod
 from .. import liberty
-from ..errors import HoverBusError, message
+from ..errors import HoverBusError, failed
 
 LOADED = ("combinational", "three_state_enable")
 DISABLE = "three_state_disable"
@@ -205,8 +205,7 @@ def main(argv=None):
     try:
         frame, summary = medians(options.library, options.kit, options.corner, cells, options.kit_library)
     except HoverBusError as problem:
-        print(message(problem), file=sys.stderr)
-        return 2
+        return failed(problem)
     if options.csv:
         frame.to_csv(options.csv, index=False)
     print(report(summary))

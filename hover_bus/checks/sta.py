@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import HoverBusError, message
+from ..errors import HoverBusError, failed
 
 TCL = Path(__file__).resolve().parents[1] / "sta"
 EXECUTABLE = "sta"
@@ -322,8 +322,7 @@ def main(argv=None):
         for read in read_check(paths):
             print(f"{read.path}: {read.library}, {read.cells} cells")
     except HoverBusError as problem:
-        print(message(problem), file=sys.stderr)
-        return 2
+        return failed(problem)
     return 0
 
 
