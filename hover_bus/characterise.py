@@ -75,6 +75,7 @@ def disable_measure(pool, setup, arc, edge):
 # pin charges
 
 def charges(pool, setup):
+    """Threshold charge of the inputs on the slow ramp, and of Z at the reference ramp, per state."""
     cell = setup.cell
     enabled = cellmod.enabled_state(cell)
     jobs, keys = [], []
@@ -83,9 +84,9 @@ def charges(pool, setup):
     for a_value in (0, 1):
         jobs.append(measure.charge_job(setup, cell.enable, {"A": a_value}, load=measure.FIRST_LOAD))
         keys.append((cell.enable, f"A={a_value}"))
-    for a_value in (0, 1):
-        jobs.append(measure.charge_job(setup, "Z", {"A": a_value, cell.enable: 1 - enabled}))
-        keys.append(("Z", f"A={a_value}"))
+    for state, pins in z_states(cell).items():
+        jobs.append(measure.charge_job(setup, "Z", pins, ramp=REFERENCE_RAMP))
+        keys.append(("Z", state))
     results = pool.run(jobs)
     found = {}
     for (pin, state), job, values in zip(keys, jobs, results):
@@ -94,6 +95,39 @@ def charges(pool, setup):
             edge: {"threshold": charge.threshold, "whole": charge.whole, "curve": charge.curve}
             for edge, charge in measured.items()
         }
+    return found
+
+
+# Z charge against ramp time
+
+FASTEST_RAMP = 30e-12
+RAMP_COUNT = 7
+
+# the full-swing time of the written Z value, one for every cell, kit and corner; it was chosen on the
+# study set of the reference-ramp study, where it gave the least worst bus-delay error of the candidates
+REFERENCE_RAMP = 140e-12
+
+
+def ramp_times(header):
+    """Full-swing times of the Z charge table, log-spaced up to default_max_transition / (upper - lower)."""
+    span = (header.slew_upper["rise"] - header.slew_lower["rise"]) / 100
+    return [float(ramp) for ramp in tables.log_axis(FASTEST_RAMP, header.default_max_transition / span, RAMP_COUNT)]
+
+
+def z_states(cell):
+    return {f"A={a_value}": {"A": a_value, cell.enable: 1 - cellmod.enabled_state(cell)} for a_value in (0, 1)}
+
+
+def ramp_charges(pool, setup, ramps):
+    """Threshold and whole-swing charge of Z at each ramp time (s), per state of A and edge, from the steady state."""
+    plan = [(state, ramp) for state in z_states(setup.cell) for ramp in ramps]
+    jobs = [measure.charge_job(setup, "Z", z_states(setup.cell)[state], ramp=ramp) for state, ramp in plan]
+    found = {}
+    for (state, ramp), job, values in zip(plan, jobs, pool.run(jobs)):
+        measured = measure.read_charge(setup, values, job.label)
+        for edge, charge in measured.items():
+            found.setdefault(state, {}).setdefault(edge, []).append(
+                {"ramp": ramp, "threshold": charge.threshold, "whole": charge.whole, "curve": charge.curve})
     return found
 
 
@@ -149,6 +183,7 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
     header = setup.header
     arcs = cellmod.arcs(cell)
     measured = charges(pool, setup)
+    z_ramps = ramp_charges(pool, setup, ramp_times(header))
     z_max = pin_capacitance(measured["Z"], max)
     z_min = pin_capacitance(measured["Z"], min)
 
@@ -199,6 +234,8 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
         "kit": kit, "cell": cell.name, "short": short, "corner": corner_name,
         "vdd": setup.corner.vdd, "temp": setup.corner.temp,
         "charges": measured,
+        "z_reference_ramp": REFERENCE_RAMP,
+        "z_ramps": z_ramps,
         "pins": {
             "A": pin_capacitance(measured["A"]),
             cell.enable: pin_capacitance(measured[cell.enable]),

@@ -10,7 +10,7 @@ from . import extract as extraction
 from . import kit as kitmod
 from . import liberty
 from . import layout
-from .checks import pending, second, shift, sta, unseen
+from .checks import equivalence, pending, second, shift, sta, unseen
 from .errors import HoverBusError, failed
 from .pool import Pool
 
@@ -80,6 +80,9 @@ def command_lib(options):
         "per_cell_corner": {f"{short}/{corner}": pool.stats for (corner, short), pool in pools.items()},
         "libraries": run["libraries"],
         "arcs": run["arcs"],
+        "bus_equivalence": {f"{cell}/{corner}": {"ratio": row["ratio"], "error_pct": row["error_pct"],
+                                                 "missed": (cell, corner) in run["bus_missed"]}
+                            for (cell, corner), row in equivalence.worst(run["bus_rows"]).items()},
     }
     characterise.write_json(layout.summary(kit), summary)
     print_table(run["arcs"], run["rows"], bound, kit)
@@ -89,16 +92,23 @@ def command_lib(options):
     overhead = f"{summary['pool_overhead']:.2f}" if ngspice else "n/a"
     print(f"pool: {runs} ngspice runs, {cached} cached, {ngspice:.0f} ngspice core-s, {total:.0f} core-s in all "
           f"(overhead {overhead}), {summary['wall_seconds']:.0f} s wall on {workers} workers")
+    print_equivalence(run["bus_rows"], bound, kit)
     failed = [arc for arc in run["arcs"] if arc["status"] in (NOT_CONVERGED, UNSEEN_MISS)]
     for arc in failed:
         print(f"MISS {arc['cell']}/{arc['corner']}/{arc['timing_type']}: {arc['status']}; left out of the library")
-    return 1 if failed else 0
+    for (cell, corner), row in sorted(run["bus_missed"].items()):
+        listed = (cell, corner) not in run["bus_unlisted"]
+        print(f"MISS {cell}/{corner}: bus equivalence {row['error_pct']:+.2f}% ({row['error'] * 1e12:+.2f} ps) at "
+              f"{row['slew'] * 1e12:.1f} ps and {row['load_ext'] * 1e15:.3f} fF, Z {row['edge']}, A={row['a_off']}; "
+              + ("left out and listed in signoff/pending" if listed else "left out, and signoff/pending does not list it"))
+    return 1 if failed or run["bus_unlisted"] else 0
 
 
 WRITTEN = "written"
 PENDING = "left out (signoff/pending)"
 NOT_CONVERGED = "left out (grid did not converge at the cap)"
 UNSEEN_MISS = "left out (unseen point past the bound)"
+BUS_MISS = "left out (bus equivalence of the Z capacitance past the bound)"
 
 
 def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, workers):
@@ -113,12 +123,17 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
         characterise.write_json(layout.result(kit, corner, short), result)
         if refine:
             characterise.write_json(layout.grid(kit, corner, short), characterise.grid_of(result))
+        rows = equivalence.check_cell(pools[item], result, bound)
         done.append(item)
         print(f"characterised {len(done)}/{len(work)}: {kit} {short} {corner}", file=sys.stderr, flush=True)
-        return result
+        return result, rows
 
     with ThreadPoolExecutor(max_workers=len(work)) as runner:
-        results = list(runner.map(one, work))
+        finished = list(runner.map(one, work))
+    results = [result for result, _ in finished]
+    bus_rows = [row for _, rows in finished for row in rows]
+    characterise.write_json(layout.equivalence(kit), bus_rows)
+    bus_missed = equivalence.misses(bus_rows)
 
     # tables not converged at the cap
     omit = {(result["cell"], result["corner"], entry["timing_type"])
@@ -134,7 +149,8 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
     groups = {}
     for corner in corners:
         here = [result for result in results if result["corner"] == corner]
-        delivered = [result for result in here if corner not in left_corners and (result["cell"], corner) not in left_cells]
+        delivered = [result for result in here if corner not in left_corners and (result["cell"], corner) not in left_cells
+                     and (result["cell"], corner) not in bus_missed]
         groups[corner] = {"delivered": delivered, "left_out": [result for result in here if result not in delivered]}
 
     # unseen points on the text that will be written
@@ -184,12 +200,17 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
                 status = NOT_CONVERGED
             elif key in missed:
                 status = UNSEEN_MISS
+            elif (result["cell"], result["corner"]) in bus_missed:
+                status = BUS_MISS
             elif result in groups[result["corner"]]["delivered"]:
                 status = WRITTEN
             else:
                 status = PENDING
             arcs.append({"cell": result["cell"], "corner": result["corner"], "timing_type": timing, "status": status})
-    return {"results": results, "rows": rows, "pools": pools, "libraries": libraries, "arcs": arcs}
+    # a miss stands only by a row that names its cell and corner, never by a whole corner left out for another reason
+    unlisted = {key: row for key, row in bus_missed.items() if key not in left_cells}
+    return {"results": results, "rows": rows, "pools": pools, "libraries": libraries, "arcs": arcs,
+            "bus_rows": bus_rows, "bus_missed": bus_missed, "bus_unlisted": unlisted}
 
 
 def print_table(arcs, rows, bound, kit):
@@ -210,6 +231,23 @@ def print_table(arcs, rows, bound, kit):
         print(f"{arc['cell']:26} {arc['corner']:13} {arc['timing_type']:19} {figures}  {arc['status']}")
     print(f"bound: {bound.pct:g}% or {bound.floor * 1e12:g} ps, whichever is larger ({shown(layout.limits(kit))});"
           f" load is the external capacitor; every unseen point: {shown(layout.unseen(kit))}")
+
+
+def print_equivalence(rows, bound, kit):
+    worst = equivalence.worst(rows)
+    print(f"{'cell':26} {'corner':13} {'bus':>4} {'worst':>7} {'worst':>7} {'edge':5} {'A':>2} {'slew':>7} {'load':>8} "
+          f"{'Z':>6} {'bus':>7} {'lumped':>7}")
+    print(f"{'':26} {'':13} {'runs':>4} {'%':>7} {'ps':>7} {'':5} {'':>2} {'ps':>7} {'fF':>8} {'fF':>6} {'slew ps':>7} "
+          f"{'slew ps':>7}")
+    counts = {}
+    for row in rows:
+        counts[(row["cell"], row["corner"])] = counts.get((row["cell"], row["corner"]), 0) + 1
+    for key, row in sorted(worst.items(), key=lambda item: (item[0][1], item[0][0])):
+        print(f"{key[0]:26} {key[1]:13} {counts[key]:4d} {row['error_pct']:+7.2f} {row['error'] * 1e12:+7.2f} "
+              f"{row['edge']:5} {row['a_off']:2d} {row['slew'] * 1e12:7.1f} {row['load_ext'] * 1e15:8.3f} "
+              f"{row['written'] * 1e15:6.3f} {row['bus_slew'] * 1e12:7.1f} {row['lumped_slew'] * 1e12:7.1f}")
+    print(f"bus equivalence: one enabled and {equivalence.COUNT} disabled drivers against {equivalence.COUNT} lumped Z "
+          f"capacitances, delay bound {bound.pct:g}% or {bound.floor * 1e12:g} ps; every case: {shown(layout.equivalence(kit))}")
 
 
 def print_capacitances(results):

@@ -38,6 +38,10 @@ def unseen(kit):
     return char_dir(kit) / "unseen.json"
 
 
+def equivalence(kit):
+    return char_dir(kit) / "equivalence.json"
+
+
 def library_dir(kit):
     return BUILD / "lib" / kit
 

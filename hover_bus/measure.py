@@ -17,6 +17,7 @@ SWITCH_RAMP = 1e-12
 CHARGE_RAMP = 10e-9
 CHARGE_TAIL = 0.2e-9
 CURVE_STEPS = 10
+CHARGE_STEPS = 200
 FIRST_LOAD = 0.5e-15
 
 # generous, so a run that ends before the output crosses fails its meas and never reads short
@@ -234,8 +235,7 @@ def table_job(setup, arc, out_edge, points):
     return Job(text, _names(len(points), "delay", "transition"), label)
 
 
-def enable_job(setup, arc, out_edge, points, start=HOLD):
-    """Enable delays at (slew s, external load F) points, from one of the starts of Z."""
+def _enable_fields(setup, arc, out_edge, points, start, label_parts, settled):
     if arc.timing_type != "three_state_enable":
         raise MeasureError(f"{arc.timing_type} is not an enable arc")
     cell = setup.cell
@@ -243,22 +243,53 @@ def enable_job(setup, arc, out_edge, points, start=HOLD):
     in_edge = arc.enable_edge
     fields = _start_fields(setup, start, in_edge, 0.0 if out_edge == "rise" else setup.vdd)
     tags = [fields["tag"]] if fields["tag"] else []
-    label = setup.label(f"{pin}-Z", arc.timing_type, out_edge, *tags, f"{len(points)} points")
+    label = setup.label(f"{pin}-Z", arc.timing_type, out_edge, *label_parts, *tags, f"{len(points)} points")
     _check_points(label, points)
     ramps = [setup.header.full_swing(slew, in_edge) for slew, _ in points]
-    text = render(
-        "enable.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=pin.lower(),
+    text = dict(
+        common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=pin.lower(),
         start=fields["title"], source=fields["source"], circuit=fields["circuit"].rstrip("\n"),
         side_level=spice(setup.level(cellmod.a_for_output(cell, 1 if out_edge == "rise" else 0))),
         ramps=words(map(nanoseconds, ramps)),
         ramp_ends=words(nanoseconds(fields["edge"] + ramp) for ramp in ramps),
         loads=words(spice(load) for _, load in points),
-        stops=words(stop_time(fields["edge"] + ramp + settle(load)) for ramp, (_, load) in zip(ramps, points)),
+        stops=words(stop_time(fields["edge"] + ramp + settle(settled(load))) for ramp, (_, load) in zip(ramps, points)),
         shape=fields["shape"], wave=fields["wave"],
         delay=_indented(delay_lines(setup, pin, in_edge, out_edge, fields["after"])),
         release=nanoseconds(fields["release"], 10),
     )
-    return Job(text, _names(len(points), "delay", "transition", "initial", "release"), label)
+    return label, text
+
+
+ENABLE_VALUES = ("delay", "transition", "initial", "release")
+
+
+def enable_job(setup, arc, out_edge, points, start=HOLD):
+    """Enable delays at (slew s, external load F) points, from one of the starts of Z."""
+    label, fields = _enable_fields(setup, arc, out_edge, points, start, (), lambda load: load)
+    return Job(render("enable.sp", **fields), _names(len(points), *ENABLE_VALUES), label)
+
+
+# a generous Z capacitance of one disabled driver, for the length of a bus run only
+BUS_PIN_GUESS = 30e-15
+
+
+def bus_job(setup, arc, out_edge, points, a_off, count=3):
+    """Enable delays of one driver with `count` disabled drivers of the same cell on Z, their A held at `a_off`."""
+    if a_off not in (0, 1) or count < 1:
+        raise MeasureError(f"{setup.label('bus')}: A of the disabled drivers must be 0 or 1 and their count positive")
+    cell = setup.cell
+    label, fields = _enable_fields(setup, arc, out_edge, points, HOLD, (f"bus of {count + 1}", f"A={a_off}"),
+                                   lambda load: load + count * BUS_PIN_GUESS)
+    ports = kitmod.subckt_ports(setup.netlist, cell.name)
+    nodes = {"A": "a_off", cell.enable: "enable_off"}
+    others = [f"xoff{number} {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell.name}"
+              for number in range(1, count + 1)]
+    text = render(
+        "bus_enable.sp", count=count, others="\n".join(others),
+        off_level=spice(setup.level(a_off)), off_enable=spice(setup.level(1 - cellmod.enabled_state(cell))), **fields,
+    )
+    return Job(text, _names(len(points), *ENABLE_VALUES), label)
 
 
 def read_table(values, count):
@@ -297,24 +328,40 @@ def read_disable(values, count, label=""):
 
 # threshold charge
 
-def charge_job(setup, pin, state, load=None):
-    """Charge drawn by `pin` on a slow ramp in both directions, other pins held at `state`, Z loaded by `load` (F)."""
+# steps that divide the 0.1 ns of a stop time, so no last step is too small for ngspice
+STEPS = (5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12, 0.05e-12, 0.02e-12, 0.01e-12)
+
+
+def charge_step(ramp):
+    """Largest time step of a charge run with at least CHARGE_STEPS steps along the ramp."""
+    for step in STEPS:
+        if step <= ramp / CHARGE_STEPS * (1 + 1e-9):
+            return step
+    raise MeasureError(f"a ramp of {ramp:g} s is too short to integrate")
+
+
+def charge_job(setup, pin, state, load=None, ramp=CHARGE_RAMP):
+    """Charge drawn by `pin` on a ramp of `ramp` (s) in both directions, other pins held at `state`, Z loaded by `load` (F)."""
     cell = setup.cell
-    end = START + CHARGE_RAMP
+    if not 0 < ramp <= LARGEST["slew"] * 100:
+        raise MeasureError(f"{setup.label(pin, 'charge')}: ramp {ramp!r} s must be positive and at most 100 us")
+    end = START + ramp
     sides = [f"vside_{name.lower()} {name.lower()} 0 {spice(setup.level(value))}" for name, value in state.items()]
     if load is not None and not 0 < load < math.inf:
         raise MeasureError(f"{setup.label(pin, 'charge')}: load {load!r} F must be positive")
     low, high = _edge_levels(setup, "rise")
-    untils = [START + CHARGE_RAMP * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
+    untils = [START + ramp * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
     text = render(
         "charge.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=pin.lower(),
         sides="\n".join(sides), load=f"cload z 0 {spice(load)}" if load else "",
         start=nanoseconds(START), end=nanoseconds(end), stop=stop_time(end + CHARGE_TAIL),
+        step=f"{charge_step(ramp) * 1e12:.6g}p",
         untils=words(map(nanoseconds, untils)), low=spice(low), high=spice(high),
     )
     expect = tuple(f"{edge}_q{step}" for edge in ("rise", "fall") for step in range(1, CURVE_STEPS + 1))
     state_text = " ".join(f"{name}={value}" for name, value in state.items())
-    return Job(text, expect, setup.label(pin, "charge", state_text))
+    tags = [] if ramp == CHARGE_RAMP else [f"{ramp * 1e12:.4g} ps ramp"]
+    return Job(text, expect, setup.label(pin, "charge", state_text, *tags))
 
 
 @dataclass(frozen=True)

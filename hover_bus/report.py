@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import layout
-from .checks import unseen
+from .checks import equivalence, unseen
 from .errors import HoverBusError, failed
 
 TIMINGS = ("combinational", "three_state_enable", "three_state_disable")
@@ -63,6 +63,7 @@ def _characterisation(kit, command):
             f" | {row['quantity']} | {row['edge']} | {row['slew'] * 1e12:.4g} | {row['load_ext'] * 1e15:.3g} | {row['ratio']:.2f}"
             f" | {status[key]} |"
         )
+    lines += z_ramps(kit, summary) + bus_equivalence(kit, summary)
     lines += [
         "",
         "## Runs",
@@ -83,6 +84,68 @@ def _characterisation(kit, command):
         "",
     ]
     return "\n".join(lines)
+
+
+def z_ramps(kit, summary):
+    lines = [
+        "",
+        "## Z charge against ramp time",
+        "",
+        "Threshold charge and whole-swing charge of Z with the cell disabled and A held, under straight ramps from the"
+        " steady state, in fF. Each entry is threshold / whole swing. The reference column is the threshold charge at"
+        " the reference ramp, which the library writes (largest over A in the max view).",
+        "",
+    ]
+    for corner in summary["corners"]:
+        for short in summary["cells"]:
+            result = _load(layout.result(kit, corner, short))
+            ramps = [row["ramp"] for row in next(iter(next(iter(result["z_ramps"].values())).values()))]
+            lines += [
+                f"### {result['cell']} at {corner}",
+                "",
+                "| A | Z edge | " + " | ".join(f"{ramp * 1e12:.0f} ps" for ramp in ramps)
+                + f" | reference ({result['z_reference_ramp'] * 1e12:.0f} ps) |",
+                "|---|---|" + "---|" * (len(ramps) + 1),
+            ]
+            for state, edges in result["z_ramps"].items():
+                for edge, rows in edges.items():
+                    if [row["ramp"] for row in rows] != ramps:
+                        raise ReportError(f"{layout.result(kit, corner, short)}: the ramps of {state} {edge} differ")
+                    cells = " | ".join(f"{row['threshold'] * 1e15:.3f} / {row['whole'] * 1e15:.3f}" for row in rows)
+                    written = result["charges"]["Z"][state][edge]["threshold"]
+                    lines.append(f"| {state.split('=')[1]} | {edge} | {cells} | {written * 1e15:.3f} |")
+            lines.append("")
+    return lines
+
+
+def bus_equivalence(kit, summary):
+    rows = _load(layout.equivalence(kit))
+    bound = summary["bound"]
+    lines = [
+        "## Bus equivalence",
+        "",
+        f"One enabled and {equivalence.COUNT} disabled drivers of a cell on one node with an external capacitor, against"
+        f" the enabled driver alone with {equivalence.COUNT} lumped capacitors of the written value for the disabled"
+        " drivers' state of A, at slew and load pairs drawn off the grid. Each row is the worst case of one cell, corner,"
+        f" Z edge and state of A over its points. The delay must agree within {bound['pct']:g}% or"
+        f" {bound['floor'] * 1e12:g} ps, whichever is larger. The slews (20% to 80%) are reported beside it and are not"
+        " judged, because no single lumped value gives both the delay and the slew of the bus.",
+        "",
+        "| cell | corner | Z edge | A | points | written value (fF) | slew (ps) | external load (fF) | bus delay (ps)"
+        " | delay error | error (ps) | share of bound | bus slew (ps) | lumped slew (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["corner"], row["cell"], row["edge"], row["a_off"]), []).append(row)
+    for key in sorted(groups, key=lambda key: (summary["corners"].index(key[0]), key[1], key[2] != "rise", key[3])):
+        worst = max(groups[key], key=lambda row: row["ratio"])
+        lines.append(
+            f"| {key[1]} | {key[0]} | {key[2]} | {key[3]} | {len(groups[key])} | {worst['written'] * 1e15:.3f}"
+            f" | {worst['slew'] * 1e12:.1f} | {worst['load_ext'] * 1e15:.3f} | {worst['bus_delay'] * 1e12:.1f}"
+            f" | {worst['error_pct']:+.2f}% | {worst['error'] * 1e12:+.2f} | {worst['ratio']:.2f}"
+            f" | {worst['bus_slew'] * 1e12:.1f} | {worst['lumped_slew'] * 1e12:.1f} |")
+    return lines
 
 
 def main(argv=None):

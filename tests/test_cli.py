@@ -3,14 +3,22 @@ import json
 import pytest
 
 from hover_bus import characterise, cli, layout, liberty
-from hover_bus.checks import unseen
+from hover_bus.checks import equivalence, unseen
 from synthetic import NS, PF, synthetic
 
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 
 
+# made-up bus-equivalence misses; einvp_2 at ff_n40C_1v95 is listed by name in signoff/pending
+LISTED_BUS_MISS = {("einvp_2", "ff_n40C_1v95"): 1.3}
+
+
 @pytest.fixture
 def run(tmp_path, monkeypatch, capsys):
+    return drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS)
+
+
+def drive(tmp_path, monkeypatch, capsys, bus_misses):
     """`hover-bus lib` on made-up results, with no ngspice: tables, unseen rows and writes recorded."""
     monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
     monkeypatch.setattr(layout, "CACHE", tmp_path / "build" / "cache")
@@ -36,6 +44,17 @@ def run(tmp_path, monkeypatch, capsys):
         return rows
 
     monkeypatch.setattr(unseen, "check_cell", check_cell)
+
+    def bus_cell(pool, result, bound=None):
+        ratio = bus_misses.get((result["short"], result["corner"]), 0.4)
+        return [{"cell": result["cell"], "corner": result["corner"], "edge": edge, "a_off": a_off, "slew": 0.2 * NS,
+                 "load_ext": 5e-3 * PF, "tag": "drawn", "written": 3e-3 * PF, "bus_delay": 100e-12,
+                 "lumped_delay": 100e-12 - ratio * 5e-12, "bus_slew": 90e-12, "lumped_slew": 80e-12,
+                 "error": -ratio * 5e-12, "error_pct": -ratio * 5.0, "slew_error_pct": -11.1, "allowed": 5e-12,
+                 "ratio": ratio if (edge, a_off) == ("fall", 1) else 0.1}
+                for edge in ("rise", "fall") for a_off in (0, 1)]
+
+    monkeypatch.setattr(equivalence, "check_cell", bus_cell)
     status = cli.main(["lib", "-j", "1"])
     return status, capsys.readouterr().out, writes, tmp_path / "build"
 
@@ -81,6 +100,36 @@ def test_printed_table(run):
     assert row.endswith(cli.UNSEEN_MISS)
     assert any(line.startswith("bound: 5% or 2 ps") and "build/char/hd/unseen.json" in line for line in lines)
     assert any(line.startswith("MISS sky130_fd_sc_hd__einvp_2/ss_125C_1v60/three_state_enable") for line in lines)
+
+
+def test_listed_bus_miss_is_reported_and_does_not_fail(run):
+    _, out, _, build = run
+    summary = json.loads((build / "char/hd/summary.json").read_text())
+    status = {(arc["cell"].split("__")[1], arc["corner"], arc["timing_type"]): arc["status"] for arc in summary["arcs"]}
+    assert status[("einvp_2", "ff_n40C_1v95", "combinational")] == cli.BUS_MISS
+    assert summary["bus_equivalence"]["sky130_fd_sc_hd__einvp_2/ff_n40C_1v95"]["missed"] is True
+    assert summary["bus_equivalence"]["sky130_fd_sc_hd__ebufn_1/tt_025C_1v80"]["missed"] is False
+    line = next(line for line in out.splitlines() if line.startswith("MISS sky130_fd_sc_hd__einvp_2/ff_n40C_1v95"))
+    assert "-6.50%" in line and "listed in signoff/pending" in line
+    header = next(index for index, line in enumerate(out.splitlines()) if line.split()[2:4] == ["bus", "worst"])
+    row = next(line.split() for line in out.splitlines()[header:] if line.split()[:2] == ["sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80"])
+    # four made-up cases, the worst 0.4 of 5 ps on Z falling with A high, written 3 fF, slews 90 and 80 ps
+    assert row[2:] == ["4", "-2.00", "-2.00", "fall", "1", "200.0", "5.000", "3.000", "90.0", "80.0"]
+
+
+def test_unlisted_bus_miss_leaves_the_cell_out_and_fails(tmp_path, monkeypatch, capsys):
+    status, out, _, build = drive(tmp_path, monkeypatch, capsys, {("ebufn_1", "ss_125C_1v60"): 1.01})
+    assert status == 1
+    delivered = liberty.read_library(build / "lib/hd/delivered/ss_125C_1v60.lib")
+    assert "sky130_fd_sc_hd__ebufn_1" not in delivered and "sky130_fd_sc_hd__einvp_2" in delivered
+    line = next(line for line in out.splitlines() if line.startswith("MISS sky130_fd_sc_hd__ebufn_1/ss_125C_1v60"))
+    assert "does not list it" in line
+
+
+def test_bus_miss_just_inside_the_bound_is_written(tmp_path, monkeypatch, capsys):
+    _, _, _, build = drive(tmp_path, monkeypatch, capsys, {("ebufn_1", "ss_125C_1v60"): 0.99})
+    delivered = liberty.read_library(build / "lib/hd/delivered/ss_125C_1v60.lib")
+    assert "sky130_fd_sc_hd__ebufn_1" in delivered
 
 
 def test_help_and_errors_mark_what_is_not_built(capsys):

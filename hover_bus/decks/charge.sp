@@ -10,7 +10,7 @@ set untils = ( @untils@ )
 let e = 1
 foreach edge rise fall
   alter @vin[pwl] = [ 0 $firsts[$&e] @start@ $firsts[$&e] @end@ $lasts[$&e] ]
-  tran 5p @stop@ 0 5p
+  tran @step@ @stop@ 0 @step@
   let step = 1
   foreach until $untils
     meas tran m_charge integ i(vin) from=@start@ to=$until
