@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check results test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check results study test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,10 @@ check: $(BIN)/hover-bus
 # the characterisation page, from the last lib or lib-ci run
 results: $(BIN)/hover-bus
 	$(BIN)/python -m hover_bus.report --kit $(KIT) --command "$(or $(RUN),make lib-ci)" > doc/results/characterisation_$(KIT).md
+
+# the reference ramp of the Z capacitance, chosen on the study set
+study: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.checks.ramp_study $(if $(JOBS),-j $(JOBS)) --page doc/results/z_reference_ramp.md
 
 test: $(BIN)/hover-bus extract
 	$(BIN)/python -m pytest -q

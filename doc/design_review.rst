@@ -1,7 +1,8 @@
 Design review findings
 ======================
 
-The table below holds the findings R1 to R15 of the design review. Each row
+The table below holds the findings R1 to R15 of the design review, and a
+second table those of its review of the bus-speed and model-set changes. Each row
 gives the case that showed the fault, its severity, the fix taken into the
 design and the test or run of this repository that covers it. The figures in
 the failing cases are those of the design review. The last column gives the
@@ -67,8 +68,9 @@ Findings
        and the calculator uses the charge curve of the case's A state.
      - Threshold charge per edge and state of A and the max view are built
        (Method manual, section Pin capacitance), with a second simulation of
-       the Z charge (Method manual, section Second pin capacitance). The min
-       view and the calculator part come with later work.
+       the Z charge (Method manual, section Second pin capacitance). Z's
+       value is taken at the reference ramp of R16. The min view and the
+       calculator part come with later work.
    * - R5
      - The kit's Z index includes its own pin capacitance (its value for hd
        ebufn_1 is in Kit median at equal index and at equal external load)
@@ -187,6 +189,98 @@ Findings
      - The device is named by its terminals in the extracted netlist.
      - Comes with later work (device evaluator and its ``[[fault]]``
        entry).
+
+Review of the bus-speed and model-set changes
+---------------------------------------------
+
+After the first two cells were characterised, the Z capacitance under a 10 ns
+ramp and the kit's tables at corners other than tt were found to need changes
+to the design. The changed design was reviewed again, and the rows below hold
+that review's findings R16 to R21. The failing cases give the review's own
+figures, and the last column says what this repository builds and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - hd einvp_2 at tt, A high, Z falling: the threshold charge under the
+       10 ns ramp is 3.10 fF, while three disabled drivers beside one enabled
+       driver behave as 1.90 to 1.94 fF each (10 and 200 ps input, 2 and
+       20 fF). The written value put the bus delay 6.6% to 26.9% high.
+     - high
+     - Z's threshold charge is measured against ramp time, and the written
+       value is the charge under one reference ramp, chosen by one rule for
+       every cell on a study set.
+     - Built (Method manual, sections Z capacitance at bus speed and Bus
+       equivalence). The project's decks give 1.92 to 1.94 fF and +7.0% to
+       +25.8% for that case (Reference ramp of the Z capacitance). The
+       reference ramp is 140 ps, and the bus-equivalence gate runs on every
+       cell and corner in ``make lib`` and on the CI sample in CI.
+   * - R17
+     - Kit medians at ff_n40C_1v95 and ss_100C_1v60 miss by the model set
+       alone. On four plain kit cells the ff/tt delay ratio misses the kit's
+       by 11.6% median with the combined models and 2.2% with the
+       ``libs.tech/ngspice`` models, and ss_100C/tt by 13.5% and 3.6%. The
+       reviewer read a left-out locked corner as a CI failure.
+     - high
+     - A corner with no library is an open ``liberty`` item in signoff, so CI
+       ends OPEN. The corner is left out by name with its figure and cause. A
+       twin characterisation with the ``libs.tech/ngspice`` cards, never
+       delivered, reports the method's own error at those corners.
+     - The left-out corner is built: ff_n40C_1v95 stands in
+       ``signoff/pending`` with its median and cause (Kit median at equal
+       index and at equal external load), and the CI runs of signoff end
+       OPEN. The twin characterisation and the ss_100C_1v60 corner come with
+       later work and stand in ``signoff/pending``.
+   * - R18
+     - The computed Z charge was to be compared with the slowest ramp of the
+       charge table. On hd einvp_2 (A high, Z falling) the charge still rises
+       from 2.13 fF at 1 ns to 3.10 fF at 10 ns, so a correct quasi-static
+       computation would miss by more than 0.2 fF.
+     - high
+     - The computation is compared with a ramp lengthened until doubling it
+       moves the charge by less than 1%, with the DC current at the same Z
+       voltage subtracted.
+     - Comes with later work (computed Z charge), which stands in
+       ``signoff/pending``. The charge table of this repository shows the
+       same rise (2.17 fF at 1196 ps and 2.44 fF at 2.5 ns on that case).
+   * - R19
+     - With disabled drivers modelled as a capacitance and an R-C branch, the
+       calculator's effective capacitance is not OpenSTA's pin sum, so an
+       exact test of the lookup index could never pass.
+     - medium
+     - The exact test is on the calculator's pin sum before reduction, with
+       written values of the same view. A second test holds the fitted branch
+       to the measured charge at each ramp time within a stated residual.
+     - Comes with later work (bus calculator). The measured charge at each
+       ramp time that the fit will use is built and kept in the results.
+   * - R20
+     - A lumped pin gives about half the bus slew (108 ps against 220 ps on
+       einvp_2 at tt), so a receiver's delay comes out about 15% fast in
+       OpenSTA, and the 10% timed-path bound hides it on a slow bus stage.
+     - medium
+     - Slew and next-stage delay at every receiver are reported against
+       full-bus ngspice for OpenSTA and for the calculator, and the README
+       states the lumped pin's limit.
+     - The bus-equivalence check reports the bus and lumped slews of every
+       case (108 ps against 221 ps reproduced on that case). The receiver
+       report comes with later work (bus calculator).
+   * - R21
+     - The budgets left out the Z charge against ramp time, the bus
+       equivalence and the bisection, and the reference ramp was to be
+       checked on the points it was chosen on.
+     - low
+     - Budget rows are added. The reference ramp is chosen on a study set,
+       and the gate runs on a disjoint check set drawn with a fixed seed.
+     - Built. The check set lies off the grid and the study set on it (unit
+       test of the check set). The CI time with the new checks is recorded
+       in CI time on two cores.
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -307,8 +307,9 @@ Pin capacitance
 
 A pin capacitance is threshold charge. The other pins are held at one state by
 ideal sources, the circuit starts at its steady state, and the pin is driven
-by a straight ramp of 10 ns over the full swing, rising from 0 V and falling
-from the supply in separate runs. The charge that the source delivers between
+by a straight ramp over the full swing, rising from 0 V and falling from the
+supply in separate runs. The ramp lasts 10 ns on the inputs and 140 ps, the
+reference ramp, on Z (section Z capacitance at bus speed). The charge that the source delivers between
 the starting rail and the delay threshold, divided by that voltage step, is
 the capacitance of the edge. The charge is integrated at every tenth of the
 swing, and the whole-swing charge is kept beside the threshold value in the
@@ -332,13 +333,76 @@ a delay threshold of 50%.
      - largest over the states, for each edge
    * - Z
      - enable pin at its disabled level, with A low, and with A high
-     - the ramp
+     - the reference ramp
      - largest over the states for each edge (max view)
 
 Both states of A let the enable pin switch Z, and A switches Z only with the
 driver enabled. ``capacitance`` is the larger of ``rise_capacitance`` and
 ``fall_capacitance``. The least Z value over the states is kept in the results
 for the min view, which comes with later work.
+
+Z capacitance at bus speed
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A stack node that sits about a threshold below the rail joins Z through a
+device that body effect holds in subthreshold. On a slow ramp its charge
+counts in full, but on a bus edge it lags and much of it arrives after the
+delay threshold. The threshold charge of Z therefore falls with the ramp time.
+On hd einvp_2 at tt (A high, Z falling) it is 3.10 fF under 10 ns and 1.91 fF
+under 131 ps, and three disabled drivers beside one enabled driver behave as
+1.92 to 1.94 fF each. The 10 ns value put that bus's delay up to 26% high.
+
+The threshold and whole-swing charge of Z are measured for each state of A and
+each edge under ramps of 7 full-swing times, log-spaced from 30 ps to
+``default_max_transition / (upper - lower)`` (2.5 ns for hd), from the steady
+state. The time step of these runs is at most a two-hundredth of the ramp. The
+table is kept in the results as ``z_ramps`` with the charge curve of each
+ramp, and the characterisation page prints it.
+
+The written value is the threshold charge under one reference ramp of 140 ps
+full swing, the same for every cell, kit and corner. It was chosen on a study
+set of the two hd cells at tt (slews and external loads at the first, middle
+and last index of each enable table, both edges, both states of A), where it
+gave the least worst bus-delay error of 16 candidates, fixed times from 30 ps
+to 10 ns and rules that follow the cell's own enable transition. The study,
+its candidates and their errors are in Reference ramp of the Z capacitance
+(``make study``). The study stops with an error when its choice differs from
+the value that the libraries are written with.
+
+Bus equivalence
+~~~~~~~~~~~~~~~
+
+The written Z value is checked against the bus that it stands for. One enabled
+driver and three disabled drivers of the same cell share one node with an
+external capacitor, in ngspice. The enabled driver's enable arc runs from the
+idle-bus steady state, as in the enable deck, and the disabled drivers hold
+their enable pin at the disabled level and A at one state, all three alike.
+The same enabled driver is then run alone with three lumped capacitors of the
+written value for that state of A and edge, at the reference ramp. The two
+enable delays must agree within 5% or 2 ps, whichever is larger. The slews
+(20% to 80%) are reported beside them and not judged, because the lagging
+charge arrives after the delay threshold, and no single lumped value gives
+both the delay and the slew of the bus (on hd einvp_2 at tt, A low, Z rising,
+10 ps and 2 fF: 221 ps on the bus and 108 ps lumped).
+
+The check set of a cell and corner is 9 slew and external-load pairs for each
+edge of Z, drawn like the unseen points (7 drawn with a seed from the cell,
+corner and edge, one in the last interval of each axis), off the grid and
+within ``max_capacitance``, and run for both states of A. These points are
+never those of the study set, which lie on the grid. ``hover-bus lib`` runs
+the check on every cell and corner that it characterises, writes every case
+to ``build/char/KIT/equivalence.json`` and prints the worst case of each. A
+cell and corner that misses is left out of the written libraries. The command
+fails unless ``signoff/pending`` leaves that cell and corner out by name, in
+a row that gives its measured error.
+
+The lumped equivalent of a bus case, the capacitance a driver that gives the
+bus's delay, is found in the study by a bracket search. The bracket runs from
+0 to twice the largest threshold charge of the ramp table. Each round splits
+it into 8 parts in one deck of 7 points and keeps the part whose ends enclose
+the bus delay, for 3 rounds, and the last part is closed by a straight line.
+A bus delay outside the bracket, or a lumped delay that falls as the
+capacitance grows, is an error and gives no value.
 
 max_capacitance
 ~~~~~~~~~~~~~~~
@@ -441,6 +505,11 @@ each other's bounds and a swap would go unseen. The bound is 3% or 0.02 fF,
 whichever is larger. It is 3% because rising A and enable edges, and Z of
 einvp_2 with A low, reach the threshold on a knee of the charge curve, where a
 constant current and the 10 ns ramp differ by up to 2.5%.
+
+The Z rows compare the charge deck under its 10 ns ramp, not the written
+value. The deck under the fast ramps is checked by a unit test on a 3 fF
+capacitor at 30 ps, 140 ps and 10 ns, which must give 3 fF within 0.2% on both
+edges. The written Z value itself is checked by the bus-equivalence gate.
 
 Job pool and cache
 ------------------

@@ -207,8 +207,15 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
             else:
                 status = PENDING
             arcs.append({"cell": result["cell"], "corner": result["corner"], "timing_type": timing, "status": status})
-    # a miss stands only by a row that names its cell and corner, never by a whole corner left out for another reason
-    unlisted = {key: row for key, row in bus_missed.items() if key not in left_cells}
+    # a miss stands by a row that names its cell and corner, or by the row of a corner left out whole whose reason
+    # names the cell and this check, since signoff refuses a cell row at a corner that has no library
+    reasons = pending.corner_reasons(layout.pending(), {kit, f"ci_{kit}"})
+
+    def listed(cell, corner):
+        return (cell, corner) in left_cells or any(
+            cell in reason and "bus equivalence" in reason for reason in reasons.get(corner, []))
+
+    unlisted = {key: row for key, row in bus_missed.items() if not listed(*key)}
     return {"results": results, "rows": rows, "pools": pools, "libraries": libraries, "arcs": arcs,
             "bus_rows": bus_rows, "bus_missed": bus_missed, "bus_unlisted": unlisted}
 

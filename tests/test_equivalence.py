@@ -1,3 +1,4 @@
+import io
 import math
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 from hover_bus import characterise, kit as kitmod, measure, tables
 from hover_bus.checks import equivalence
 from hover_bus.checks.equivalence import EquivalenceError
+from hover_bus.pool import Pool
 from synthetic import synthetic
 
 BOUND = tables.Bound(5.0, 2e-12)
@@ -206,3 +208,75 @@ def test_charge_step(ramp, step):
 def test_too_short_a_ramp_fails():
     with pytest.raises(measure.MeasureError, match="too short"):
         measure.charge_step(1e-12)
+
+
+# decks
+
+def test_bus_deck_puts_disabled_drivers_on_z():
+    setup = characterise.setup_for("hd", "einvp_2", "tt_025C_1v80")
+    job = measure.bus_job(setup, equivalence.enable_arc(setup.cell), "fall", [(10e-12, 2e-15), (0.2e-9, 20e-15)], 1)
+    lines = job.deck.splitlines()
+    others = [line for line in lines if line.startswith("xoff")]
+    assert others == [f"xoff{number} a_off enable_off vgnd vnb vpb vpwr z sky130_fd_sc_hd__einvp_2" for number in (1, 2, 3)]
+    assert "xdut a te vgnd vnb vpb vpwr z sky130_fd_sc_hd__einvp_2" in lines
+    # TE low disables einvp_2; A of the disabled drivers high; the enabled driver's A high for Z falling
+    assert "vside_enable_off enable_off 0 0" in lines and "vside_off a_off 0 1.8" in lines and "vside a 0 1.8" in lines
+    assert job.expect == tuple(f"p{k}_{name}" for k in (1, 2) for name in measure.ENABLE_VALUES)
+    assert "bus of 4/A=1" in job.label
+
+
+@pytest.mark.parametrize("a_off, count", [(2, 3), (-1, 3), (0, 0)])
+def test_bad_bus_fails(a_off, count):
+    setup = characterise.setup_for("hd", "ebufn_1", "tt_025C_1v80")
+    with pytest.raises(measure.MeasureError):
+        measure.bus_job(setup, equivalence.enable_arc(setup.cell), "rise", [(10e-12, 2e-15)], a_off, count)
+
+
+def test_charge_deck_steps_with_its_ramp():
+    setup = characterise.setup_for("hd", "ebufn_1", "tt_025C_1v80")
+    fast = measure.charge_job(setup, "Z", {"A": 0, "TE_B": 1}, ramp=140e-12)
+    slow = measure.charge_job(setup, "Z", {"A": 0, "TE_B": 1})
+    assert "  tran 0.5p 0.6n 0 0.5p\n" in fast.deck and "  tran 5p 10.4n 0 5p\n" in slow.deck
+    assert fast.label.endswith("/140 ps ramp") and slow.label.endswith("A=0 TE_B=1")
+
+
+@pytest.mark.parametrize("ramp", [0.0, -1e-12, 1e-3])
+def test_bad_charge_ramp_fails(ramp):
+    setup = characterise.setup_for("hd", "ebufn_1", "tt_025C_1v80")
+    with pytest.raises(measure.MeasureError):
+        measure.charge_job(setup, "Z", {"A": 0, "TE_B": 1}, ramp=ramp)
+
+
+# against ngspice
+
+class Capacitor(measure.Setup):
+    """A setup whose circuit is 3 fF from Z to ground, so its threshold charge is known by hand."""
+
+    def common(self):
+        return ".option itl1=500 itl2=200 itl4=100\ncz z 0 3f"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("ramp", [30e-12, 140e-12, 10e-9])
+def test_charge_of_a_capacitor_is_its_value(tmp_path, ramp):
+    real = characterise.setup_for("hd", "ebufn_1", "tt_025C_1v80")
+    setup = Capacitor(real.cell, real.corner, real.header, real.netlist)
+    job = measure.charge_job(setup, "Z", {}, ramp=ramp)
+    pool = Pool(tmp_path / "cache", tmp_path / "runs", workers=1, progress=io.StringIO())
+    charges = measure.read_charge(setup, pool.run([job])[0], job.label)
+    for edge in ("rise", "fall"):
+        assert charges[edge].threshold == pytest.approx(3e-15, rel=2e-3), edge
+        assert charges[edge].whole == pytest.approx(3e-15, rel=2e-3), edge
+
+
+@pytest.mark.ngspice
+def test_lumped_equivalent_gives_the_bus_delay(tmp_path):
+    setup = characterise.setup_for("hd", "einvp_2", "tt_025C_1v80")
+    pool = Pool(tmp_path / "cache", tmp_path / "runs", workers=2, progress=io.StringIO())
+    case = equivalence.Case("fall", 1, 10e-12, 2e-15)
+    (bus,) = equivalence.bus_runs(pool, setup, [case]).values()
+    found = equivalence.lumped_equivalent(pool, setup, case, bus[0], 8e-15)
+    (lumped,) = equivalence.lumped_runs(pool, setup, "fall", [(case.slew, case.load + equivalence.COUNT * found)])
+    assert lumped[0] == pytest.approx(bus[0], abs=0.05e-12)
+    # the bus is slower than one driver alone and faster than with the 10 ns charge of design review R16
+    assert 1.5e-15 < found < 3.1e-15

@@ -41,3 +41,19 @@ def test_missing_and_garbled(tmp_path):
         pending.check(write(tmp_path, "a row without a key\n"))
     with pytest.raises(pending.PendingError, match="not a row"):
         pending.check(write(tmp_path, "hover-bus:bus:calculator\n"))
+
+
+def test_corner_reasons_of_the_named_configurations(tmp_path):
+    path = write(tmp_path, "ci_hd:liberty:ff_n40C_1v95/present  left out: median; cell_x misses bus equivalence\n"
+                           "hd:liberty:ff_n40C_1v95/present     left out: as for ci_hd\n"
+                           "ci_hd:liberty:cell_y/tt_025C_1v80/present  left out: median\n"
+                           "ci_hdll:liberty:ss_125C_1v60/present  left out: other kit\n")
+    reasons = pending.corner_reasons(path, {"hd", "ci_hd"})
+    assert reasons == {"ff_n40C_1v95": ["left out: median; cell_x misses bus equivalence", "left out: as for ci_hd"]}
+
+
+def test_corner_reasons_of_a_missing_or_garbled_list_fail(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.corner_reasons(tmp_path / "nothing", {"hd"})
+    with pytest.raises(pending.PendingError, match="not a row"):
+        pending.corner_reasons(write(tmp_path, "ci_hd:liberty:ff_n40C_1v95/present\n"), {"hd"})

@@ -45,6 +45,18 @@ def check(path):
     return rows
 
 
+def corner_reasons(path, names):
+    """Reason of each row NAME:liberty:CORNER/present, for NAME among `names`."""
+    found = {}
+    for key, reason, _ in read(path):
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "liberty" and parts[0].split("-")[0] in names:
+            item = parts[2].split("/")
+            if len(item) == 2 and item[1] == "present":
+                found.setdefault(item[0], []).append(reason)
+    return found
+
+
 def left_out(path, names):
     """Cells and corners that the pending list leaves out of the written libraries.
 

@@ -188,6 +188,11 @@ def page(data, command):
         f" {worst[chosen]['error'] * 1e12:+.2f} ps, {worst[chosen]['ratio']:.2f} of the bound on the study set)."
         " The bus-equivalence gate runs on a check set drawn off the grid, which this choice never used.",
         "",
+        "The candidates were tried in two rounds. The first held the ramp times of the charge table, the 10 ns ramp of"
+        " the earlier libraries and the rule of the cell's enable transition at the grid's middle, and none of them held"
+        " the bound on every case. The fixed times from 100 to 200 ps and the two other rules of the cell's own edge were"
+        " added in the second round.",
+        "",
         "## Candidates",
         "",
         "| rule | full swing, rise / fall, per cell (ps) | worst delay error | worst error (ps) | share of bound | at |",

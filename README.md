@@ -19,6 +19,7 @@ Each cell has three timing groups on Z: `combinational` from A, and `three_state
 | Method manual | `doc/method.rst` |
 | Design review findings | `doc/design_review.rst` |
 | Characterisation of hd | `doc/results/characterisation_hd.md`, written by `make results` |
+| Reference ramp of the Z capacitance | `doc/results/z_reference_ramp.md`, written by `make study` |
 | Kit median at equal index and at equal external load | `doc/results/kit_median.md` |
 | Enable-start gap at ss_125C_1v60 | `doc/results/enable_start_gap.md` |
 | Negative disable delay of ebufn_1 | `doc/results/disable_negative.md` |
@@ -32,7 +33,7 @@ The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magi
     make lib     # characterise the default cells at the three corners, print what was written with its measured error
     make test    # the tests
 
-`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`, and prints one row for each cell, corner and arc: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, and whether the arc was written or left out and why. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
+`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`, and prints one row for each cell, corner and arc: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, and whether the arc was written or left out and why. A second table gives the worst bus-equivalence case of each cell and corner, with the written Z value and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
 
 ## Results
 
@@ -70,6 +71,7 @@ signoff starts its enable runs from Z driven, disabled and pulled to the startin
 | interpolation | a table whose corners all differ, worked out independently, and OpenSTA's `report_dcalc` at one point | 1e-12 relative, and 1e-5 against OpenSTA, which stores tables in single precision |
 | disable delay | a second deck that reads the hold current's waveform (Method manual, section Second disable delay) | as given there |
 | Z charge and input capacitance | a constant current from the same steady state (Method manual, section Second pin capacitance) | as given there |
+| Z capacitance, written | one enabled and three disabled drivers on one node in ngspice, against three lumped capacitors of the written value (Method manual, section Bus equivalence) | enable delay within the arc bound of `signoff/hd.limits.toml` |
 
 A cell, arc or corner whose model misses its bound is left out of the written library and stands in `signoff/pending` by name with its measured error until it passes. No accuracy check ever stands there. `signoff/pending` also lists every part of the specification that is not built yet, and `.ci/run` prints it.
 
@@ -84,6 +86,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make check` | `KIT`, `JOBS` | the own checks on what was written: the pending list, OpenSTA reading, the index shift, the second simulations |
 | `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run |
 | `make test` | | extracts the netlists and runs the tests |
+| `make study` | `JOBS` | `python -m hover_bus.checks.ramp_study`: the reference-ramp study on hd ebufn_1 and einvp_2 at tt, written to `doc/results/z_reference_ramp.md` |
 | `make signoff`, `make signoff-raw` | `KIT` | signoff on the delivered library whole, and its logic, liberty and arcs checks on the raw one |
 | `make extract` | `KIT` | `python -m hover_bus.extract`: writes the netlists that are missing, and leaves `build/extracted/` as it was when signoff fails |
 | `hover-bus lib` | `--kit`, `--cells a,b`, `--corners c,d`, `--refine`, `-j N` (`--jobs`) | what `make lib` and `make lib-ci` call |
@@ -91,6 +94,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `python -m hover_bus.extract` | `--kit`, `--force`, cell names | extraction alone |
 | `python -m hover_bus.report` | `--kit`, `--command` | the characterisation page on standard output |
 | `python -m hover_bus.checks.reference LIBRARY` | `--kit`, `--corner`, `--cells`, `--kit-library`, `--csv FILE` | kit medians at equal index and at equal external load |
+| `python -m hover_bus.checks.ramp_study` | `-j N`, `--page FILE`, `--command` | the reference-ramp study; prints each candidate's worst error, and fails when its choice is not the ramp the libraries are written with |
 | `python -m hover_bus.checks.enable_start` | `--kit`, `--corner`, `--cells`, `--netlist`, `-j N` | the enable-start gap between the steady state and a short pull |
 | `python -m hover_bus.checks.sta LIBRARY ...` | | OpenSTA's reading check alone |
 
@@ -112,8 +116,10 @@ A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs a
 
 | file | holds |
 |---|---|
-| `CORNER/CELL.json` | one cell at one corner: `charges` (for each pin, state and edge, the threshold and whole-swing capacitance and the charge curve), `pins` (the written capacitances, Z in the max and min views), `max_load_ext`, and `tables`, each with its slews, external loads, values of delay and transition, whether it converged and how many points were simulated |
+| `CORNER/CELL.json` | one cell at one corner: `charges` (for each pin, state and edge, the threshold and whole-swing capacitance and the charge curve, Z at the reference ramp), `z_reference_ramp` (s), `z_ramps` (Z's threshold and whole-swing charge and curve for each state, edge and ramp time), `pins` (the written capacitances, Z in the max and min views), `max_load_ext`, and `tables`, each with its slews, external loads, values of delay and transition, whether it converged and how many points were simulated |
 | `summary.json` | the run: kit, cells, corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `libraries` (each written file with its corner, variant and cells) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason) |
+| `equivalence.json` | every bus-equivalence case: cell, corner, edge, state of A, slew, external load, written value, the bus and lumped delays and slews, the delay error in %, in s and as a share of the bound |
+| `ramp_study.json` | written by `make study`: the cases of design review R16, the study set of each cell with its lumped equivalents and each candidate's value and error, and the rule chosen |
 | `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
 
 ## Python packages
