@@ -103,8 +103,8 @@ def charges(pool, setup):
 FASTEST_RAMP = 30e-12
 RAMP_COUNT = 7
 
-# the full-swing time of the written Z value, one for every cell, kit and corner; it was chosen on the
-# study set of the reference-ramp study, where it gave the least worst bus-delay error of the candidates
+# full swing of the ramp of the written Z value, the same for every cell, kit and corner. The study in
+# Reference ramp of the Z capacitance chose it, as the candidate with the least worst bus-delay error.
 REFERENCE_RAMP = 140e-12
 
 

@@ -145,6 +145,23 @@ def bus_equivalence(kit, summary):
             f" | {worst['slew'] * 1e12:.1f} | {worst['load_ext'] * 1e15:.3f} | {worst['bus_delay'] * 1e12:.1f}"
             f" | {worst['error_pct']:+.2f}% | {worst['error'] * 1e12:+.2f} | {worst['ratio']:.2f}"
             f" | {worst['bus_slew'] * 1e12:.1f} | {worst['lumped_slew'] * 1e12:.1f} |")
+    lines += [
+        "",
+        "### Every case",
+        "",
+        "The tag says how the point was drawn: inside a random interval, or in the last interval of the slew or load axis.",
+        "",
+        "| cell | corner | Z edge | A | tag | slew (ps) | external load (fF) | written value (fF) | bus delay (ps)"
+        " | lumped delay (ps) | delay error | bus slew (ps) | lumped slew (ps) | slew error |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for key in sorted(groups, key=lambda key: (summary["corners"].index(key[0]), key[1], key[2] != "rise", key[3])):
+        for row in sorted(groups[key], key=lambda row: (row["slew"], row["load_ext"])):
+            lines.append(
+                f"| {key[1].split('__')[1]} | {key[0]} | {key[2]} | {key[3]} | {row['tag']} | {row['slew'] * 1e12:.1f}"
+                f" | {row['load_ext'] * 1e15:.3f} | {row['written'] * 1e15:.3f} | {row['bus_delay'] * 1e12:.1f}"
+                f" | {row['lumped_delay'] * 1e12:.1f} | {row['error_pct']:+.2f}% | {row['bus_slew'] * 1e12:.1f}"
+                f" | {row['lumped_slew'] * 1e12:.1f} | {row['slew_error_pct']:+.1f}% |")
     return lines
 
 

@@ -42,7 +42,7 @@ def test_equivalent_runs_a_fixed_count_of_points():
     assert [len(call) for call in calls] == [2] + [equivalence.PARTS - 1] * equivalence.ROUNDS
 
 
-@pytest.mark.parametrize("target", [99e-12, 100e-12 + 10e-15 * 1e3 * 1.001])
+@pytest.mark.parametrize("target", [100e-12 * (1 - 1e-9), (100e-12 + 10e-15 * 1e3) * (1 + 1e-9)])
 def test_no_bracket_is_an_error_never_a_value(target):
     with pytest.raises(EquivalenceError, match="no bracket"):
         equivalence.equivalent(linear(1e3), target, 10e-15, label="case")
@@ -80,6 +80,17 @@ def test_compare_just_inside_and_just_past_the_bound():
     assert inside["ratio"] < 1 < past["ratio"]
     assert past["error_pct"] == pytest.approx(5.01, rel=1e-9)
     assert past["slew_error_pct"] == pytest.approx(-25.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("bus, lumped, ratio_above_one", [
+    (100e-12, 105.01e-12, True), (100e-12, 104.99e-12, False), (100e-12, 94.99e-12, True), (100e-12, 95.01e-12, False),
+    (20e-12, 22.01e-12, True), (20e-12, 21.99e-12, False), (20e-12, 17.99e-12, True), (20e-12, 18.01e-12, False),
+    (-20e-12, -17.99e-12, True), (-20e-12, -18.01e-12, False),
+])
+def test_compare_on_each_side_of_the_bound(bus, lumped, ratio_above_one):
+    figure = equivalence.compare((bus, 50e-12), (lumped, 50e-12), BOUND)
+    assert (figure["ratio"] > 1) == ratio_above_one
+    assert (figure["error"] > 0) == (lumped > bus)
 
 
 def test_compare_on_the_floor_below_and_above():

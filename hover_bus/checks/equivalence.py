@@ -15,13 +15,13 @@ COUNT = 3
 STATES = (0, 1)
 EDGES = ("rise", "fall")
 
-# bracket search: each round splits the bracket into PARTS intervals, one deck of PARTS - 1 points
+# bracket search, PARTS intervals a round in one deck of PARTS - 1 points
 ROUNDS = 3
 PARTS = 8
-# the upper end of the bracket, as a multiple of the largest threshold charge of the ramp table
+# upper end of the bracket, times the largest threshold charge of the ramp table
 BRACKET = 2.0
 
-# check set: drawn points a table, plus one in the last interval of each axis
+# drawn points of the check set a table, besides one in the last interval of each axis
 DRAWN = 7
 
 

@@ -163,7 +163,7 @@ def check_charge(pool, kit, short, corner, pin, state):
 
     rows = []
     for edge in EDGES:
-        figure = f"{setup.label(pin, _state_text(state), edge)} threshold capacitance"
+        figure = f"{setup.label(pin, _state_text(state), edge)} threshold capacitance, 10 ns ramp"
         rows.append(compare(figure, first[edge].threshold, second[edge], CHARGE_PCT, CHARGE_FLOOR, "fF"))
     distinct(setup.label(pin, _state_text(state), "rise and fall"), rows[0].first, rows[1].first,
              CHARGE_PCT, CHARGE_FLOOR, "fF")

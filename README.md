@@ -42,8 +42,11 @@ The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magi
 | sky130_fd_sc_hd__ebufn_1 | written at tt_025C_1v80 and ss_125C_1v60 | Characterisation of hd |
 | sky130_fd_sc_hd__einvp_2 | written at ss_125C_1v60, left out at tt_025C_1v80 | Kit median at equal index and at equal external load |
 | ff_n40C_1v95 | left out | Kit median at equal index and at equal external load |
+| Z capacitance | threshold charge under the 140 ps reference ramp | Reference ramp of the Z capacitance, Characterisation of hd |
 
-Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. Each figure and its run are in the pages named in the table.
+Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
+
+A lumped Z capacitance stands for a disabled driver's delay load, not for its effect on the bus slew. A stack node of a disabled driver joins Z late, so the bus edge has a slow tail that a lumped capacitor does not give. On hd einvp_2 at tt (A low, Z rising, 10 ps input, 2 fF) the bus slew is 221 ps and the lumped one 108 ps, so OpenSTA's slew at a receiver behind such a bus comes out short.
 
 ## Sign-off
 
