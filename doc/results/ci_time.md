@@ -1,21 +1,25 @@
 # CI time on two cores
 
-`.ci/run` was run once on a clean clone of main at commit 400dd28 under `taskset -c 0,1`, with an empty HOME and an empty `build/` (no venv, no cache, no extracted netlists), as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It ended with exit 0 after 355 s (5 min 55 s wall, 9 min 24 s of user CPU), against the 60-minute bound. signoff's lock check was not applicable in that run, because the clone had no copy of the locked limits beside it.
+`.ci/run` was run once on a clean clone of main at commit 4001017 under `taskset -c 0,1`, with an empty HOME and an empty `build/` (no venv, no cache, no extracted netlists), as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It ended with exit 0 after 587 s (9 min 47 s wall, 985 s of user CPU), against the 60-minute bound. The clone lay beside the locked limits, so signoff's lock check ran and passed.
 
 | step | start (s) | length (s) |
 |---|---|---|
-| install (venv and PyPI packages) | 0 | 41 |
-| tests (`make test`, 385 tests, with the extraction) | 41 | 33 |
-| characterise the sample from the committed grids (`make lib-ci`) | 74 | 255 |
-| own checks (`make check`) | 329 | 12 |
-| signoff, delivered library | 341 | 9 |
-| signoff, raw library | 350 | 5 |
+| install (venv and PyPI packages) | 0 | 55 |
+| tests (`make test`, 467 tests, with the extraction) | 55 | 48 |
+| characterise the sample from the committed grids (`make lib-ci`) | 103 | 456 |
+| own checks (`make check`) | 559 | 13 |
+| signoff, delivered library | 572 | 9 |
+| signoff, raw library | 581 | 6 |
 
-The sample is sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, six cell-corners, each characterised from its committed grid with its unseen points, the left-out cells and corner included. The ngspice decks and core-seconds of each cell-corner in that run are in Characterisation of hd, section Runs. Each cell-corner stays within the budget of 250 core-s for a committed grid.
+The sample is sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, six cell-corners, each characterised from its committed grid with its unseen points, its Z charge against ramp time and its bus-equivalence check, the left-out cells and corner included. The ngspice decks and core-s of each cell-corner in that run are in Characterisation of hd, section Runs (111 to 214 core-s, 878 in all). Each cell-corner stays within the budgets of a committed grid, the Z charge against ramp time and the bus equivalence together (370 core-s).
+
+An earlier run of the same kind at commit 1ab6797, with the same product code and fewer tests, took 497 s, of which `make lib-ci` took 386 s (744 ngspice core-s). The two runs simulated the same decks, and the cause of the 70 s between their `make lib-ci` steps was not traced. Before the bus-equivalence check and the charge table (commit 400dd28) the same run took 355 s, with 255 s for `make lib-ci`.
 
 ## Refined afresh
 
-`make lib` on the same clone at commit 400dd28, with its cache emptied and 8 workers, refined every grid afresh in 157 s wall. The refined grids had the committed grids' points to within 3.0e-15 relative, the round-off of the change between seconds and ns. The committed grids were then written again from that run's results by `hover_bus.characterise.grid_of`, which keeps 12 significant digits, and `make lib-ci` afterwards found all 505 of its decks in the cache, so no deck changed by a character.
+`hover-bus lib --kit hd --refine -j 8` at commit c2f185d, in the work tree with a partly filled cache, refined every grid again in 157 s wall and wrote the committed grids back unchanged, byte for byte. A grid is set in external loads, so the new Z value does not move it, and only the index written into the library shifts.
+
+The figures below are those of the earlier refinement. `make lib` on the clean clone at commit 400dd28, with its cache emptied and 8 workers, refined every grid afresh in 157 s wall. The refined grids had the committed grids' points to within 3.0e-15 relative, the round-off of the change between seconds and ns. The committed grids were then written again from that run's results by `hover_bus.characterise.grid_of`, which keeps 12 significant digits, and `make lib-ci` afterwards found all 505 of its decks in the cache, so no deck changed by a character.
 
 | cell and corner | ngspice decks | ngspice core-s |
 |---|---|---|
