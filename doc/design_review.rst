@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The table below holds the findings R1 to R15 of the design review, and a
-second table those of its review of the bus-speed and model-set changes. Each row
+second table the findings R16 to R21 on the bus-speed and model-set changes. Each row
 gives the case that showed the fault, its severity, the fix taken into the
 design and the test or run of this repository that covers it. The figures in
 the failing cases are those of the design review. The last column gives the
@@ -193,11 +193,10 @@ Findings
 Review of the bus-speed and model-set changes
 ---------------------------------------------
 
-After the first two cells were characterised, the Z capacitance under a 10 ns
-ramp and the kit's tables at corners other than tt were found to need changes
-to the design. The changed design was reviewed again, and the rows below hold
-that review's findings R16 to R21. The failing cases give the review's own
-figures, and the last column says what this repository builds and runs.
+The design was changed for the Z capacitance under a 10 ns ramp and for the
+kit's tables at corners other than tt. The rows below hold the findings R16
+to R21 on those changes. The failing cases give the findings' own figures,
+and the last column says what this repository builds and runs.
 
 .. list-table::
    :header-rows: 1

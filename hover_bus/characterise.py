@@ -33,16 +33,17 @@ def setup_for(kit, short, corner_name):
     return measure.Setup(cell, corner, kitmod.header(kit), kitmod.extracted_netlist(cell.name))
 
 
+def chunks(items):
+    """Items in decks of at most ROW_POINTS."""
+    return [items[start:start + ROW_POINTS] for start in range(0, len(items), ROW_POINTS)]
+
+
 def _rows(points):
     """Group points into decks of one slew each, at most ROW_POINTS loads a deck."""
     by_slew = {}
     for point in points:
         by_slew.setdefault(point[0], []).append(point)
-    rows = []
-    for group in by_slew.values():
-        for start in range(0, len(group), ROW_POINTS):
-            rows.append(group[start:start + ROW_POINTS])
-    return rows
+    return [row for group in by_slew.values() for row in chunks(group)]
 
 
 def table_measure(pool, setup, arc, edge):
@@ -61,7 +62,7 @@ def table_measure(pool, setup, arc, edge):
 def disable_measure(pool, setup, arc, edge):
     def run(points):
         slews = sorted({slew for slew, _ in points})
-        rows = [slews[start:start + ROW_POINTS] for start in range(0, len(slews), ROW_POINTS)]
+        rows = chunks(slews)
         jobs = [measure.disable_job(setup, arc, edge, row) for row in rows]
         results = pool.run(jobs)
         by_slew = {}

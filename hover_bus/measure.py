@@ -109,6 +109,7 @@ def _edge_levels(setup, edge):
 
 # a slew or load past these is a slip of units, and would run for minutes of simulated time
 LARGEST = {"slew": 1e-6, "load": 1e-9}
+LONGEST_RAMP = 100e-6
 
 
 def _check_points(label, points, names=("slew", "load"), units=("s", "F")):
@@ -343,8 +344,8 @@ def charge_step(ramp):
 def charge_job(setup, pin, state, load=None, ramp=CHARGE_RAMP):
     """Charge drawn by `pin` on a ramp of `ramp` (s) in both directions, other pins held at `state`, Z loaded by `load` (F)."""
     cell = setup.cell
-    if not 0 < ramp <= LARGEST["slew"] * 100:
-        raise MeasureError(f"{setup.label(pin, 'charge')}: ramp {ramp!r} s must be positive and at most 100 us")
+    if not 0 < ramp <= LONGEST_RAMP:
+        raise MeasureError(f"{setup.label(pin, 'charge')}: ramp {ramp!r} s must be positive and at most {LONGEST_RAMP:g} s")
     end = START + ramp
     sides = [f"vside_{name.lower()} {name.lower()} 0 {spice(setup.level(value))}" for name, value in state.items()]
     if load is not None and not 0 < load < math.inf:

@@ -151,6 +151,25 @@ def worst(rows):
     return rows[int(np.argmax(ratios))]
 
 
+def worst_by(rows, key, what, error):
+    """Row of each `key(row)` with the largest ratio to its bound; a row without a finite ratio raises `error`."""
+    if not rows:
+        raise error(f"no {what} to judge")
+    found = {}
+    for row in rows:
+        ratio = row.get("ratio")
+        if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio):
+            raise error(f"{what} without an error: {row}")
+        name = key(row)
+        if name not in found or ratio > found[name]["ratio"]:
+            found[name] = row
+    return found
+
+
+def past_bound(worst):
+    return {name: row for name, row in worst.items() if row["ratio"] > 1 + RATIO_SLACK}
+
+
 def log_axis(first, last, count):
     first = _finite(first, "first")
     last = _finite(last, "last")

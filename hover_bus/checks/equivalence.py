@@ -43,17 +43,13 @@ def enable_arc(cell):
     return next(arc for arc in cellmod.arcs(cell) if arc.timing_type == "three_state_enable")
 
 
-def _rows(items):
-    return [items[start:start + characterise.ROW_POINTS] for start in range(0, len(items), characterise.ROW_POINTS)]
-
-
 def bus_runs(pool, setup, cases):
     """Delay and transition (s) of the bus of one enabled and COUNT disabled drivers, for each case."""
     arc = enable_arc(setup.cell)
     groups = {}
     for case in cases:
         groups.setdefault((case.edge, case.a_off), []).append(case)
-    plan = [(key, row) for key, group in groups.items() for row in _rows(group)]
+    plan = [(key, row) for key, group in groups.items() for row in characterise.chunks(group)]
     jobs = [measure.bus_job(setup, arc, edge, [(case.slew, case.load) for case in row], a_off, COUNT)
             for (edge, a_off), row in plan]
     found = {}
@@ -66,7 +62,7 @@ def bus_runs(pool, setup, cases):
 def lumped_runs(pool, setup, edge, points):
     """Delay and transition (s) of the enabled driver alone at (slew s, load F) points."""
     arc = enable_arc(setup.cell)
-    rows = _rows(list(points))
+    rows = characterise.chunks(list(points))
     jobs = [measure.enable_job(setup, arc, edge, row) for row in rows]
     found = []
     for row, values in zip(rows, pool.run(jobs)):
@@ -195,18 +191,8 @@ def check_cell(pool, result, bound=None):
 
 def worst(rows):
     """The row of each cell and corner with the largest delay error against its bound."""
-    if not rows:
-        raise EquivalenceError("no bus-equivalence row to judge")
-    found = {}
-    for row in rows:
-        ratio = row.get("ratio")
-        if not isinstance(ratio, float) or not math.isfinite(ratio):
-            raise EquivalenceError(f"bus-equivalence row without an error: {row}")
-        key = (row["cell"], row["corner"])
-        if key not in found or ratio > found[key]["ratio"]:
-            found[key] = row
-    return found
+    return tables.worst_by(rows, lambda row: (row["cell"], row["corner"]), "bus-equivalence row", EquivalenceError)
 
 
 def misses(rows):
-    return {key: row for key, row in worst(rows).items() if row["ratio"] > 1 + tables.RATIO_SLACK}
+    return tables.past_bound(worst(rows))

@@ -45,15 +45,24 @@ def check(path):
     return rows
 
 
+def _liberty_rows(path, names):
+    """Rows NAME:liberty:ITEM/present for NAME among `names`, as (the parts of ITEM, reason)."""
+    for key, reason, number in read(path):
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] != "liberty" or parts[0].split("-")[0] not in names:
+            continue
+        item = parts[2].split("/")
+        if item[-1] != "present" or len(item) not in (2, 3):
+            raise PendingError(f"{path}:{number}: cannot read the left-out item {parts[2]!r}")
+        yield item[:-1], reason
+
+
 def corner_reasons(path, names):
     """Reason of each row NAME:liberty:CORNER/present, for NAME among `names`."""
     found = {}
-    for key, reason, _ in read(path):
-        parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "liberty" and parts[0].split("-")[0] in names:
-            item = parts[2].split("/")
-            if len(item) == 2 and item[1] == "present":
-                found.setdefault(item[0], []).append(reason)
+    for item, reason in _liberty_rows(path, names):
+        if len(item) == 1:
+            found.setdefault(item[0], []).append(reason)
     return found
 
 
@@ -64,15 +73,9 @@ def left_out(path, names):
     NAME:liberty:CORNER/present a whole corner, for NAME among `names`.
     """
     cells, corners = set(), set()
-    for key, _, number in read(path):
-        parts = key.split(":")
-        if len(parts) != 3 or parts[1] != "liberty" or parts[0].split("-")[0] not in names:
-            continue
-        item = parts[2].split("/")
-        if len(item) == 3 and item[2] == "present":
-            cells.add((item[0], item[1]))
-        elif len(item) == 2 and item[1] == "present":
-            corners.add(item[0])
+    for item, _ in _liberty_rows(path, names):
+        if len(item) == 2:
+            cells.add(tuple(item))
         else:
-            raise PendingError(f"{path}:{number}: cannot read the left-out item {parts[2]!r}")
+            corners.add(item[0])
     return cells, corners

@@ -71,16 +71,7 @@ def point_row(result, timing_type, edge, quantity, tag, slew, load, reference, m
 
 def worst_by_arc(rows):
     """Worst row of each cell, corner and timing type, over edges and quantities."""
-    if not rows:
-        raise UnseenError("no unseen point to judge")
-    worst = {}
-    for row in rows:
-        if row["ratio"] is None or not math.isfinite(row["ratio"]):
-            raise UnseenError(f"unseen point without an error: {row}")
-        key = (row["cell"], row["corner"], row["timing_type"])
-        if key not in worst or row["ratio"] > worst[key]["ratio"]:
-            worst[key] = row
-    return worst
+    return tables.worst_by(rows, lambda row: (row["cell"], row["corner"], row["timing_type"]), "unseen point", UnseenError)
 
 
 def counts(rows):
@@ -92,4 +83,4 @@ def counts(rows):
 
 
 def misses(rows):
-    return {key: row for key, row in worst_by_arc(rows).items() if row["ratio"] > 1 + tables.RATIO_SLACK}
+    return tables.past_bound(worst_by_arc(rows))
