@@ -511,6 +511,91 @@ value. The deck under the fast ramps is checked by a unit test on a 3 fF
 capacitor at 30 ps, 140 ps and 10 ns, which must give 3 fF within 0.2% on both
 edges. The written Z value itself is checked by the bus-equivalence gate.
 
+Device evaluator
+----------------
+
+``hover_bus.devices`` evaluates every transistor of a cell's extracted netlist
+as ngspice 45 does, from the kit's combined models at a corner. It reads the
+``.param`` lines of the corner's section of ``sky130.lib.spice``, the section's
+parameter files and ``models_global.spice`` (which also sets ``.option
+scale=1.0u``), and in ``models_fet.spice`` the device's wrapper subcircuit with
+its ``.param`` defaults, its one transistor line and its ``.model NAME.N``
+cards. Continuation lines are joined, comment lines between them are dropped,
+and ``;`` ends a line's text. Values are evaluated by the package's own
+expression reader: numbers with SPICE scale suffixes, ``+ - * /``, ``**`` and
+``^`` for powers, brackets and braces, and the functions ``sqrt``, ``exp``,
+``log``, ``ln``, ``abs``, ``pow``, ``pwr``, ``min`` and ``max``. ``agauss`` and
+``gauss`` give their mean, because the sections set the Monte Carlo switches to
+0. An unknown name or function, a garbled expression, a parameter loop or a
+missing file is an error that names the file and line. The instance's own
+values (``w``, ``l``, ``ad``, ``as``, ``pd``, ``ps`` and ``nf`` where given)
+take the place of the wrapper's defaults, and the wrapper's other parameters
+(``nrd``, ``nrs``, ``delvto``, the card's ``rsh``) are evaluated from them.
+
+Bin choice
+~~~~~~~~~~
+
+ngspice 45 chooses a bin in two steps when it expands a wrapper whose instance
+line gives ``l`` and ``w``. The steps below were found with ``showmod`` on the
+kit's wrappers and on test cards, and the showmod check holds the evaluator to
+them.
+
+1. The expansion stores ``l``, ``w`` and ``nf`` in single precision and works
+   out the scaled length ``scale * l`` and the width per finger ``scale * w /
+   nf`` in single precision. It keeps the cards with ``lmin <= L < lmax`` and
+   ``wmin <= W < wmax``, the limits also in single precision.
+2. Of the cards kept, ngspice takes the last one in file order whose closed
+   ranges hold the double-precision size within 1 nm.
+
+The first step sets the edges. A length on an inner edge (l=0.18) takes the
+upper bin, and so does one up to about 1.7e-9 below it, because it rounds to
+the same single-precision number. A length on the top ``lmax`` (l=20.2) finds
+no bin, and ngspice stops with "could not find a valid modelname", as the
+evaluator does. Width per finger is rounded the same way, so w=15 with nf=5
+takes the bin below 3 um although 15/5 is exactly 3, because ``1e-6 * 15 / 5``
+in single precision falls below ``3e-6``. The tie rule of the second step
+decides only between overlapping cards, which the kit's cards never are.
+
+Effective size and binning
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Leff and Weff follow BSIM4 from the scaled length and the width per finger:
+``Leff = L + XL - 2 dL`` and ``Weff = W/NF + XW - 2 dW``, with ``dL = LINT +
+LL/L^LLN + LW/W^LWN + LWL/(L^LLN W^LWN)`` and ``dW`` alike from WINT, WL, WW,
+WWL, WLN and WWN. Every binnable parameter ``P`` is then ``P0 + PL/Leff +
+PW/Weff + PP/(Leff Weff)``, with Leff and Weff in microns when ``binunit`` is 1
+and in metres for any other value. A card without ``binunit`` takes 1, as
+ngspice 45 does. The kit's cards state ``binunit = 2`` and give their terms in
+metres. The binnable names are an explicit list from the BSIM4.3.0 Manual,
+Appendix B, with the BSIM4.5 additions, because the kit's cards also hold
+``lkvth0``, ``wku0``, ``llc``, ``lwl``, ``wwl`` and ``wlc``, which are stress
+and size terms, not binning terms. A binning term whose base parameter the card
+does not give is an error.
+
+When a card does not give CGSO, CGDO or CGBO, the rules of the BSIM4.3.0
+Manual, Appendix A.17, Note-6 apply, with ``Coxe = EPSROX * 8.85418e-12 /
+TOXE``. CGSO is ``DLC * Coxe - CGSL`` when DLC is given and positive, else
+``0.6 * XJ * Coxe``, and never below 0. CGDO is the same with CGDL. CGBO is
+``2 * DWC * Coxe``, where DWC defaults to WINT. The values on the card are used
+unbinned. The kit's cards give all three for every device of these cells, so
+the rules are exercised by test cards in ``tests/cases/models/``.
+
+Flattened cards
+~~~~~~~~~~~~~~~
+
+A flattened card is one ``.model`` for one device, with every parameter
+evaluated for that device: the bin's values with each binnable parameter
+replaced by its binned value, CGSO, CGDO and CGBO written out, and no bin
+limits, no ``binunit`` and no L, W or P terms. Its element line carries the
+wrapper's instance parameters evaluated (``l``, ``w``, ``ad``, ``as``, ``pd``,
+``ps``, ``nrd``, ``nrs``, ``sa``, ``sb``, ``sd``, ``nf`` and ``delvto``) in the
+same instance units, so a deck that sets the kit's scale reads both alike.
+Neither OpenSTA nor Yosys reads such a card, so the playback check is its test.
+
+``hover-bus devices CELL --corner CORNER`` prints one row for each transistor:
+its drain net, wrapper, bin, L, W, nf, Leff, Weff, the binned vth0, u0 and
+vsat, and CGSO, CGDO and CGBO, each marked as given by the card or defaulted.
+
 Job pool and cache
 ------------------
 

@@ -10,6 +10,7 @@ from . import extract as extraction
 from . import kit as kitmod
 from . import liberty
 from . import layout
+from .devices import report as device_report
 from .checks import equivalence, pending, second, shift, sta, unseen
 from .errors import HoverBusError, failed
 from .pool import Pool
@@ -290,6 +291,12 @@ def command_check(options):
     return 0
 
 
+def command_devices(options):
+    extract(options.kit, [options.cell])
+    print(device_report.table(options.kit, options.cell, options.corner))
+    return 0
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="hover-bus")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -309,6 +316,11 @@ def build_parser():
     check = commands.add_parser("check", help="own checks on the written libraries")
     check.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
     check.add_argument("-j", "--jobs", type=int, default=None, help=workers_help)
+
+    devices = commands.add_parser("devices", help="every transistor of a cell as the binned models evaluate it")
+    devices.add_argument("cell", help=f"short name ({', '.join(cellmod.DEFAULT_CELLS)})")
+    devices.add_argument("--corner", required=True, help="a locked corner")
+    devices.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
     return parser
 
 
@@ -319,6 +331,8 @@ def main(argv=None):
             return command_lib(options)
         if options.command == "check":
             return command_check(options)
+        if options.command == "devices":
+            return command_devices(options)
     except HoverBusError as problem:
         return failed(problem)
     return 0
