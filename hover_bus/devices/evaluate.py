@@ -25,6 +25,7 @@ BINNABLE = frozenset("""
     cigc aigsd bigsd cigsd aigs bigs cigs aigd bigd cigd aigbacc bigbacc cigbacc aigbinv bigbinv
     cigbinv nigc nigbinv nigbacc ntox eigbinv pigcd poxedge xrcrg1 xrcrg2 lambda vtl xn vfbsdoff
     tvfbsdoff tvoff cgsl cgdl ckappas ckappad cf clc cle vfbcv noff voffcv acde moin
+    vfb kvth0we k2we ku0we
 """.split())
 
 # bin limits and the unit selector, which a flattened card leaves out
@@ -129,7 +130,9 @@ def choose_bin(limits, length, width, fingers, scale):
 
     `limits` is (lmin, lmax, wmin, wmax) of each card in file order, in metres, and length and width
     are the instance's l and w before scale. Of the bins that the expansion keeps, ngspice takes the
-    last one in file order whose closed ranges hold L and W per finger within 1 nm, in double precision."""
+    last one in file order whose closed ranges hold L and W per finger within 1 nm, in double precision.
+    This holds with ngbehavior=hsa, which the pool sets. Without it ngspice 45 does not divide W by nf
+    and gives an instance on the top lmax, or 0.1 nm past it, the top bin."""
     if fingers <= 0 or length <= 0 or width <= 0:
         raise EvaluationError(f"l={length}, w={width} and nf={fingers} must be positive")
     kept = prune(limits, length, width, fingers, scale)
@@ -178,9 +181,8 @@ def effective_size(values, length, width):
     get = lambda name: values.get(name, DEFAULTS[name])
     length_new = length + get("xl")
     width_new = width + get("xw")
-    for name in ("lln", "lwn", "wln", "wwn"):
-        if get(name) != 1.0 and (length_new <= 0 or width_new <= 0):
-            raise EvaluationError("size terms need a positive length and width")
+    if length_new <= 0 or width_new <= 0:
+        raise EvaluationError(f"L + XL {length_new!r} and W + XW {width_new!r} must be positive")
     t0 = length_new ** get("lln")
     t1 = width_new ** get("lwn")
     dl = get("lint") + get("ll") / t0 + get("lw") / t1 + get("lwl") / (t0 * t1)
