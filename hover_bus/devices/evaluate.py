@@ -19,7 +19,7 @@ class EvaluationError(HoverBusError):
 BINNABLE = frozenset("""
     cdsc cdscb cdscd cit nfactor xj vsat at a0 ags a1 a2 keta nsub ndep nsd phin ngate gamma1 gamma2
     vbx vbm xt k1 kt1 kt1l kt2 k2 k3 k3b w0 dvtp0 dvtp1 lpe0 lpeb dvt0 dvt1 dvt2 dvt0w dvt1w dvt2w
-    drout dsub vth0 vtho ua ua1 ub ub1 uc uc1 ud ud1 up lp u0 eu ute voff minv voffl delta rdsw rsw
+    drout dsub vth0 ua ua1 ub ub1 uc uc1 ud ud1 up lp u0 eu ute voff minv delta rdsw rsw
     rdw prwg prwb prt eta0 etab pclm pdiblc1 pdiblc2 pdiblcb fprout pdits pditsd pscbe1 pscbe2 pvag
     wr dwg dwb b0 b1 alpha0 alpha1 beta0 agidl bgidl cgidl egidl agisl bgisl cgisl egisl aigc bigc
     cigc aigsd bigsd cigsd aigs bigs cigs aigd bigd cigd aigbacc bigbacc cigbacc aigbinv bigbinv

@@ -178,6 +178,21 @@ def _section_files(process):
     return params, includes
 
 
+def _section_lines(process, params):
+    """The combined library's path and the line number of each of the section's .param lines (0 if not found)."""
+    try:
+        library = kitmod.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+        lines = library.read_text().splitlines()
+    except (kitmod.KitError, OSError):
+        return Path("sky130.lib.spice"), [0] * len(params)
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".lib", process]), 0)
+    numbers = []
+    for text in params:
+        found = next((index + 1 for index in range(start, len(lines)) if lines[index].strip() == text), 0)
+        numbers.append(found)
+    return library, numbers
+
+
 class Section:
     """One section of the kit's combined models: its global parameters, scale and MOSFET wrappers."""
 
@@ -188,8 +203,9 @@ class Section:
         self.includes = [Path(path) for path in includes]
         definitions = {}
         self.scale = None
-        for text in params:
-            pairs, _ = assignments(text[len(".param"):], Path("sky130.lib.spice"), 0)
+        library, numbers = _section_lines(process, params)
+        for text, number in zip(params, numbers):
+            pairs, _ = assignments(text[len(".param"):], library, number)
             for pair in pairs:
                 definitions[pair.name] = pair
         for path in self.includes:
