@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check results study test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices results study test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,10 @@ lib-ci: $(BIN)/hover-bus extract
 
 check: $(BIN)/hover-bus
 	$(BIN)/hover-bus check --kit $(KIT) $(if $(JOBS),-j $(JOBS))
+
+# flattened cards against the kit's binned models at the locked corners
+devices: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.devices.playback --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --json
 
 # the characterisation page, from the last lib or lib-ci run
 results: $(BIN)/hover-bus

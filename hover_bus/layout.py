@@ -42,6 +42,10 @@ def equivalence(kit):
     return char_dir(kit) / "equivalence.json"
 
 
+def playback(kit):
+    return BUILD / "devices" / kit / "playback.json"
+
+
 def library_dir(kit):
     return BUILD / "lib" / kit
 
