@@ -244,7 +244,9 @@ def overlap(values):
             value = values["dlc"] * coxe - get(side)
         else:
             value = 0.6 * get("xj") * coxe
-        result[name] = (max(value, 0.0), False)
+
+        # a negative value is kept, because ngspice clamps it only in its model check, which ng_nomodcheck skips
+        result[name] = (value, False)
     if "cgbo" in values:
         result["cgbo"] = (values["cgbo"], True)
     else:
