@@ -534,10 +534,11 @@ def test_overlap_defaults_of_an_empty_card():
     assert result["cgbo"] == (0.0, False)
 
 
-def test_overlap_clamps_to_zero_when_cgsl_exceeds_dlc_coxe():
+def test_overlap_keeps_a_negative_default_when_cgsl_exceeds_dlc_coxe():
+    # the manual clamps at 0, ngspice 45 only in the model check that ng_nomodcheck turns off
     limit = 1e-8 * coxe(4.0, 4.2e-9)
     result = ev.overlap(dict(OXIDE, dlc=1e-8, cgsl=limit * 1.01, cgdl=limit * 0.99))
-    assert result["cgso"] == (0.0, False)
+    assert result["cgso"] == (pytest.approx(-limit * 0.01, rel=1e-9), False)
     assert result["cgdo"] == (pytest.approx(limit * 0.01, rel=1e-9), False)
 
 
