@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check devices results study test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices devices-page results study test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,7 +28,14 @@ check: $(BIN)/hover-bus
 
 # flattened cards against the kit's binned models at the locked corners
 devices: $(BIN)/hover-bus extract
+	mkdir -p build/devices/$(KIT)
+	$(BIN)/python -m hover_bus.devices.showmod --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --json build/devices/$(KIT)/showmod.json
+	$(BIN)/python -m hover_bus.devices.showmod --cards tests/cases/models/overlap.sp $(if $(JOBS),-j $(JOBS)) --json build/devices/$(KIT)/overlap.json
 	$(BIN)/python -m hover_bus.devices.playback --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --json
+
+# the device evaluation page, from the last devices run
+devices-page: $(BIN)/hover-bus
+	$(BIN)/python -m hover_bus.devices.page --kit $(KIT) --page doc/results/devices_$(KIT).md
 
 # the characterisation page, from the last lib or lib-ci run
 results: $(BIN)/hover-bus

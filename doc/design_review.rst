@@ -109,7 +109,12 @@ Findings
      - medium
      - A missing ``binunit`` is 1. Only an explicit other value selects
        metres.
-     - Comes with later work (device evaluator).
+     - ``test_vsat_example_bins_to_the_manual_value`` and
+       ``test_vsat_example_plays_back_as_the_plain_card`` in
+       ``tests/test_showmod.py``. The three cards of the example (binunit 1,
+       omitted and 0) give 1.28e5, and each draws the same drain current in
+       ngspice as a plain card with vsat 1.28e5 (Device evaluation of hd,
+       section vsat example of the binning appendix).
    * - R8
      - An ngspice run whose operating point failed ran past 60 s, and the
        pool had no bound on a run.
@@ -187,8 +192,14 @@ Findings
        nfet in the kit's plain netlist and the Z pfet in the extracted one.
      - low
      - The device is named by its terminals in the extracted netlist.
-     - Comes with later work (device evaluator and its ``[[fault]]``
-       entry).
+     - The ``[[fault]]`` entry ``swap_leff_weff`` of ``signoff/hd.toml`` and
+       ``signoff/ci_hd.toml``. Its command, the playback check of hd ebufn_1
+       at tt_025C_1v80, prints ``playback miss:
+       sky130_fd_sc_hd__ebufn_1 X0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+       drain Z`` with the patch and passes without it, in signoff's faults
+       check of every CI run. ``test_swapped_leff_and_weff_move_vth0_of_the_z_pfet``
+       in ``tests/test_devices.py`` holds the swapped vth0 of that device
+       near -0.209 V.
 
 Review of the bus-speed and model-set changes
 ---------------------------------------------

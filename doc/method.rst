@@ -575,10 +575,14 @@ does not give is an error.
 When a card does not give CGSO, CGDO or CGBO, the rules of the BSIM4.3.0
 Manual, Appendix A.17, Note-6 apply, with ``Coxe = EPSROX * 8.85418e-12 /
 TOXE``. CGSO is ``DLC * Coxe - CGSL`` when DLC is given and positive, else
-``0.6 * XJ * Coxe``, and never below 0. CGDO is the same with CGDL. CGBO is
-``2 * DWC * Coxe``, where DWC defaults to WINT. The values on the card are used
-unbinned. The kit's cards give all three for every device of these cells, so
-the rules are exercised by test cards in ``tests/cases/models/``.
+``0.6 * XJ * Coxe``. CGDO is the same with CGDL. CGBO is ``2 * DWC * Coxe``,
+where DWC defaults to WINT. The values on the card are used unbinned. The
+manual sets a negative CGSO or CGDO to 0, but ngspice 45 does so only in its
+model check, which ``ng_nomodcheck`` turns off, so the evaluator keeps the
+negative value as the runs here see it. The kit's cards give all three for
+every device of these cells, so the rules are exercised by the test cards of
+``tests/cases/models/overlap.sp``, each compared with the value that
+``showmod`` prints within half a unit of its sixth digit.
 
 Flattened cards
 ~~~~~~~~~~~~~~~
@@ -591,6 +595,52 @@ wrapper's instance parameters evaluated (``l``, ``w``, ``ad``, ``as``, ``pd``,
 ``ps``, ``nrd``, ``nrs``, ``sa``, ``sb``, ``sd``, ``nf`` and ``delvto``) in the
 same instance units, so a deck that sets the kit's scale reads both alike.
 Neither OpenSTA nor Yosys reads such a card, so the playback check is its test.
+
+Playback
+~~~~~~~~
+
+The playback check runs each cell at each locked corner twice, once with the
+kit's wrappers and once with the flattened cards, in decks of the same kind.
+The current deck holds every transistor at four bias points on nodes of its
+own, with the source at 0 and the signs mirrored for a pmos.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - gate
+     - drain
+     - body
+   * - saturation
+     - vdd
+     - vdd
+     - 0
+   * - linear
+     - vdd
+     - 0.1 V
+     - 0
+   * - threshold
+     - 0.45 vdd
+     - vdd
+     - 0
+   * - body
+     - 0.6 vdd
+     - vdd / 2
+     - -vdd / 2
+
+The delay deck drives A of the extracted cell, and of a copy whose every device
+is its flattened card and element, at an input slew of 100 ps into 5 fF, the enable
+asserted, and measures both edges at the kit's delay threshold. Every drain
+current and delay of the flattened side must lie within 0.1% of the kit's. A
+flattened deck that does not simulate is run again one device at a time, and
+each device that still fails is a miss. A failed run of the kit's own models is
+an error. A miss prints a line that starts ``playback miss:`` and names the
+device by its cell, instance, wrapper, size and drain net.
+
+The bin-choice check compares the evaluator's bin with the limits that
+``showmod`` prints, never with its model name, which ``showmod`` cuts short
+(``phighvt_model.32`` prints as ``phighvt_model.3``). A case for which ngspice
+finds no bin runs in a deck of its own, because it stops the deck.
 
 ``hover-bus devices CELL --corner CORNER`` prints one row for each transistor:
 its drain net, wrapper, bin, L, W, nf, Leff, Weff, the binned vth0, u0 and

@@ -46,6 +46,14 @@ def playback(kit):
     return BUILD / "devices" / kit / "playback.json"
 
 
+def showmod(kit):
+    return BUILD / "devices" / kit / "showmod.json"
+
+
+def overlap(kit):
+    return BUILD / "devices" / kit / "overlap.json"
+
+
 def library_dir(kit):
     return BUILD / "lib" / kit
 

@@ -288,12 +288,51 @@ PLAYBACK_BOUND = 1e-12
 
 @pytest.mark.ngspice
 def test_vsat_example_plays_back_as_the_plain_card(tmp_path):
-    deck = (MODELS / "vsat_playback.sp").read_text().replace("@cards@", str((MODELS / "vsat.sp").resolve()))
-    names = ("plain", "microns", "default", "metres", "faster")
     pool = Pool(tmp_path / "cache", tmp_path / "runs", workers=1)
-    values, = pool.run([Job(deck, names, "vsat playback")])
-    print("vsat playback: " + ", ".join(f"{name} {values[name]:.6g}" for name in names))
+    values = showmod.vsat_playback(pool, MODELS / "vsat.sp")
+    print("vsat playback: " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()))
     assert values["plain"] > 1e-3
-    for name in ("microns", "default", "metres"):
+    for name in showmod.VSAT_CARDS:
         assert abs(values[name]) <= PLAYBACK_BOUND
     assert values["faster"] > 1e3 * PLAYBACK_BOUND
+
+
+def test_vsat_example_through_the_product_function():
+    found = showmod.vsat_binned(MODELS / "vsat.sp")
+    assert {name: round(entry["vsat"], 6) for name, entry in found.items() if name != "vsat_faster"} == \
+        {"vsat_plain": 128000.0, "vsat_microns": 128000.0, "vsat_default": 128000.0, "vsat_metres": 128000.0}
+    assert [found[name]["binunit"] for name in ("vsat_microns", "vsat_default", "vsat_metres")] == [1, 1, 0]
+
+
+# tie rule: two cards whose ranges overlap, in both file orders, inside a wrapper with scale as the kit's
+TIE_CARDS = {
+    "low": ".model tie_model.1 nmos level=54 version=4.5 lmin=1e-6 lmax=3e-6 wmin=1e-6 wmax=1e-5 vth0=0.3",
+    "high": ".model tie_model.2 nmos level=54 version=4.5 lmin=2e-6 lmax=4e-6 wmin=1e-6 wmax=1e-5 vth0=0.5",
+}
+
+
+def _tie_vth0(tmp_path, order, length):
+    import subprocess
+
+    from hover_bus.pool import SPICEINIT
+
+    cards = "\n".join(TIE_CARDS[name] for name in order)
+    deck = (f"* tie rule of the bin choice\n.option scale=1.0u\n.subckt tie d g s b l=1 w=1\n{cards}\n"
+            f"m1 d g s b tie_model l={{l}} w={{w}}\n.ends tie\nx1 d g 0 0 tie l={length!r} w=2\n"
+            "vd d 0 1\nvg g 0 1\n.control\nop\nshowmod m.x1.m1 : lmin vth0\n.endc\n.end\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "tie.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "tie.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = [line.split() for line in done.stdout.splitlines() if line.split()[:1] == ["vth0"]]
+    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    return float(found[0][1])
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+@pytest.mark.parametrize("length", [2.5, 2.0, 3.0 * (1 - 1e-6)])
+def test_overlapping_cards_take_the_last_in_file_order_as_ngspice_does(tmp_path, order, length):
+    limits = {"low": (1e-6, 3e-6, 1e-6, 1e-5), "high": (2e-6, 4e-6, 1e-6, 1e-5)}
+    vth0 = {"low": 0.3, "high": 0.5}
+    chosen = evaluate.choose_bin([limits[name] for name in order], length, 2.0, 1.0, 1e-6)
+    assert order[chosen] == order[-1]
+    assert _tie_vth0(tmp_path, order, length) == vth0[order[chosen]]

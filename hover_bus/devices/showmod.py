@@ -11,6 +11,8 @@ from pathlib import Path
 from .. import cells as cellmod
 from .. import kit as kitmod
 from .. import layout
+from .. import measure
+from ..pool import Job
 from ..errors import HoverBusError, failed
 from ..measure import render
 from ..pool import FAILURE, SPICEINIT
@@ -393,6 +395,32 @@ def overlap_table(rows):
                      f" {row['evaluator']:16.9e} {row['ngspice']:14.6g} {row['tolerance']:10.1e}"
                      f" {'yes' if row['agree'] else 'NO'}")
     return "\n".join(lines)
+
+
+# the vsat example of the BSIM3v3 Manual, Appendix D
+
+VSAT_LENGTH = 0.5e-6
+VSAT_WIDTH = 10e-6
+VSAT_CARDS = ("microns", "default", "metres")
+
+
+def vsat_binned(cards):
+    """vsat of each card of the example at Leff 0.5 um and Weff 10 um, with the card's binunit."""
+    found = {}
+    for card, values in models.read_cards(cards):
+        leff, weff = evaluate.effective_size(values, VSAT_LENGTH, VSAT_WIDTH)
+        unit = evaluate.binunit(values, card.where())
+        result, _ = evaluate.binned(values, leff, weff, unit, card.where())
+        found[card.name] = {"binunit": unit, "leff": leff, "weff": weff, "vsat": result["vsat"]}
+    return found
+
+
+def vsat_playback(pool, cards):
+    """The plain card's drain current (A) and each binned card's relative difference from it."""
+    names = ("plain",) + VSAT_CARDS + ("faster",)
+    deck = measure.render("vsat_playback.sp", cards=Path(cards).resolve())
+    values, = pool.run([Job(deck, names, "vsat playback")])
+    return values
 
 
 def main(argv=None):

@@ -25,6 +25,7 @@ Each cell has three timing groups on Z: `combinational` from A, and `three_state
 | Negative disable delay of ebufn_1 | `doc/results/disable_negative.md` |
 | Issue 5, case 2: the disable arc's transition in min analysis | `doc/results/issue5_case2.md` |
 | CI time on two cores | `doc/results/ci_time.md` |
+| Device evaluation of hd | `doc/results/devices_hd.md`, written by `make devices-page` after `make devices` |
 
 ## Set-up
 
@@ -43,6 +44,7 @@ The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magi
 | sky130_fd_sc_hd__einvp_2 | written at ss_125C_1v60, left out at tt_025C_1v80 | Kit median at equal index and at equal external load |
 | ff_n40C_1v95 | left out | Kit median at equal index and at equal external load |
 | Z capacitance | threshold charge under the 140 ps reference ramp | Reference ramp of the Z capacitance, Characterisation of hd |
+| device evaluator | every transistor of both cells at the three corners: bin, Leff, Weff and a flattened card | Device evaluation of hd |
 
 Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
 
@@ -75,6 +77,10 @@ signoff starts its enable runs from Z driven, disabled and pulled to the startin
 | disable delay | a second deck that reads the hold current's waveform (Method manual, section Second disable delay) | as given there |
 | Z charge and input capacitance | a constant current from the same steady state (Method manual, section Second pin capacitance) | as given there |
 | Z capacitance, written | one enabled and three disabled drivers on one node in ngspice, against three lumped capacitors of the written value (Method manual, section Bus equivalence) | enable delay within the arc bound of `signoff/hd.limits.toml` |
+| bin choice | the bin that ngspice's `showmod` prints, for every transistor of both cells at the three corners and for cases on, inside and outside each bin edge of the two wrappers, including width per finger (Method manual, section Bin choice) | exact |
+| overlap defaults | `showmod`'s CGSO, CGDO and CGBO of test cards that leave them out (`tests/cases/models/overlap.sp`) | half a unit of the sixth printed digit |
+| flattened cards | the kit's binned models in ngspice: the drain current of every transistor at four bias points, and each cell's A to Z delay at 100 ps and 5 fF, at the three corners | 0.1% |
+| vsat example | the BSIM3v3 Manual, Appendix D: 1.28e5 with binunit 1, 0 and omitted, and the same drain current as a plain card in ngspice | 1e-12 relative |
 
 A cell, arc or corner whose model misses its bound is left out of the written library and stands in `signoff/pending` by name with its measured error until it passes. No accuracy check ever stands there. `signoff/pending` also lists every part of the specification that is not built yet, and `.ci/run` prints it.
 
@@ -90,6 +96,11 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run |
 | `make test` | | extracts the netlists and runs the tests |
 | `make study` | `JOBS` | `python -m hover_bus.checks.ramp_study`: the reference-ramp study on hd ebufn_1 and einvp_2 at tt, written to `doc/results/z_reference_ramp.md` |
+| `make devices` | `KIT`, `JOBS` | the bin-choice, overlap and playback checks of the device evaluator; each fails when any row misses, and writes its rows under `build/devices/KIT/` |
+| `make devices-page` | `KIT` | writes the device evaluation page from the last `make devices` run |
+| `hover-bus devices CELL` | `--corner` (required), `--kit` | one row for each transistor of the cell: drain net, wrapper, bin, L, W, nf, Leff, Weff, binned vth0, u0 and vsat, and CGSO, CGDO and CGBO marked as given or defaulted |
+| `python -m hover_bus.devices.showmod` | `--kit`, `--cards FILE`, `-j N`, `--json FILE` | the bin-choice check, or with `--cards` the overlap defaults of a file's plain cards |
+| `python -m hover_bus.devices.playback` | `--kit`, `--corner`, `--cell`, `-j N`, `--json [FILE]` | the flattened-card playback; a miss prints a line that starts `playback miss:` and names the device by its terminals |
 | `make signoff`, `make signoff-raw` | `KIT` | signoff on the delivered library whole, and its logic, liberty and arcs checks on the raw one |
 | `make extract` | `KIT` | `python -m hover_bus.extract`: writes the netlists that are missing, and leaves `build/extracted/` as it was when signoff fails |
 | `hover-bus lib` | `--kit`, `--cells a,b`, `--corners c,d`, `--refine`, `-j N` (`--jobs`) | what `make lib` and `make lib-ci` call |
@@ -124,6 +135,8 @@ A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs a
 | `equivalence.json` | every bus-equivalence case: cell, corner, edge, state of A, slew, external load, written value, the bus and lumped delays and slews, the delay error in %, in s and as a share of the bound |
 | `ramp_study.json` | written by `make study`: the cases of design review R16, the study set of each cell with its lumped equivalents and each candidate's value and error, and the rule chosen |
 | `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
+
+`make devices` writes `showmod.json` (every bin-choice case with the evaluator's and ngspice's bin limits), `overlap.json` (every overlap value of the test cards) and `playback.json` (every playback row with the kit's and the flattened value and the error) under `build/devices/KIT/`.
 
 ## Python packages
 
