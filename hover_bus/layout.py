@@ -4,6 +4,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 SIGNOFF = ROOT / "signoff"
 GRIDS = ROOT / "tests/cases/grids"
+MODEL_CASES = ROOT / "tests/cases/models"
 
 CACHE = BUILD / "cache"
 RUNS = BUILD / "runs"

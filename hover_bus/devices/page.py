@@ -9,7 +9,7 @@ from ..errors import HoverBusError, failed
 from ..pool import Pool
 from . import playback, showmod
 
-CARDS = layout.ROOT / "tests/cases/models"
+CARDS = layout.MODEL_CASES
 
 
 class PageError(HoverBusError):
