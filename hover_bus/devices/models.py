@@ -12,6 +12,10 @@ class ModelError(HoverBusError):
     pass
 
 
+class UnknownName(ModelError):
+    pass
+
+
 @dataclass(frozen=True)
 class Definition:
     name: str
@@ -99,7 +103,7 @@ class Scope:
             return self.values[name]
         if name not in self.definitions:
             if self.parent is None:
-                raise ModelError(f"unknown parameter {name}")
+                raise UnknownName(f"unknown parameter {name}")
             return self.parent.value(name)
         definition = self.definitions[name]
         if name in self.active:
@@ -107,27 +111,18 @@ class Scope:
             raise ModelError(f"{definition.where()}: parameter loop {chain}")
         self.active.append(name)
         try:
-            value = expr.evaluate(definition.text, self.value)
-        except expr.ExpressionError as problem:
-            raise ModelError(f"{definition.where()}: {name} = {definition.text}: {problem}") from None
-        except ModelError as problem:
-            if str(problem).startswith("unknown parameter"):
-                raise ModelError(f"{definition.where()}: {name} = {definition.text}: {problem}") from None
-            raise
+            value = self.evaluate(definition)
         finally:
             self.active.pop()
         self.values[name] = value
         return value
 
     def evaluate(self, definition):
+        """A definition's value in this scope; an unknown name or a bad expression names its file and line."""
         try:
             return expr.evaluate(definition.text, self.value)
-        except expr.ExpressionError as problem:
+        except (expr.ExpressionError, UnknownName) as problem:
             raise ModelError(f"{definition.where()}: {definition.name} = {definition.text}: {problem}") from None
-        except ModelError as problem:
-            if str(problem).startswith("unknown parameter"):
-                raise ModelError(f"{definition.where()}: {definition.name} = {definition.text}: {problem}") from None
-            raise
 
 
 @dataclass

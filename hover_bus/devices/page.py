@@ -104,6 +104,13 @@ def vsat_section(binned, played):
     return lines
 
 
+def _compared(row, scale):
+    """The kit's and the flattened value in the page's unit, and the error; a flattened run that failed says so."""
+    if row["flattened"] is None:
+        return f"{row['reference'] * scale:.7g} | failed | failed"
+    return f"{row['reference'] * scale:.7g} | {row['flattened'] * scale:.7g} | {100 * row['error']:.2e}%"
+
+
 def playback_section(rows):
     currents = [row for row in rows if row["check"] == "current"]
     delays = [row for row in rows if row["check"] == "delay"]
@@ -114,19 +121,14 @@ def playback_section(rows):
              "flattened card's current less the kit's binned model's, over the latter.", "",
              "| cell | device | corner | worst bias | kit (uA) | flattened (uA) | error |", "|---|---|---|---|---|---|---|"]
     for row in currents:
-        flattened = "failed" if row["flattened"] is None else f"{row['flattened'] * 1e6:.7g}"
-        error = "failed" if row["error"] is None else f"{100 * row['error']:.2e}%"
         lines.append(f"| {row['cell']} | {row['name']} | {row['corner']} | {row['bias'] if row['error'] else '-'} | "
-                     f"{row['reference'] * 1e6:.7g} | {flattened} | {error} |")
+                     f"{_compared(row, 1e6)} |")
     slew = delays[0]["slew"] if delays else playback.SLEW
     load = delays[0]["load"] if delays else playback.LOAD
     lines += ["", f"A to Z delay of each cell at {slew * 1e12:g} ps and {load * 1e15:g} fF, enable asserted:", "",
               "| cell | corner | A edge | kit (ps) | flattened (ps) | error |", "|---|---|---|---|---|---|"]
     for row in delays:
-        flattened = "failed" if row["flattened"] is None else f"{row['flattened'] * 1e12:.7g}"
-        error = "failed" if row["error"] is None else f"{100 * row['error']:.2e}%"
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['edge']} | {row['reference'] * 1e12:.7g} | "
-                     f"{flattened} | {error} |")
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['edge']} | {_compared(row, 1e12)} |")
     return lines
 
 
