@@ -1,19 +1,20 @@
 # CI time on two cores
 
-`.ci/run` was run once on a clean clone of main at commit 4001017 under `taskset -c 0,1`, with an empty HOME and an empty `build/` (no venv, no cache, no extracted netlists), as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It ended with exit 0 after 587 s (9 min 47 s wall, 985 s of user CPU), against the 60-minute bound. The clone lay beside the locked limits, so signoff's lock check ran and passed.
+`.ci/run` was run once on a clean clone of main at commit fc445f5 under `taskset -c 0,1`, with an empty HOME and an empty `build/` (no venv, no cache, no extracted netlists), as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It ended with exit 0 after 565 s (9 min 25 s wall), against the 60-minute bound. The clone lay beside the locked limits, so signoff's lock check ran and passed, and signoff's faults check ran the planted Leff/Weff swap in 26 s.
 
 | step | start (s) | length (s) |
 |---|---|---|
-| install (venv and PyPI packages) | 0 | 55 |
-| tests (`make test`, 467 tests, with the extraction) | 55 | 48 |
-| characterise the sample from the committed grids (`make lib-ci`) | 103 | 456 |
-| own checks (`make check`) | 559 | 13 |
-| signoff, delivered library | 572 | 9 |
-| signoff, raw library | 581 | 6 |
+| install (venv and PyPI packages) | 0 | 46 |
+| tests (`make test`, 800 tests, with the extraction) | 46 | 47 |
+| device evaluator (`make devices`: bin choice against showmod, overlap defaults, playback at three corners) | 93 | 33 |
+| characterise the sample from the committed grids (`make lib-ci`) | 126 | 387 |
+| own checks (`make check`) | 513 | 13 |
+| signoff, delivered library, with the faults check | 526 | 34 |
+| signoff, raw library | 560 | 5 |
 
-The sample is sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, six cell-corners, each characterised from its committed grid with its unseen points, its Z charge against ramp time and its bus-equivalence check, the left-out cells and corner included. The ngspice decks and core-s of each cell-corner in that run are in Characterisation of hd, section Runs (111 to 214 core-s, 878 in all). Each cell-corner stays within the budgets of a committed grid, the Z charge against ramp time and the bus equivalence together (370 core-s).
+The sample is sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, six cell-corners, each characterised from its committed grid with its unseen points, its Z charge against ramp time and its bus-equivalence check, the left-out cells and corner included.
 
-An earlier run of the same kind at commit 1ab6797, with the same product code and fewer tests, took 497 s, of which `make lib-ci` took 386 s (744 ngspice core-s). The two runs simulated the same decks, and the cause of the 70 s between their `make lib-ci` steps was not traced. Before the bus-equivalence check and the charge table (commit 400dd28) the same run took 355 s, with 255 s for `make lib-ci`.
+The run before it, at commit 4001017 with 467 tests and no device evaluator, took 587 s, of which `make lib-ci` took 456 s (878 ngspice core-s over the six cell-corners, 111 to 214 each, as Characterisation of hd, section Runs, gives for that run). The same decks took 387 s here; the cause of the difference between the two `make lib-ci` steps was not traced. Earlier runs of the same kind took 497 s at commit 1ab6797 (386 s for `make lib-ci`, 744 ngspice core-s) and 355 s at commit 400dd28, before the bus-equivalence check and the charge table (255 s for `make lib-ci`).
 
 ## Refined afresh
 
