@@ -10,7 +10,7 @@ from . import cells as cellmod
 from . import kit as kitmod
 from . import measure
 from . import tables
-from .errors import HoverBusError
+from .errors import HoverBusError, read_json
 
 ROW_POINTS = 8
 AXIS_POINTS = 7
@@ -297,12 +297,7 @@ def _grid_axis(path, where, name, values):
 def read_grid(path, cell=None, corner=None):
     """A committed grid, checked whole and converted to seconds and farads."""
     path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as problem:
-        raise CharacteriseError(f"{path} is not JSON: {problem}") from None
+    data = read_json(path, CharacteriseError)
     if not isinstance(data, dict) or not isinstance(data.get("tables"), list):
         raise CharacteriseError(f"{path} is not a grid file: it has no list of tables")
     for name, wanted in (("cell", cell), ("corner", corner)):

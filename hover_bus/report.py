@@ -1,11 +1,9 @@
 import argparse
-import json
 import sys
-from pathlib import Path
 
 from . import layout
 from .checks import equivalence, unseen
-from .errors import HoverBusError, failed
+from .errors import HoverBusError, failed, read_json
 
 TIMINGS = ("combinational", "three_state_enable", "three_state_disable")
 
@@ -15,13 +13,7 @@ class ReportError(HoverBusError):
 
 
 def _load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing; run hover-bus lib first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as problem:
-        raise ReportError(f"{path} is not JSON: {problem}") from None
+    return read_json(path, ReportError, "; run hover-bus lib first")
 
 
 def characterisation(kit, command):

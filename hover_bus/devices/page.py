@@ -1,11 +1,10 @@
 import argparse
-import json
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 from .. import layout
-from ..errors import HoverBusError, failed
+from ..errors import HoverBusError, failed, read_json
 from ..pool import Pool
 from . import playback, showmod
 
@@ -17,12 +16,7 @@ class PageError(HoverBusError):
 
 
 def _rows(path, what):
-    if not path.is_file():
-        raise PageError(f"{path} is missing; make devices writes the {what}")
-    try:
-        rows = json.loads(path.read_text())
-    except json.JSONDecodeError as problem:
-        raise PageError(f"{path} is not JSON: {problem}") from None
+    rows = read_json(path, PageError, f"; make devices writes the {what}")
     if not isinstance(rows, list) or not rows:
         raise PageError(f"{path} holds no rows")
     return rows
