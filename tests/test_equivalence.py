@@ -53,6 +53,12 @@ def test_bracket_ends_are_found():
     assert equivalence.equivalent(linear(1e3), 110e-12, 10e-15) == pytest.approx(10e-15, rel=1e-12)
 
 
+def test_delay_flat_at_the_target_gives_the_least_capacitance():
+    def delay_of(values):
+        return [100e-12 + 1e3 * max(value - 3e-15, 0.0) for value in values]
+    assert equivalence.equivalent(delay_of, 100e-12, 10e-15) == 0.0
+
+
 def test_falling_delay_is_an_error():
     def delay_of(values):
         return [100e-12 + (1e3 * value if value in (0.0, 8e-15) else -1e3 * value) for value in values]

@@ -1,3 +1,4 @@
+import dataclasses
 import io
 import re
 
@@ -113,6 +114,41 @@ def test_delay_lines_count_edges_from_their_start(einvp_ss):
     falling = measure.delay_lines(einvp_ss, "TE", "rise", "fall", 0.0)
     assert falling[0] == "meas tran m_delay trig v(te) val=0.8 rise=1 td=0n targ v(z) val=0.8 fall=1 td=0n"
     assert falling[1] == "meas tran m_first when v(z)=1.28 fall=1 td=0n"
+
+
+@pytest.fixture
+def made_up(einvp_ss):
+    """einvp_2 at ss under a header whose derate, thresholds and slew thresholds differ by edge."""
+    header = dataclasses.replace(einvp_ss.header, derate=0.75, delay_threshold={"rise": 50.0, "fall": 45.0},
+                                 slew_lower={"rise": 20.0, "fall": 30.0}, slew_upper={"rise": 80.0, "fall": 70.0})
+    return dataclasses.replace(einvp_ss, header=header)
+
+
+def test_ramp_takes_the_derate_and_the_input_edge_thresholds(made_up):
+    assert made_up.header.full_swing(1e-9, "rise") == pytest.approx(1.25e-9)
+    assert made_up.header.full_swing(1e-9, "fall") == pytest.approx(1.875e-9)
+    combinational = arc(made_up, "combinational")
+    assert lists(measure.table_job(made_up, combinational, "fall", [(0.4e-9, 1e-15)]).deck)["ramps"] == ["0.5n"]
+    assert lists(measure.table_job(made_up, combinational, "rise", [(0.4e-9, 1e-15)]).deck)["ramps"] == ["0.75n"]
+    disable = measure.disable_job(made_up, arc(made_up, "three_state_disable"), "rise", [0.4e-9])
+    assert lists(disable.deck)["ramps"] == ["0.75n"]
+    assert "  meas tran m_input when v(te)=0.72 fall=1\n" in disable.deck
+
+
+@pytest.mark.parametrize("kind, out_edge, lines", [
+    ("combinational", "fall", ["meas tran m_delay trig v(a) val=0.8 rise=1 td=0n targ v(z) val=0.72 fall=1 td=0n",
+                               "meas tran m_first when v(z)=1.12 fall=1 td=0n",
+                               "meas tran m_last when v(z)=0.48 fall=1 td=0n"]),
+    ("combinational", "rise", ["meas tran m_delay trig v(a) val=0.72 fall=1 td=0n targ v(z) val=0.8 rise=1 td=0n",
+                               "meas tran m_first when v(z)=0.32 rise=1 td=0n",
+                               "meas tran m_last when v(z)=1.28 rise=1 td=0n"]),
+    ("three_state_enable", "fall", ["meas tran m_delay trig v(te) val=0.8 rise=1 td=0n targ v(z) val=0.72 fall=1 td=0n",
+                                    "meas tran m_first when v(z)=1.12 fall=1 td=0n"]),
+])
+def test_meas_lines_take_each_edge_own_thresholds(made_up, kind, out_edge, lines):
+    deck = measure.table_job(made_up, arc(made_up, kind), out_edge, [(0.4e-9, 1e-15)]).deck
+    for line in [*lines, "let m_transition = (m_last - m_first) / 0.75"]:
+        assert f"  {line}\n" in deck
 
 
 def test_stop_time_rounds_up_to_a_tenth_of_a_nanosecond():
