@@ -184,7 +184,11 @@ def _string(group, name, path):
 
 @lru_cache(maxsize=None)
 def header(kit):
-    path = liberty_path(kit, HEADER_CORNER)
+    return read_header(liberty_path(kit, HEADER_CORNER))
+
+
+def read_header(path):
+    path = Path(path)
     if not path.is_file():
         raise KitError(f"{path} is missing")
     # imported here, because the Liberty module reads its units from this one

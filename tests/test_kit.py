@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from hover_bus import kit
@@ -89,3 +91,35 @@ def test_subckt_ports(tmp_path):
     assert kit.subckt_ports(netlist, "demo") == ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
     with pytest.raises(kit.KitError, match="no .subckt"):
         kit.subckt_ports(netlist, "other")
+
+
+# header reader on a made-up library with every edge unequal
+
+UNEQUAL_HEADER = Path(__file__).parent / "cases" / "liberty" / "unequal_header.lib"
+
+
+def test_unequal_header_values():
+    header = kit.read_header(UNEQUAL_HEADER)
+    assert header.delay_threshold == {"rise": 45.0, "fall": 55.0}
+    assert header.slew_lower == {"rise": 10.0, "fall": 30.0}
+    assert header.slew_upper == {"rise": 90.0, "fall": 75.0}
+    assert header.derate == 0.75
+    assert header.default_max_transition == pytest.approx(1.25e-9, rel=1e-12, abs=0)
+    assert (header.time_unit, header.voltage_unit, header.capacitive_load_unit) == ("1ns", "1V", (1.0, "pf"))
+    assert (header.current_unit, header.pulling_resistance_unit, header.leakage_power_unit) == ("1uA", "1ohm", "1pW")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    slew_derate_from_library : 0.7500000000;\n", "", "header has no slew_derate_from_library"),
+    ("slew_upper_threshold_pct_fall : 75.000000000", "slew_upper_threshold_pct_fall : 7S.000000000",
+     "slew_upper_threshold_pct_fall is not a number"),
+    ("input_threshold_pct_fall : 55.000000000", "input_threshold_pct_fall : 45.000000000", "delay thresholds differ"),
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "units are not"),
+], ids=["missing_derate", "garbled_threshold", "input_differs", "time_unit"])
+def test_bad_header_fails(tmp_path, old, new, message):
+    text = UNEQUAL_HEADER.read_text()
+    assert old in text
+    path = tmp_path / "bad_header.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_header(path)
