@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import layout, tables
 from .errors import HoverBusError
+from .liberty_text import parse
 
 KITS = {
     "hd": {
@@ -187,10 +188,7 @@ def header(kit):
     path = liberty_path(kit, HEADER_CORNER)
     if not path.is_file():
         raise KitError(f"{path} is missing")
-    # imported here, because the Liberty module reads its units from this one
-    from . import liberty
-
-    library = liberty.parse(header_text(path), path)
+    library = parse(header_text(path), path)
     load_unit = library.get("capacitive_load_unit")
     if not isinstance(load_unit, list) or len(load_unit) != 2:
         raise KitError(f"{path}: capacitive_load_unit is not (number, unit): {load_unit!r}")

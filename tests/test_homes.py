@@ -13,7 +13,7 @@ def sources(*folders):
 def test_liberty_is_parsed_in_one_module():
     found = [path.name for path in sources(PACKAGE, TESTS)
              if path.name != "test_homes.py" and "parse_liberty" in path.read_text()]
-    assert found == ["liberty.py"]
+    assert found == ["liberty_text.py"]
 
 
 def test_build_layout_is_spelt_out_in_one_module():
