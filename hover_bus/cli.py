@@ -14,6 +14,7 @@ from .devices import report as device_report
 from .checks import equivalence, pending, second, shift, sta, unseen
 from .errors import HoverBusError, failed
 from .pool import Pool
+from .provenance import Provenance, command_line, commit
 
 class CommandError(HoverBusError):
     pass
@@ -47,6 +48,9 @@ def _selection(options):
 def command_lib(options):
     kit, shorts, corners = _selection(options)
 
+    # the tree is described before the run, because --refine rewrites committed grids
+    source = {"command": options.line, "commit": commit()}
+
     # committed grids are read whole before any run, so a bad one stops the command with nothing cached
     grids = {}
     if not options.refine:
@@ -62,7 +66,7 @@ def command_lib(options):
     cpu_start = os.times()
     executor = ProcessPoolExecutor(max_workers=workers)
     try:
-        run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers)
+        run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers, source)
     finally:
         # the workers and their ngspice runs count in cpu time once they are reaped
         executor.shutdown(wait=True)
@@ -79,13 +83,16 @@ def command_lib(options):
         "ngspice_cpu_seconds": ngspice,
         "pool_overhead": total / ngspice if ngspice else None,
         "per_cell_corner": {f"{short}/{corner}": pool.stats for (corner, short), pool in pools.items()},
+        "provenance": run["provenance"],
         "libraries": run["libraries"],
+        "cells": run["cells"],
         "arcs": run["arcs"],
         "bus_equivalence": {f"{cell}/{corner}": {"ratio": row["ratio"], "error_pct": row["error_pct"],
                                                  "missed": (cell, corner) in run["bus_missed"]}
                             for (cell, corner), row in equivalence.worst(run["bus_rows"]).items()},
     }
     characterise.write_json(layout.summary(kit), summary)
+    print_cells(run["cells"], kit)
     print_table(run["arcs"], run["rows"], bound, kit)
     print_capacitances(run["results"])
     runs = sum(pool.stats["ngspice_runs"] for pool in pools.values())
@@ -112,7 +119,17 @@ UNSEEN_MISS = "left out (unseen point past the bound)"
 BUS_MISS = "left out (bus equivalence of the Z capacitance past the bound)"
 
 
-def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, workers):
+def ngspice_version(pools):
+    """The one ngspice version line that every pool read for its cache key."""
+    versions = {pool.version for pool in pools.values()}
+    if None in versions:
+        raise CommandError("a pool ran no ngspice job, so the written libraries cannot name the ngspice version")
+    if len(versions) != 1:
+        raise CommandError(f"pools read different ngspice versions: {', '.join(sorted(versions))}")
+    return versions.pop()
+
+
+def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, workers, source):
     work = [(corner, short) for corner in corners for short in shorts]
     pools = {item: Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor, name=f"{kit} {item[1]} {item[0]}")
              for item in work}
@@ -132,6 +149,7 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
     with ThreadPoolExecutor(max_workers=len(work)) as runner:
         finished = list(runner.map(one, work))
     results = [result for result, _ in finished]
+    written_by = Provenance(source["command"], source["commit"], ngspice_version(pools))
     bus_rows = [row for _, rows in finished for row in rows]
     characterise.write_json(layout.equivalence(kit), bus_rows)
     bus_missed = equivalence.misses(bus_rows)
@@ -161,7 +179,8 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
             if not found:
                 continue
             comment = "Left out of the delivered libraries; see signoff/pending." if kind == "left_out" else ""
-            texts[(corner, kind)] = liberty.render_library(kit, corner, found, omit=omit, comment=comment)
+            texts[(corner, kind)] = liberty.render_library(kit, corner, found, omit=omit, comment=comment,
+                                                           provenance=written_by)
             library = liberty.read_text(texts[(corner, kind)], f"the {kind} library of {kit} {corner}")
             for result in found:
                 skip = {timing for cell, at, timing in omit if cell == result["cell"] and at == corner}
@@ -182,7 +201,8 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
             if variant == "delivered" and not missed:
                 liberty.write_text(path, texts[(corner, "delivered")])
             else:
-                liberty.write_library(path, kit, corner, delivered, variant=variant, omit=leave_out)
+                liberty.write_library(path, kit, corner, delivered, variant=variant, omit=leave_out,
+                                      provenance=written_by)
             libraries.append({"corner": corner, "variant": variant, "path": str(shown(path)),
                               "cells": [result["cell"] for result in delivered]})
         path = layout.left_out(kit, corner)
@@ -207,7 +227,9 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
                 status = WRITTEN
             else:
                 status = PENDING
-            arcs.append({"cell": result["cell"], "corner": result["corner"], "timing_type": timing, "status": status})
+            shift = {edge: liberty.index_shift(result, "delivered", liberty.VIEW, edge) for edge in characterise.EDGES}
+            arcs.append({"cell": result["cell"], "corner": result["corner"], "timing_type": timing, "status": status,
+                         "z_index": shift})
     # a miss stands by a row that names its cell and corner, or by the row of a corner left out whole whose reason
     # names the cell and this check, since signoff refuses a cell row at a corner that has no library
     reasons = pending.corner_reasons(layout.pending(), {kit, f"ci_{kit}"})
@@ -217,16 +239,43 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
             cell in reason and "bus equivalence" in reason for reason in reasons.get(corner, []))
 
     unlisted = {key: row for key, row in bus_missed.items() if not listed(*key)}
-    return {"results": results, "rows": rows, "pools": pools, "libraries": libraries, "arcs": arcs,
-            "bus_rows": bus_rows, "bus_missed": bus_missed, "bus_unlisted": unlisted}
+
+    # what became of each cell at each corner
+    cells = []
+    for result in results:
+        key = (result["cell"], result["corner"])
+        why = []
+        if result["corner"] in left_corners:
+            why.append("signoff/pending leaves the corner out")
+        if key in left_cells:
+            why.append("signoff/pending lists the cell")
+        if key in bus_missed:
+            why.append("bus equivalence past the bound" + (", not listed in signoff/pending" if key in unlisted else ""))
+        why += [f"{arc['timing_type']} {arc['status']}" for arc in arcs
+                if (arc["cell"], arc["corner"]) == key and arc["status"] in (NOT_CONVERGED, UNSEEN_MISS)]
+        delivered = result in groups[result["corner"]]["delivered"]
+        cells.append({"cell": result["cell"], "corner": result["corner"],
+                      "library": "delivered" if delivered else "left out", "reasons": why})
+    return {"results": results, "rows": rows, "pools": pools, "libraries": libraries, "arcs": arcs, "cells": cells,
+            "provenance": vars(written_by), "bus_rows": bus_rows, "bus_missed": bus_missed, "bus_unlisted": unlisted}
+
+
+def print_cells(cells, kit):
+    print(f"{'cell':26} {'corner':13} {'library':9}  reason")
+    for entry in cells:
+        reason = ", ".join(entry["reasons"]) or "every arc written"
+        print(f"{entry['cell']:26} {entry['corner']:13} {entry['library']:9}  {reason}")
+    print(f"delivered: {shown(layout.library(kit, 'CORNER', 'delivered'))} and {shown(layout.library(kit, 'CORNER', 'raw'))}; "
+          f"left out: {shown(layout.left_out(kit, 'CORNER'))}")
 
 
 def print_table(arcs, rows, bound, kit):
     worst = unseen.worst_by_arc(rows) if rows else {}
     counts = unseen.counts(rows)
     print(f"{'cell':26} {'corner':13} {'arc':19} {'unseen':>6} {'worst':>7} {'worst':>8} {'bound':>6} "
-          f"{'quantity':16} {'slew':>8} {'load':>8}  status")
-    print(f"{'':26} {'':13} {'':19} {'points':>6} {'%':>7} {'ps':>8} {'ps':>6} {'':16} {'ps':>8} {'fF':>8}")
+          f"{'quantity':16} {'slew':>8} {'load':>8} {'Z in index':>13}  status")
+    print(f"{'':26} {'':13} {'':19} {'points':>6} {'%':>7} {'ps':>8} {'ps':>6} {'':16} {'ps':>8} {'fF':>8} "
+          f"{'fF rise/fall':>13}")
     for arc in arcs:
         key = (arc["cell"], arc["corner"], arc["timing_type"])
         row = worst.get(key)
@@ -236,24 +285,26 @@ def print_table(arcs, rows, bound, kit):
             error = (row["table"] - row["ngspice"]) * 1e12
             figures = (f"{counts[key]:6d} {row['error_pct']:+7.2f} {error:+8.2f} {row['allowed'] * 1e12:6.2f} "
                        f"{row['quantity'] + ' ' + row['edge']:16} {row['slew'] * 1e12:8.1f} {row['load_ext'] * 1e15:8.3f}")
-        print(f"{arc['cell']:26} {arc['corner']:13} {arc['timing_type']:19} {figures}  {arc['status']}")
+        shift = f"{arc['z_index']['rise'] * 1e15:.3f}/{arc['z_index']['fall'] * 1e15:.3f}"
+        print(f"{arc['cell']:26} {arc['corner']:13} {arc['timing_type']:19} {figures} {shift:>13}  {arc['status']}")
     print(f"bound: {bound.pct:g}% or {bound.floor * 1e12:g} ps, whichever is larger ({shown(layout.limits(kit))});"
-          f" load is the external capacitor; every unseen point: {shown(layout.unseen(kit))}")
+          f" load is the external capacitor, and the written index adds the Z capacitance of the table's edge;"
+          f" every unseen point: {shown(layout.unseen(kit))}")
 
 
 def print_equivalence(rows, bound, kit):
     worst = equivalence.worst(rows)
-    print(f"{'cell':26} {'corner':13} {'bus':>4} {'worst':>7} {'worst':>7} {'edge':5} {'A':>2} {'slew':>7} {'load':>8} "
-          f"{'Z':>6} {'bus':>7} {'lumped':>7}")
-    print(f"{'':26} {'':13} {'runs':>4} {'%':>7} {'ps':>7} {'':5} {'':>2} {'ps':>7} {'fF':>8} {'fF':>6} {'slew ps':>7} "
-          f"{'slew ps':>7}")
+    print(f"{'cell':26} {'corner':13} {'bus':>4} {'worst':>7} {'worst':>7} {'edge':5} {'A of':>8} {'slew':>7} {'load':>8} "
+          f"{'written':>7} {'bus':>7} {'lumped':>7}")
+    print(f"{'':26} {'':13} {'runs':>4} {'%':>7} {'ps':>7} {'':5} {'disabled':>8} {'ps':>7} {'fF':>8} {'Z fF':>7} "
+          f"{'slew ps':>7} {'slew ps':>7}")
     counts = {}
     for row in rows:
         counts[(row["cell"], row["corner"])] = counts.get((row["cell"], row["corner"]), 0) + 1
     for key, row in sorted(worst.items(), key=lambda item: (item[0][1], item[0][0])):
         print(f"{key[0]:26} {key[1]:13} {counts[key]:4d} {row['error_pct']:+7.2f} {row['error'] * 1e12:+7.2f} "
-              f"{row['edge']:5} {row['a_off']:2d} {row['slew'] * 1e12:7.1f} {row['load_ext'] * 1e15:8.3f} "
-              f"{row['written'] * 1e15:6.3f} {row['bus_slew'] * 1e12:7.1f} {row['lumped_slew'] * 1e12:7.1f}")
+              f"{row['edge']:5} {row['a_off']:8d} {row['slew'] * 1e12:7.1f} {row['load_ext'] * 1e15:8.3f} "
+              f"{row['written'] * 1e15:7.3f} {row['bus_slew'] * 1e12:7.1f} {row['lumped_slew'] * 1e12:7.1f}")
     print(f"bus equivalence: one enabled and {equivalence.COUNT} disabled drivers against {equivalence.COUNT} lumped Z "
           f"capacitances, delay bound {bound.pct:g}% or {bound.floor * 1e12:g} ps; every case: {shown(layout.equivalence(kit))}")
 
@@ -262,8 +313,8 @@ def print_capacitances(results):
     for result in results:
         pins = result["pins"]
         caps = "  ".join(f"{pin} {pins[pin]['rise'] * 1e15:.3f}/{pins[pin]['fall'] * 1e15:.3f} fF" for pin in pins if pin != "Z")
-        z = pins["Z"]["max"]
-        print(f"{result['cell']:26} {result['corner']:13} rise/fall capacitance: {caps}  Z (max view) "
+        z = pins["Z"][liberty.VIEW]
+        print(f"{result['cell']:26} {result['corner']:13} rise/fall capacitance: {caps}  Z ({liberty.VIEW} view) "
               f"{z['rise'] * 1e15:.3f}/{z['fall'] * 1e15:.3f} fF  max_capacitance "
               f"{(result['max_load_ext'] + min(z['rise'], z['fall'])) * 1e15:.2f} fF")
 
@@ -325,7 +376,9 @@ def build_parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     options = build_parser().parse_args(argv)
+    options.line = command_line(argv)
     try:
         if options.command == "lib":
             return command_lib(options)

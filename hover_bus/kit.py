@@ -27,6 +27,7 @@ KITS = {
 BUILT_KITS = ("hd",)
 
 HEADER_CORNER = "tt_025C_1v80"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # the only units the kits use, checked against each header
 TIME_UNIT = 1e-9
@@ -112,11 +113,12 @@ def corner(kit, name):
 
 def model_lines(process):
     """The .param and .include lines of one section of the combined library, paths made absolute."""
-    combined = pdk_root() / "sky130A/libs.tech/combined"
-    text = (combined / "sky130.lib.spice").read_text()
+    library = pdk_root() / MODELS
+    combined = library.parent
+    text = library.read_text()
     match = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\s+{re.escape(process)}\s*$", text, re.M | re.S)
     if not match:
-        raise KitError(f"section {process!r} is not in {combined / 'sky130.lib.spice'}")
+        raise KitError(f"section {process!r} is not in {library}")
     lines = []
     for line in match.group(1).splitlines():
         line = line.strip()

@@ -1,4 +1,10 @@
+from hover_bus.provenance import Provenance
+
 NS, PF = 1e-9, 1e-12
+
+# what a made-up library names as its source
+NGSPICE = "ngspice-45 : Circuit level simulation program"
+WRITTEN_BY = Provenance("hover-bus lib --kit hd -j 2", "0123456789abcdef0123456789abcdef01234567", NGSPICE)
 
 
 def synthetic(short="ebufn_1", corner="tt_025C_1v80"):

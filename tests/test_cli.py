@@ -1,10 +1,11 @@
 import json
+import re
 
 import pytest
 
-from hover_bus import characterise, cli, layout, liberty
+from hover_bus import characterise, cli, layout, liberty, provenance
 from hover_bus.checks import equivalence, unseen
-from synthetic import NS, PF, synthetic
+from synthetic import NGSPICE, NS, PF, synthetic
 
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 
@@ -18,14 +19,19 @@ def run(tmp_path, monkeypatch, capsys):
     return drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS)
 
 
-def drive(tmp_path, monkeypatch, capsys, bus_misses):
+def drive(tmp_path, monkeypatch, capsys, bus_misses, make=synthetic):
     """`hover-bus lib` on made-up results, with no ngspice: tables, unseen rows and writes recorded."""
     monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
     monkeypatch.setattr(layout, "CACHE", tmp_path / "build" / "cache")
     monkeypatch.setattr(layout, "RUNS", tmp_path / "build" / "runs")
     monkeypatch.setattr(cli, "extract", lambda kit, shorts: None)
-    monkeypatch.setattr(characterise, "characterise",
-                        lambda pool, kit, short, corner, grid=None: synthetic(short, corner))
+
+    def characterise_cell(pool, kit, short, corner, grid=None):
+        # the version line that a pool reads on its first run
+        pool.version = NGSPICE
+        return make(short, corner)
+
+    monkeypatch.setattr(characterise, "characterise", characterise_cell)
     writes = []
     write_text = liberty.write_text
     monkeypatch.setattr(liberty, "write_text", lambda path, text: writes.append(path) or write_text(path, text))
@@ -89,17 +95,56 @@ def test_summary_records_what_was_delivered_and_left_out(run):
     assert libraries[("ss_125C_1v60", "delivered")] == ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_2"]
 
 
+def test_printed_cell_table_comes_first(run):
+    _, out, _, _ = run
+    lines = out.splitlines()
+    assert lines[0].split() == ["cell", "corner", "library", "reason"]
+    rows = {(line[:26].strip(), line[27:40].strip()): (line[41:50].strip(), line[52:]) for line in lines[1:7]}
+    assert len(rows) == 6
+    assert rows[("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80")] == ("delivered", "every arc written")
+    assert rows[("sky130_fd_sc_hd__einvp_2", "tt_025C_1v80")] == ("left out", "signoff/pending lists the cell")
+    assert rows[("sky130_fd_sc_hd__ebufn_1", "ff_n40C_1v95")] == ("left out", "signoff/pending leaves the corner out")
+    assert rows[("sky130_fd_sc_hd__einvp_2", "ff_n40C_1v95")] == (
+        "left out", "signoff/pending leaves the corner out, bus equivalence past the bound")
+    assert rows[("sky130_fd_sc_hd__einvp_2", "ss_125C_1v60")] == ("delivered", "three_state_enable " + cli.UNSEEN_MISS)
+    assert re.fullmatch(r"delivered: \S*build/lib/hd/delivered/CORNER\.lib and \S*build/lib/hd/raw/CORNER\.lib; "
+                        r"left out: \S*build/lib/hd/left_out/CORNER\.lib", lines[7])
+
+
 def test_printed_table(run):
     _, out, _, _ = run
     lines = out.splitlines()
-    assert lines[0].split()[:4] == ["cell", "corner", "arc", "unseen"]
-    assert "bound" in lines[0] and "slew" in lines[0] and "load" in lines[0] and "status" in lines[0]
-    row = next(line for line in lines if "einvp_2" in line and "ss_125C_1v60" in line and "three_state_enable" in line)
-    # two edges of one made-up row each; +6% is +6 ps on 100 ps, at 200 ps and 5 fF, against 5 ps allowed
-    assert row.split()[3:12] == ["2", "+6.00", "+6.00", "5.00", "delay", "rise", "200.0", "5.000", "left"]
+    header = next(index for index, line in enumerate(lines) if line.split()[:4] == ["cell", "corner", "arc", "unseen"])
+    assert lines[header].split()[-7:] == ["quantity", "slew", "load", "Z", "in", "index", "status"]
+    assert lines[header + 1].split()[-4:] == ["ps", "fF", "fF", "rise/fall"]
+    row = next(line for line in lines if line.split()[:3] == [
+        "sky130_fd_sc_hd__einvp_2", "ss_125C_1v60", "three_state_enable"])
+    # two edges of one made-up row each; +6% is +6 ps on 100 ps, at 200 ps and 5 fF, against 5 ps allowed,
+    # on an index shifted by the made-up Z capacitance of 3.4 fF rising and 4.4 fF falling
+    assert row.split()[3:13] == ["2", "+6.00", "+6.00", "5.00", "delay", "rise", "200.0", "5.000", "3.400/4.400", "left"]
     assert row.endswith(cli.UNSEEN_MISS)
     assert any(line.startswith("bound: 5% or 2 ps") and "build/char/hd/unseen.json" in line for line in lines)
     assert any(line.startswith("MISS sky130_fd_sc_hd__einvp_2/ss_125C_1v60/three_state_enable") for line in lines)
+
+
+def test_z_index_column_follows_each_cell_and_corner(tmp_path, monkeypatch, capsys):
+    # a larger falling Z capacitance on one cell and corner must reach its rows alone, and the summary
+    def wider(short="ebufn_1", corner="tt_025C_1v80"):
+        result = synthetic(short, corner)
+        if (short, corner) == ("ebufn_1", "ss_125C_1v60"):
+            result["pins"]["Z"]["max"] = {"rise": 2.5e-15, "fall": 12.25e-15, "capacitance": 12.25e-15}
+        return result
+
+    _, out, _, build = drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS, make=wider)
+    shifts = {tuple(line.split()[:3]): re.search(r" (\d+\.\d{3}/\d+\.\d{3})  ", line).group(1)
+              for line in out.splitlines() if line.split()[2:3] and line.split()[2] in characterise.TIMING_TYPES}
+    assert shifts[("sky130_fd_sc_hd__ebufn_1", "ss_125C_1v60", "combinational")] == "2.500/12.250"
+    assert shifts[("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80", "combinational")] == "3.400/4.400"
+    summary = json.loads((build / "char/hd/summary.json").read_text())
+    arc = next(arc for arc in summary["arcs"] if (arc["cell"], arc["corner"], arc["timing_type"]) == (
+        "sky130_fd_sc_hd__ebufn_1", "ss_125C_1v60", "three_state_disable"))
+    assert arc["z_index"] == {"rise": pytest.approx(2.5e-15, rel=1e-12, abs=0),
+                              "fall": pytest.approx(12.25e-15, rel=1e-12, abs=0)}
 
 
 def test_listed_bus_miss_is_reported_and_does_not_fail(run):
@@ -115,6 +160,42 @@ def test_listed_bus_miss_is_reported_and_does_not_fail(run):
     row = next(line.split() for line in out.splitlines()[header:] if line.split()[:2] == ["sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80"])
     # four made-up cases, the worst 0.4 of 5 ps on Z falling with A high, written 3 fF, slews 90 and 80 ps
     assert row[2:] == ["4", "-2.00", "-2.00", "fall", "1", "200.0", "5.000", "3.000", "90.0", "80.0"]
+
+
+def test_bus_equivalence_header_names_its_columns_in_full(run):
+    _, out, _, _ = run
+    lines = out.splitlines()
+    header = next(index for index, line in enumerate(lines) if line.split()[2:4] == ["bus", "worst"])
+    top, bottom = lines[header], lines[header + 1]
+
+    # both header lines of a column end at one place
+    for upper, lower in (("A of", "disabled"), ("written", "Z fF")):
+        assert top.index(f" {upper} ") + len(upper) == bottom.index(f" {lower} ") + len(lower)
+    assert top.index(" edge ") < top.index(" A of ") < top.index(" slew ")
+    assert top.index(" load ") < top.index(" written ") < top.index(" bus ", top.index(" load "))
+
+
+def test_libraries_name_the_command_commit_and_ngspice(run):
+    _, _, writes, _ = run
+    commit = provenance.commit(layout.ROOT)
+    assert len(writes) == 6
+    for path in writes:
+        found = liberty.read_provenance(path.read_text(), path)
+        assert (found["command"], found["commit"], found["ngspice"]) == ("hover-bus lib -j 1", commit, NGSPICE)
+        assert found["view"].startswith("max, raw variant" if "/raw/" in path.as_posix() else "max, index is")
+        assert ("note" in found) == ("/left_out/" in path.as_posix())
+
+
+def test_ngspice_version_of_the_pools_must_be_one(tmp_path):
+    pools = {key: cli.Pool(tmp_path, tmp_path, workers=1) for key in ("a", "b")}
+    with pytest.raises(cli.CommandError, match="ran no ngspice job"):
+        cli.ngspice_version(pools)
+    for first, second in (("ngspice-45", "ngspice-44"), ("ngspice-44", "ngspice-45")):
+        pools["a"].version, pools["b"].version = first, second
+        with pytest.raises(cli.CommandError, match="ngspice-44, ngspice-45"):
+            cli.ngspice_version(pools)
+    pools["b"].version = first
+    assert cli.ngspice_version(pools) == first
 
 
 def test_unlisted_bus_miss_leaves_the_cell_out_and_fails(tmp_path, monkeypatch, capsys):

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from hover_bus import liberty
+from hover_bus.provenance import Provenance
 from hover_bus.checks import shift
-from synthetic import NS, PF, synthetic
+from synthetic import NS, PF, WRITTEN_BY, synthetic
 
 
 def si(value, rel=1e-9):
@@ -18,7 +19,8 @@ def written(tmp_path):
     results = [synthetic("ebufn_1"), synthetic("einvp_2")]
     paths = {}
     for variant in liberty.VARIANTS:
-        paths[variant] = liberty.write_library(tmp_path / variant / "tt_025C_1v80.lib", "hd", "tt_025C_1v80", results, variant=variant)
+        paths[variant] = liberty.write_library(tmp_path / variant / "tt_025C_1v80.lib", "hd", "tt_025C_1v80", results,
+                                               variant=variant, provenance=WRITTEN_BY)
     return paths
 
 
@@ -99,7 +101,8 @@ def test_max_capacitance_is_largest_index_of_the_smaller_shift(written):
 
 def test_omitted_arc_is_left_out(tmp_path):
     path = liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [synthetic()],
-                                 omit={("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80", "three_state_enable")})
+                                 omit={("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80", "three_state_enable")},
+                                 provenance=WRITTEN_BY)
     assert "three_state_enable" not in path.read_text()
     assert "three_state_disable" in path.read_text()
 
@@ -108,16 +111,17 @@ def test_missing_table_fails(tmp_path):
     result = synthetic()
     result["tables"] = [entry for entry in result["tables"] if not (entry["timing_type"] == "combinational" and entry["edge"] == "fall")]
     with pytest.raises(liberty.LibertyError, match="lacks a table"):
-        liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [result])
+        liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [result], provenance=WRITTEN_BY)
 
 
 def test_wrong_corner_and_variant_fail(tmp_path):
     with pytest.raises(liberty.LibertyError, match="measured at"):
-        liberty.write_library(tmp_path / "x.lib", "hd", "ss_125C_1v60", [synthetic()])
+        liberty.write_library(tmp_path / "x.lib", "hd", "ss_125C_1v60", [synthetic()], provenance=WRITTEN_BY)
     with pytest.raises(liberty.LibertyError, match="unknown variant"):
-        liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [synthetic()], variant="cooked")
+        liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [synthetic()], variant="cooked",
+                              provenance=WRITTEN_BY)
     with pytest.raises(liberty.LibertyError, match="no cell"):
-        liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [])
+        liberty.write_library(tmp_path / "x.lib", "hd", "tt_025C_1v80", [], provenance=WRITTEN_BY)
 
 
 def test_area_from_the_kit_lef():
@@ -188,10 +192,56 @@ def test_cut_out_cells_and_corner(written):
 
 
 def test_render_and_read_text_agree_with_the_file(written):
-    text = liberty.render_library("hd", "tt_025C_1v80", [synthetic("ebufn_1"), synthetic("einvp_2")])
+    text = liberty.render_library("hd", "tt_025C_1v80", [synthetic("ebufn_1"), synthetic("einvp_2")],
+                                  provenance=WRITTEN_BY)
     assert text == written["delivered"].read_text()
     from_text = liberty.read_text(text, "rendered")["sky130_fd_sc_hd__ebufn_1"]["Z"]
     from_file = liberty.read_library(written["delivered"])["sky130_fd_sc_hd__ebufn_1"]["Z"]
     assert from_text.capacitance == from_file.capacitance
     for key, table in from_file.tables.items():
         assert np.array_equal(from_text.tables[key].values, table.values)
+
+
+def test_provenance_reads_back_from_each_variant(written):
+    delivered = liberty.read_provenance(written["delivered"].read_text(), written["delivered"])
+    raw = liberty.read_provenance(written["raw"].read_text(), written["raw"])
+    for found in (delivered, raw):
+        assert found["generator"] == "hover_bus.liberty"
+        assert (found["command"], found["commit"], found["ngspice"]) == (
+            WRITTEN_BY.command, WRITTEN_BY.commit, WRITTEN_BY.ngspice)
+        assert found["kit"] == "sky130_fd_sc_hd"
+        assert found["models"] == "sky130A/libs.tech/combined/sky130.lib.spice section tt"
+        assert "note" not in found
+    assert delivered["view"] == "max, index is the external capacitor plus the written Z capacitance of its edge"
+    assert raw["view"] == "max, raw variant, index is the external capacitor alone"
+
+
+def test_provenance_of_a_left_out_library_and_another_corner(tmp_path):
+    note = "Left out of the delivered libraries; see signoff/pending."
+    written_by = Provenance("hover-bus lib --cells 'a; b' --corners ss_125C_1v60", "feed-dirty", "ngspice-44.2")
+    text = liberty.render_library("hd", "ss_125C_1v60", [synthetic("einvp_2", "ss_125C_1v60")], comment=note,
+                                  provenance=written_by)
+    found = liberty.read_provenance(text, "left out")
+    assert found["command"] == written_by.command and found["commit"] == "feed-dirty"
+    assert found["models"] == "sky130A/libs.tech/combined/sky130.lib.spice section ss"
+    assert found["note"] == note
+    assert liberty.read_text(text, "left out")["sky130_fd_sc_hd__einvp_2"]["Z"].tables
+
+
+def test_provenance_that_cannot_be_written_fails():
+    results = [synthetic()]
+    for bad in (Provenance('hover-bus lib --cells "x"', "feed", "ngspice-45"), Provenance("hover-bus lib", "", "ngspice-45"),
+                Provenance("hover-bus lib", "feed", None), Provenance("hover-bus lib\n", "feed", "ngspice-45")):
+        with pytest.raises(liberty.LibertyError, match="library comment cannot hold"):
+            liberty.render_library("hd", "tt_025C_1v80", results, provenance=bad)
+
+
+def test_missing_or_garbled_provenance_fails(written):
+    text = written["delivered"].read_text()
+    with pytest.raises(liberty.LibertyError, match="no library comment"):
+        liberty.read_provenance(re.sub(r"^\s*comment : .*\n", "", text, count=1, flags=re.M), "no comment")
+    for field in ("command", "commit", "ngspice", "kit", "models", "view"):
+        with pytest.raises(liberty.LibertyError, match="does not name"):
+            liberty.read_provenance(text.replace(f" {field}: ", f" {field} ", 1), f"no {field}")
+    with pytest.raises(liberty.LibertyError, match="cannot be read as Liberty"):
+        liberty.read_provenance(text.replace('comment : "', "comment : ", 1), "unquoted")

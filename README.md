@@ -34,7 +34,7 @@ The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magi
     make lib     # characterise the default cells at the three corners, print what was written with its measured error
     make test    # the tests
 
-`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`, and prints one row for each cell, corner and arc: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, and whether the arc was written or left out and why. A second table gives the worst bus-equivalence case of each cell and corner, with the written Z value and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
+`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`. It first prints whether each cell was delivered or left out at each corner, and why. One row for each cell, corner and arc follows: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, the rise and fall Z capacitance that the written index adds to the external load, and whether the arc was written or left out and why. A last table gives the worst bus-equivalence case of each cell and corner, with the state of A on the disabled drivers, the written Z value and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
 
 ## Results
 
@@ -131,10 +131,23 @@ A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs a
 | file | holds |
 |---|---|
 | `CORNER/CELL.json` | one cell at one corner: `charges` (for each pin, state and edge, the threshold and whole-swing capacitance and the charge curve, Z at the reference ramp), `z_reference_ramp` (s), `z_ramps` (Z's threshold and whole-swing charge and curve for each state, edge and ramp time), `pins` (the written capacitances, Z in the max and min views), `max_load_ext`, and `tables`, each with its slews, external loads, values of delay and transition, whether it converged and how many points were simulated |
-| `summary.json` | the run: kit, cells, corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `libraries` (each written file with its corner, variant and cells) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason) |
+| `summary.json` | the run: kit, cells, corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `provenance` (as in the library comment below), `libraries` (each written file with its corner, variant and cells), `cells` (each cell and corner, delivered or left out, with the reasons) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason, and `z_index`, the Z capacitance of each edge that its written index adds) |
 | `equivalence.json` | every bus-equivalence case: cell, corner, edge, state of A, slew, external load, written value, the bus and lumped delays and slews, the delay error in %, in s and as a share of the bound |
 | `ramp_study.json` | written by `make study`: the cases of design review R16, the study set of each cell with its lumped equivalents and each candidate's value and error, and the rule chosen |
 | `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
+
+Every written library, delivered, raw or left out, names its source in its `comment`. The comment opens with a sentence that names the generator (`hover_bus.liberty`), and the fields follow in this order.
+
+| field | holds |
+|---|---|
+| `command` | the command line that wrote the library, as `hover-bus` and its arguments |
+| `commit` | `git rev-parse HEAD` of the project tree when the command started, with `-dirty` when a tracked file is changed or an untracked file is not ignored |
+| `ngspice` | the version line of `ngspice -v` that the job pool keys its cache on |
+| `kit` | the kit's library (`sky130_fd_sc_hd`) |
+| `models` | the section of `sky130A/libs.tech/combined/sky130.lib.spice` for the corner |
+| `view` | the Z capacitance view (max) and the load index: the external capacitor plus the written Z capacitance of the table's edge, or in the raw variant the external capacitor alone |
+
+A left-out library adds a sentence that points to `signoff/pending`. A tree that is not a git checkout, or that lies inside another checkout, is written as `commit: none, not a git checkout`, and a machine without git gives `commit: unknown, git is not installed`. Any other failure of git, such as a checkout with no commit, stops the command with an error, because the library would name a source that cannot be checked out. `liberty.read_provenance` reads the fields back. signoff's rebuilt check ignores the comment, so the committed sample still compares with a library rebuilt at a later commit.
 
 `make devices` writes `showmod.json` (every bin-choice case with the evaluator's and ngspice's bin limits), `overlap.json` (every overlap value of the test cards) and `playback.json` (every playback row with the kit's and the flattened value and the error) under `build/devices/KIT/`.
 
