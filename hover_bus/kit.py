@@ -198,6 +198,10 @@ def read_header(path):
     load_unit = library.get("capacitive_load_unit")
     if not isinstance(load_unit, list) or len(load_unit) != 2:
         raise KitError(f"{path}: capacitive_load_unit is not (number, unit): {load_unit!r}")
+    try:
+        load_scale = float(load_unit[0])
+    except (TypeError, ValueError):
+        raise KitError(f"{path}: capacitive_load_unit is not (number, unit): {load_unit!r}") from None
     result = Header(
         source=str(path),
         delay_threshold={edge: _number(library, f"output_threshold_pct_{edge}", path) for edge in ("rise", "fall")},
@@ -207,7 +211,7 @@ def read_header(path):
         default_max_transition=_number(library, "default_max_transition", path) * TIME_UNIT,
         time_unit=_string(library, "time_unit", path),
         voltage_unit=_string(library, "voltage_unit", path),
-        capacitive_load_unit=(float(load_unit[0]), str(load_unit[1]).strip('"')),
+        capacitive_load_unit=(load_scale, str(load_unit[1]).strip('"')),
         current_unit=_string(library, "current_unit", path),
         pulling_resistance_unit=_string(library, "pulling_resistance_unit", path),
         leakage_power_unit=_string(library, "leakage_power_unit", path),

@@ -115,7 +115,8 @@ def test_unequal_header_values():
      "slew_upper_threshold_pct_fall is not a number"),
     ("input_threshold_pct_fall : 55.000000000", "input_threshold_pct_fall : 45.000000000", "delay thresholds differ"),
     ('time_unit : "1ns"', 'time_unit : "1ps"', "units are not"),
-], ids=["missing_derate", "garbled_threshold", "input_differs", "time_unit"])
+    ("capacitive_load_unit(1.0", "capacitive_load_unit(one", r"capacitive_load_unit is not \(number, unit\)"),
+], ids=["missing_derate", "garbled_threshold", "input_differs", "time_unit", "garbled_load_unit"])
 def test_bad_header_fails(tmp_path, old, new, message):
     text = UNEQUAL_HEADER.read_text()
     assert old in text
