@@ -1,4 +1,3 @@
-import json
 import math
 import zlib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +10,7 @@ from . import kit as kitmod
 from . import measure
 from . import tables
 from .errors import HoverBusError, read_json
+from .files import write_json
 
 ROW_POINTS = 8
 AXIS_POINTS = 7
@@ -268,14 +268,6 @@ def grid_of(result):
             for entry in result["tables"]
         ],
     }
-
-
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
-    temporary.replace(path)
 
 
 def _grid_axis(path, where, name, values):

@@ -1,9 +1,9 @@
-import argparse
 import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
+from . import arguments
 from . import cells as cellmod
 from . import characterise
 from . import extract as extraction
@@ -34,11 +34,8 @@ def _split(text):
 def _selection(options):
     kit = options.kit
     shorts = _split(options.cells) or list(cellmod.DEFAULT_CELLS)
+    arguments.built(kit, shorts)
     corners = _split(options.corners) or list(kitmod.corners(kit))
-    for short in shorts:
-        cellmod.cell(kit, short)
-        if short not in cellmod.DEFAULT_CELLS:
-            raise CommandError(f"{short} is not built yet; built: {', '.join(cellmod.DEFAULT_CELLS)}")
     for corner in corners:
         kitmod.corner(kit, corner)
     return kit, shorts, corners
@@ -54,9 +51,11 @@ def command_lib(options):
             for short in shorts:
                 grids[(corner, short)] = characterise.read_grid(
                     layout.grid(kit, corner, short), cell=cellmod.cell(kit, short).name, corner=corner)
+
+    workers = options.jobs
+    arguments.announce(workers)
     extract(kit, shorts)
 
-    workers = options.jobs or len(os.sched_getaffinity(0))
     bound = kitmod.bound(kit)
     started = time.time()
     cpu_start = os.times()
@@ -270,6 +269,7 @@ def print_capacitances(results):
 
 def command_check(options):
     kit = options.kit
+    arguments.built(kit)
     rows = pending.check(layout.pending())
     print(f"pending: {len(rows)} rows, no accuracy gate among them")
 
@@ -284,6 +284,7 @@ def command_check(options):
         entries = shift.compare(layout.library(kit, corner, "delivered"), layout.library(kit, corner, "raw"))
         print(f"index shift: {corner}: {entries} entries of the raw and delivered libraries differ only by the Z index shift")
 
+    arguments.announce(options.jobs)
     extract(kit, list(cellmod.DEFAULT_CELLS))
     pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs)
     for row in second.run_all(pool, kit=kit):
@@ -292,35 +293,33 @@ def command_check(options):
 
 
 def command_devices(options):
+    arguments.built(options.kit, [options.cell])
     extract(options.kit, [options.cell])
     print(device_report.table(options.kit, options.cell, options.corner))
     return 0
 
 
 def build_parser():
-    parser = argparse.ArgumentParser(prog="hover-bus")
+    parser = arguments.Parser(prog="hover-bus")
     commands = parser.add_subparsers(dest="command", required=True)
-    later = sorted(set(kitmod.KITS) - set(kitmod.BUILT_KITS))
-    kit_help = f"kit (default: hd; {', '.join(later)} not built yet)" if later else "kit (default: hd)"
-    workers_help = "ngspice workers (default: the cores this process may use)"
     not_built = [short for short in cellmod.KINDS if short not in cellmod.DEFAULT_CELLS]
 
     lib = commands.add_parser("lib", help="characterise cells and write Liberty")
-    lib.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
+    arguments.add_kit(lib)
     lib.add_argument("--cells", help=f"comma-separated short names (default: {','.join(cellmod.DEFAULT_CELLS)}; "
                                      f"{', '.join(not_built)} not built yet)")
     lib.add_argument("--corners", help="comma-separated corner names (default: the locked corners)")
     lib.add_argument("--refine", action="store_true", help="build grids afresh and commit them to tests/cases/grids")
-    lib.add_argument("-j", "--jobs", type=int, default=None, help=workers_help)
+    arguments.add_jobs(lib)
 
     check = commands.add_parser("check", help="own checks on the written libraries")
-    check.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
-    check.add_argument("-j", "--jobs", type=int, default=None, help=workers_help)
+    arguments.add_kit(check)
+    arguments.add_jobs(check)
 
     devices = commands.add_parser("devices", help="every transistor of a cell as the binned models evaluate it")
     devices.add_argument("cell", help=f"short name ({', '.join(cellmod.DEFAULT_CELLS)})")
     devices.add_argument("--corner", required=True, help="a locked corner")
-    devices.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS, help=kit_help)
+    arguments.add_kit(devices)
     return parser
 
 

@@ -27,5 +27,7 @@ def read_json(path, error, missing=""):
         raise error(f"{path} is missing{missing}")
     try:
         return json.loads(path.read_text())
+    except UnicodeDecodeError as problem:
+        raise error(f"{path} is not UTF-8 text: {problem}") from None
     except json.JSONDecodeError as problem:
         raise error(f"{path} is not JSON: {problem}") from None

@@ -1,10 +1,10 @@
-import argparse
 import os
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from . import arguments
 from . import cells as cellmod
 from . import kit as kitmod
 from . import layout
@@ -81,12 +81,13 @@ def shown(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.extract")
-    parser.add_argument("--kit", default="hd")
+    parser = arguments.Parser(prog="python -m hover_bus.extract")
+    arguments.add_kit(parser)
     parser.add_argument("--force", action="store_true", help="extract again the netlists already in place")
     parser.add_argument("cells", nargs="*", help="full cell names (default: the default cells of the kit)")
     options = parser.parse_args(argv)
     try:
+        arguments.built(options.kit)
         written = extract(options.kit, options.cells or None, options.force)
     except HoverBusError as problem:
         return failed(problem)

@@ -414,7 +414,11 @@ def read_library(path, cells=None, corner=None):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path} is missing")
-    return read_text(path.read_text(), path, cells, corner)
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise LibertyError(f"{path} is not UTF-8 text: {problem}") from None
+    return read_text(text, path, cells, corner)
 
 
 def output(pins, cell, source, name="Z"):

@@ -1,9 +1,9 @@
-import argparse
 import sys
 
-from . import layout
+from . import arguments, layout
 from .checks import equivalence, unseen
 from .errors import HoverBusError, failed, read_json
+from .files import write_text
 
 TIMINGS = ("combinational", "three_state_enable", "three_state_disable")
 
@@ -158,14 +158,22 @@ def bus_equivalence(kit, summary):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.report")
-    parser.add_argument("--kit", default="hd")
+    parser = arguments.Parser(prog="python -m hover_bus.report")
+    arguments.add_kit(parser)
     parser.add_argument("--command", default="make lib-ci", help="the run that made the figures, as it is named in the page")
+    parser.add_argument("--page", help="write the page here (default: standard output)")
     options = parser.parse_args(argv)
     try:
-        sys.stdout.write(characterisation(options.kit, options.command))
+        arguments.built(options.kit)
+        text = characterisation(options.kit, options.command)
+        if options.page:
+            write_text(options.page, text)
     except HoverBusError as problem:
         return failed(problem)
+    if options.page:
+        print(f"wrote {options.page}")
+    else:
+        sys.stdout.write(text)
     return 0
 
 

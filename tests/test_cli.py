@@ -138,5 +138,5 @@ def test_help_and_errors_mark_what_is_not_built(capsys):
     assert "hdll not built yet" in " ".join(help_text.split())
     assert cli.main(["lib", "--cells", "ebufn_4"]) == 2
     assert "ebufn_4 is not built yet" in capsys.readouterr().err
-    with pytest.raises(SystemExit):
-        cli.main(["lib", "--kit", "hdll"])
+    assert cli.main(["lib", "--kit", "hdll"]) == 2
+    assert capsys.readouterr().err == "hover-bus: hdll is not built yet; built: hd\n"

@@ -67,3 +67,17 @@ def test_ramps_that_differ_between_states_fail(build):
     path.write_text(json.dumps(result))
     with pytest.raises(report.ReportError, match="ramps of A=1 fall differ"):
         report.characterisation("hd", "make lib-ci")
+
+
+def test_page_is_written_whole_and_a_page_that_cannot_be_written_fails_in_one_line(build, tmp_path, capsys):
+    folder = tmp_path / "results"
+    assert report.main(["--kit", "hd", "--page", str(folder / "characterisation_hd.md")]) == 0
+    assert (folder / "characterisation_hd.md").read_text() == report.characterisation("hd", "make lib-ci")
+    assert [item.name for item in folder.iterdir()] == ["characterisation_hd.md"]
+    capsys.readouterr()
+
+    (folder / "taken.md").mkdir()
+    assert report.main(["--kit", "hd", "--page", str(folder / "taken.md")]) == 2
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].startswith("hover-bus: cannot write ") and "taken.md" in error[0]
+    assert sorted(item.name for item in folder.iterdir()) == ["characterisation_hd.md", "taken.md"]

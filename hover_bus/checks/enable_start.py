@@ -1,9 +1,9 @@
-import argparse
 import json
 import math
 import sys
 from pathlib import Path
 
+from .. import arguments
 from .. import cells as cellmod
 from .. import characterise
 from .. import kit as kitmod
@@ -150,17 +150,20 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.checks.enable_start")
-    parser.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
+    parser = arguments.Parser(prog="python -m hover_bus.checks.enable_start")
+    arguments.add_kit(parser)
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--cells", default=",".join(cellmod.DEFAULT_CELLS), help="comma-separated short names")
     parser.add_argument("--netlist", help="netlist holding the cells (default: build/extracted/CELL.spice)")
-    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice workers")
+    arguments.add_jobs(parser)
     options = parser.parse_args(argv)
+    shorts = [item for item in options.cells.split(",") if item]
     pool = Pool(layout.CACHE, layout.RUNS / "enable_start", workers=options.jobs)
     rows = []
     try:
-        for short in [item for item in options.cells.split(",") if item]:
+        arguments.built(options.kit, shorts)
+        arguments.announce(options.jobs)
+        for short in shorts:
             setup = characterise.setup_for(options.kit, short, options.corner)
             if options.netlist:
                 setup = measure.Setup(setup.cell, setup.corner, setup.header, Path(options.netlist).resolve())

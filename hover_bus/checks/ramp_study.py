@@ -1,12 +1,13 @@
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import arguments
 from .. import characterise
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
 from ..errors import HoverBusError, failed
+from ..files import write_text
 from ..pool import Pool
 from . import equivalence
 
@@ -246,12 +247,13 @@ def page(data, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.checks.ramp_study")
-    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser = arguments.Parser(prog="python -m hover_bus.checks.ramp_study")
+    arguments.add_jobs(parser)
     parser.add_argument("--page", help="write the results page here")
     parser.add_argument("--command", default="make study", help="the run that made the figures, as the page names it")
     options = parser.parse_args(argv)
     try:
+        arguments.announce(options.jobs)
         bound = kitmod.bound(KIT)
         pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs, name=f"{KIT} ramp study")
         reproduced = reproduce(pool, bound)
@@ -267,8 +269,7 @@ def main(argv=None):
             raise StudyError(f"the study chooses {best}, the libraries are written with {written}")
         if options.page:
             data = {"reproduced": reproduced, "studies": studies, "chosen": best, "worst": worst}
-            with open(options.page, "w") as file:
-                file.write(page(data, options.command))
+            write_text(options.page, page(data, options.command))
     except HoverBusError as problem:
         return failed(problem)
     return 0

@@ -1,9 +1,9 @@
-import argparse
 import sys
 from pathlib import Path
 
 import pandas as pd
 
+from .. import arguments
 from .. import cells as cellmod
 from .. import kit as kitmod
 from .. import liberty
@@ -193,9 +193,9 @@ def report(summary):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.checks.reference")
+    parser = arguments.Parser(prog="python -m hover_bus.checks.reference")
     parser.add_argument("library", help="our delivered Liberty")
-    parser.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
+    arguments.add_kit(parser)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cells", default=",".join(cellmod.DEFAULT_CELLS), help="comma-separated short names")
     parser.add_argument("--kit-library", help="reference Liberty (default: the kit's own for the corner)")
@@ -203,6 +203,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     cells = [short for short in options.cells.split(",") if short]
     try:
+        arguments.built(options.kit, cells)
         frame, summary = medians(options.library, options.kit, options.corner, cells, options.kit_library)
     except HoverBusError as problem:
         return failed(problem)

@@ -1,10 +1,9 @@
-import argparse
 import sys
 from collections import defaultdict
-from pathlib import Path
 
-from .. import layout
+from .. import arguments, layout
 from ..errors import HoverBusError, failed, read_json
+from ..files import write_text
 from ..pool import Pool
 from . import playback, showmod
 
@@ -142,16 +141,16 @@ def page(kit, command, pool):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.devices.page")
-    parser.add_argument("--kit", default="hd")
+    parser = arguments.Parser(prog="python -m hover_bus.devices.page")
+    arguments.add_kit(parser)
     parser.add_argument("--command", default="make devices")
     parser.add_argument("--page", required=True, help="the markdown file to write")
     options = parser.parse_args(argv)
     try:
-        text = page(options.kit, options.command, Pool(layout.CACHE, layout.RUNS, workers=1))
+        arguments.built(options.kit)
+        write_text(options.page, page(options.kit, options.command, Pool(layout.CACHE, layout.RUNS, workers=1)))
     except HoverBusError as problem:
         return failed(problem)
-    Path(options.page).write_text(text)
     print(f"wrote {options.page}")
     return 0
 

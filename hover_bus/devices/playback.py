@@ -1,16 +1,15 @@
-import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
+from .. import arguments
 from .. import cells as cellmod
 from .. import characterise
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
 from ..errors import HoverBusError, failed
+from ..files import write_json
 from ..pool import Job, JobError, Pool
 from . import evaluate as evaluator
 from . import models
@@ -413,24 +412,23 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.devices.playback")
-    parser.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS)
+    parser = arguments.Parser(prog="python -m hover_bus.devices.playback")
+    arguments.add_kit(parser)
     parser.add_argument("--corner", action="append", help="a locked corner (default: every one); may be repeated")
     parser.add_argument("--cell", action="append", help="a short cell name (default: the default cells); may be repeated")
-    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: the cores)")
+    arguments.add_jobs(parser)
     parser.add_argument("--json", nargs="?", const="", metavar="FILE",
                         help="write every row here (without FILE: the kit's playback file in the build tree)")
     options = parser.parse_args(argv)
     try:
+        arguments.built(options.kit, options.cell or cellmod.DEFAULT_CELLS)
+        arguments.announce(options.jobs)
         pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs, name=f"{options.kit} playback")
         rows = playback(pool, options.kit, options.cell, options.corner)
     except HoverBusError as problem:
         return failed(problem)
     if options.json is not None:
-        path = layout.playback(options.kit) if options.json == "" else Path(options.json)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        with open(path, "w") as file:
-            json.dump(rows, file, indent=1)
+        write_json(layout.playback(options.kit) if options.json == "" else options.json, rows)
     print(report(rows))
     missed = [row for row in rows if not row["passed"]]
     print(f"playback {options.kit}: {len(missed)} of {len(rows)} rows past {100 * BOUND:g}%")

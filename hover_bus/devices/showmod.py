@@ -1,5 +1,3 @@
-import argparse
-import json
 import math
 import re
 import subprocess
@@ -8,12 +6,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import arguments
 from .. import cells as cellmod
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
 from ..pool import Job
 from ..errors import HoverBusError, failed
+from ..files import write_json
 from ..measure import render
 from ..pool import FAILURE, SPICEINIT
 from . import evaluate, models
@@ -424,13 +424,15 @@ def vsat_playback(pool, cards):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hover_bus.devices.showmod")
-    parser.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))
+    parser = arguments.Parser(prog="python -m hover_bus.devices.showmod")
+    arguments.add_kit(parser)
     parser.add_argument("--cards", help="compare the overlap defaults of the plain cards of this file instead")
-    parser.add_argument("-j", "--jobs", type=int, default=2, help="ngspice workers")
+    arguments.add_jobs(parser)
     parser.add_argument("--json", help="write every row here")
     options = parser.parse_args(argv)
     try:
+        arguments.built(options.kit)
+        arguments.announce(options.jobs)
         if options.cards:
             rows = overlap_rows(options.cards, options.jobs)
             text = overlap_table(rows)
@@ -441,7 +443,7 @@ def main(argv=None):
         return failed(problem)
     print(text)
     if options.json:
-        Path(options.json).write_text(json.dumps(rows, indent=1) + "\n")
+        write_json(options.json, rows)
     misses = sum(not row["agree"] for row in rows)
     print(f"showmod: {len(rows) - misses} of {len(rows)} rows agree", file=sys.stderr)
     return 1 if misses else 0

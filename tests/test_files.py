@@ -1,0 +1,27 @@
+import pytest
+
+from hover_bus import characterise, files
+
+
+def test_a_file_is_replaced_whole_and_no_temporary_stays(tmp_path):
+    path = tmp_path / "results" / "page.md"
+    files.write_text(path, "first\n")
+    files.write_text(path, "second\n")
+    assert path.read_text() == "second\n"
+    assert [item.name for item in path.parent.iterdir()] == ["page.md"]
+
+
+def test_a_failed_rename_leaves_the_target_and_no_temporary(tmp_path):
+    # a folder in the page's place makes the rename fail after the text is written
+    path = tmp_path / "page.md"
+    (path / "inside").mkdir(parents=True)
+    with pytest.raises(files.WriteError, match="cannot write .*page.md: Is a directory"):
+        files.write_text(path, "text\n")
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["page.md"]
+    assert (path / "inside").is_dir()
+
+
+def test_json_results_go_through_the_same_writer(tmp_path):
+    assert characterise.write_json is files.write_json
+    path = files.write_json(tmp_path / "rows.json", [{"a": 1}])
+    assert path.read_text() == '[\n {\n  "a": 1\n }\n]\n'

@@ -106,13 +106,13 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `hover-bus lib` | `--kit`, `--cells a,b`, `--corners c,d`, `--refine`, `-j N` (`--jobs`) | what `make lib` and `make lib-ci` call |
 | `hover-bus check` | `--kit`, `-j N` (`--jobs`) | what `make check` calls |
 | `python -m hover_bus.extract` | `--kit`, `--force`, cell names | extraction alone |
-| `python -m hover_bus.report` | `--kit`, `--command` | the characterisation page on standard output |
+| `python -m hover_bus.report` | `--kit`, `--command`, `--page FILE` | the characterisation page, written to FILE or else to standard output |
 | `python -m hover_bus.checks.reference LIBRARY` | `--kit`, `--corner`, `--cells`, `--kit-library`, `--csv FILE` | kit medians at equal index and at equal external load |
 | `python -m hover_bus.checks.ramp_study` | `-j N`, `--page FILE`, `--command` | the reference-ramp study; prints each candidate's worst error, and fails when its choice is not the ramp the libraries are written with |
 | `python -m hover_bus.checks.enable_start` | `--kit`, `--corner`, `--cells`, `--netlist`, `-j N` | the enable-start gap between the steady state and a short pull |
 | `python -m hover_bus.checks.sta LIBRARY ...` | | OpenSTA's reading check alone |
 
-`-j` defaults to the cores that the process may use. `--kit` offers hd, and `--cells` offers ebufn_1 and einvp_2. The other kit and cells of the specification are not built yet, and the commands say so. Every error is one line that starts `hover-bus:`, and the command then exits with status 2.
+`-j` defaults to the cores that the process may use, which `taskset` or a container can make fewer than the machine's, and `--help` gives the number. Every command that runs ngspice prints its worker count on standard error before it starts (`ngspice workers: 8 (cores this process may use: 8)`). `--kit` offers hd, and `--cells` offers ebufn_1 and einvp_2. The other kit and cells of the specification are not built yet, and every command refuses them with one line of the same form (`hover-bus: hdll is not built yet; built: hd`). Every error is one line that starts `hover-bus:`, and the command then exits with status 2.
 
 ### Files
 
@@ -137,6 +137,8 @@ A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs a
 | `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
 
 `make devices` writes `showmod.json` (every bin-choice case with the evaluator's and ngspice's bin limits), `overlap.json` (every overlap value of the test cards) and `playback.json` (every playback row with the kit's and the flattened value and the error) under `build/devices/KIT/`.
+
+A page under `doc/results/` is written by its generator, through a temporary file in the same folder that is renamed over the page once the whole text is made. A run that fails leaves the committed page as it was.
 
 ## Python packages
 
