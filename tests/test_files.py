@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from hover_bus import characterise, files
@@ -19,6 +21,20 @@ def test_a_failed_rename_leaves_the_target_and_no_temporary(tmp_path):
         files.write_text(path, "text\n")
     assert sorted(item.name for item in tmp_path.iterdir()) == ["page.md"]
     assert (path / "inside").is_dir()
+
+
+def test_a_write_cut_short_leaves_the_old_file(tmp_path, monkeypatch):
+    path = tmp_path / "page.md"
+    path.write_text("old\n")
+
+    def cut(source, target):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(os, "replace", cut)
+    with pytest.raises(files.WriteError, match="No space left on device"):
+        files.write_text(path, "new\n")
+    assert path.read_text() == "old\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["page.md"]
 
 
 def test_json_results_go_through_the_same_writer(tmp_path):
