@@ -6,7 +6,7 @@ import pytest
 from hover_bus import characterise, layout, liberty
 from hover_bus.checks import unseen
 from hover_bus.tables import Bound, Table
-from synthetic import synthetic
+from synthetic import WRITTEN_BY, synthetic
 
 
 def row(cell, timing, ratio, edge="rise", quantity="delay"):
@@ -82,7 +82,7 @@ def written(monkeypatch):
     monkeypatch.setattr(characterise, "table_measure", measured("table", calls))
     monkeypatch.setattr(characterise, "disable_measure", measured("disable", calls))
     result = synthetic()
-    library = liberty.read_text(liberty.render_library("hd", result["corner"], [result]), "made-up library")
+    library = liberty.read_text(liberty.render_library("hd", result["corner"], [result], provenance=WRITTEN_BY), "made-up library")
     return result, library, calls
 
 
