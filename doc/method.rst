@@ -538,7 +538,12 @@ Bin choice
 ngspice 45 chooses a bin in two steps when it expands a wrapper whose instance
 line gives ``l`` and ``w``. The steps below were found with ``showmod`` on the
 kit's wrappers and on test cards, and the showmod check holds the evaluator to
-them.
+them. They hold for decks with ``.option scale`` and ``set ngbehavior=hsa``,
+as every deck of the project and of signoff sets them. Without ``hsa``,
+ngspice 45 does not divide ``w`` by ``nf`` before it picks a bin, so a device
+with several fingers can take another bin than the evaluator gives. The
+evaluator refuses a model section without ``.option scale``, and no case of
+the check runs without ``hsa``.
 
 1. The expansion stores ``l``, ``w`` and ``nf`` in single precision and works
    out the scaled length ``scale * l`` and the width per finger ``scale * w /
