@@ -178,3 +178,26 @@ def test_command_fails_on_a_garbled_library(capsys):
                            "--kit-library", str(KIT)])
     assert code == 2
     assert "cannot be read as Liberty" in capsys.readouterr().err
+
+
+def test_command_takes_corner_and_cells_from_the_library(capsys):
+    code = reference.main([str(CASES / "shifted.lib"), "--kit-library", str(KIT)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert out.startswith(f"reference hd {CORNER}:")
+    assert "sky130_fd_sc_hd__ebufn_1/combinational/cell_rise" in out
+    assert "einvp_2" not in out
+
+
+@pytest.mark.parametrize("text, message", [
+    ('library ("x") {\n  cell ("sky130_fd_sc_hd__ebufn_1") {\n  }\n}\n', "states no default_operating_conditions"),
+    ('library ("x") {\n  default_operating_conditions : "tt_025C_1v80";\n  cell ("other") {\n  }\n}\n',
+     "holds none of the built cells"),
+])
+def test_command_without_corner_or_cells_it_can_read_fails(tmp_path, capsys, text, message):
+    path = tmp_path / "ours.lib"
+    path.write_text(text)
+    assert reference.main([str(path), "--kit-library", str(KIT)]) == 2
+    assert message in capsys.readouterr().err
+    assert reference.main([str(tmp_path / "none.lib")]) == 2
+    assert "is missing" in capsys.readouterr().err

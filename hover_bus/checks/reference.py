@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -192,19 +193,39 @@ def report(summary):
     return "\n".join(lines)
 
 
+def written(path, kit):
+    """The corner that a written library states and the short names of the built cells it holds."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ReferenceCheckError(f"{path} is missing") from None
+    except UnicodeDecodeError as problem:
+        raise ReferenceCheckError(f"{path} is not UTF-8 text: {problem}") from None
+    conditions = re.search(r'^\s*default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', text, re.M)
+    if not conditions:
+        raise ReferenceCheckError(f"{path} states no default_operating_conditions; give --corner")
+    held = set(re.findall(r'^\s*cell\s*\(\s*"?([\w.]+)"?\s*\)', text, re.M))
+    shorts = [short for short in cellmod.DEFAULT_CELLS if cellmod.cell(kit, short).name in held]
+    if not shorts:
+        raise ReferenceCheckError(f"{path} holds none of the built cells ({', '.join(cellmod.DEFAULT_CELLS)})")
+    return conditions.group(1), shorts
+
+
 def main(argv=None):
     parser = arguments.Parser(prog="python -m hover_bus.checks.reference")
     parser.add_argument("library", help="our delivered Liberty")
     arguments.add_kit(parser)
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--cells", default=",".join(cellmod.DEFAULT_CELLS), help="comma-separated short names")
+    parser.add_argument("--corner", help="the library's corner (default: its default_operating_conditions)")
+    parser.add_argument("--cells", help="comma-separated short names (default: the built cells that the library holds)")
     parser.add_argument("--kit-library", help="reference Liberty (default: the kit's own for the corner)")
     parser.add_argument("--csv", help="write every entry here")
     options = parser.parse_args(argv)
-    cells = [short for short in options.cells.split(",") if short]
     try:
+        cells = [short for short in (options.cells or "").split(",") if short]
         arguments.built(options.kit, cells)
-        frame, summary = medians(options.library, options.kit, options.corner, cells, options.kit_library)
+        corner, held = (options.corner, cells) if options.corner and cells else written(options.library, options.kit)
+        corner, cells = options.corner or corner, cells or held
+        frame, summary = medians(options.library, options.kit, corner, cells, options.kit_library)
     except HoverBusError as problem:
         return failed(problem)
     if options.csv:

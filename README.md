@@ -34,6 +34,10 @@ The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magi
     make lib     # characterise the default cells at the three corners, print what was written with its measured error
     make test    # the tests
 
+The first command that needs the Python packages makes a virtual environment in `build/venv` and installs them with pip, so the machine must reach the Python package registry once. `make lib` refines every grid afresh and writes the refined grids back to `tests/cases/grids/`. `make lib-ci` characterises from the committed grids without refinement, as CI does, and writes nothing under `tests/`. Both keep every finished ngspice run in `build/cache/`, so a second run takes seconds.
+
+Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 and ss_125C_1v60 and `sky130_fd_sc_hd__einvp_2` at ss_125C_1v60. The hdll kit, the other six cells and the other corners of the specification are not built yet, and the commands refuse them in one line.
+
 `make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`. It first prints whether each cell was delivered or left out at each corner, and why. One row for each cell, corner and arc follows: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, the rise and fall Z capacitance that the written index adds to the external load, and whether the arc was written or left out and why. A last table gives the worst bus-equivalence case of each cell and corner, with the state of A on the disabled drivers, the written Z value and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
 
 ## Results
@@ -107,7 +111,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `hover-bus check` | `--kit`, `-j N` (`--jobs`) | what `make check` calls |
 | `python -m hover_bus.extract` | `--kit`, `--force`, cell names | extraction alone |
 | `python -m hover_bus.report` | `--kit`, `--command`, `--page FILE` | the characterisation page, written to FILE or else to standard output |
-| `python -m hover_bus.checks.reference LIBRARY` | `--kit`, `--corner`, `--cells`, `--kit-library`, `--csv FILE` | kit medians at equal index and at equal external load |
+| `python -m hover_bus.checks.reference LIBRARY` | `--kit`, `--corner`, `--cells`, `--kit-library`, `--csv FILE` | kit medians at equal index and at equal external load; the corner defaults to the library's `default_operating_conditions` and the cells to the built cells it holds, so `python -m hover_bus.checks.reference build/lib/hd/delivered/tt_025C_1v80.lib` runs as it stands after `make lib` |
 | `python -m hover_bus.checks.ramp_study` | `-j N`, `--page FILE`, `--command` | the reference-ramp study; prints each candidate's worst error, and fails when its choice is not the ramp the libraries are written with |
 | `python -m hover_bus.checks.enable_start` | `--kit`, `--corner`, `--cells`, `--netlist`, `-j N` | the enable-start gap between the steady state and a short pull |
 | `python -m hover_bus.checks.sta LIBRARY ...` | | OpenSTA's reading check alone |
