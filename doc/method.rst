@@ -688,3 +688,13 @@ the reason, both files and up to four of ngspice's lines, its own cause first
 (an unknown model or subcircuit, a parameter that cannot be parsed, a missing
 vector). Runs already started
 then finish, no further job starts, and the first failure is raised.
+
+Every worker leads a process group of its own, which also holds its ngspice
+run. The terminal's Ctrl-C therefore reaches the main process alone, and on
+SIGINT, SIGTERM or SIGHUP the main process kills each worker's group, refuses
+any further ngspice run, prints one line and exits with 128 plus the signal
+number. A worker that is sent a signal itself takes its ngspice run down with
+it. Entries already written stay in the cache, because an entry appears only
+when its file is renamed into place, and a write that is interrupted removes
+its temporary file. A kill that cannot be caught (SIGKILL) of the main process
+leaves each worker to end its current run.

@@ -2,11 +2,12 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 
 from . import cells as cellmod
 from . import characterise
 from . import extract as extraction
+from . import interrupt
 from . import kit as kitmod
 from . import liberty
 from . import layout
@@ -60,7 +61,7 @@ def command_lib(options):
     bound = kitmod.bound(kit)
     started = time.time()
     cpu_start = os.times()
-    executor = ProcessPoolExecutor(max_workers=workers)
+    executor = interrupt.processes(workers)
     try:
         run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers)
     finally:
@@ -326,15 +327,16 @@ def build_parser():
 
 def main(argv=None):
     options = build_parser().parse_args(argv)
-    try:
-        if options.command == "lib":
-            return command_lib(options)
-        if options.command == "check":
-            return command_check(options)
-        if options.command == "devices":
-            return command_devices(options)
-    except HoverBusError as problem:
-        return failed(problem)
+    with interrupt.guard(options.command):
+        try:
+            if options.command == "lib":
+                return command_lib(options)
+            if options.command == "check":
+                return command_check(options)
+            if options.command == "devices":
+                return command_devices(options)
+        except HoverBusError as problem:
+            return failed(problem)
     return 0
 
 

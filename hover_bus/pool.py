@@ -1,3 +1,4 @@
+import contextlib
 import hashlib
 import json
 import math
@@ -10,9 +11,10 @@ import tempfile
 import threading
 import time
 from collections import Counter
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import dataclass
 
+from . import interrupt
 from .errors import HoverBusError
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -140,22 +142,18 @@ def _simulate(run_dir, deck, expect, label):
     with open(os.path.join(folder, "deck.sp"), "w") as file:
         file.write(deck)
 
-    # reap with wait4 so the cpu time belongs to this child alone, even with threads
     with open(os.path.join(folder, "deck.out"), "wb") as output:
         try:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                       stdout=output, stderr=subprocess.STDOUT)
+            returncode, usage = interrupt.ngspice("deck.sp", folder, output)
         except FileNotFoundError:
             raise JobError(f"{label}: ngspice not found on PATH") from None
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
     with open(os.path.join(folder, "deck.out"), errors="replace") as file:
         lines = file.read().splitlines()
 
     # exit status, failure lines, results
     quote = _quote(lines)
-    if process.returncode:
-        reason = f"ngspice exited with status {process.returncode}"
+    if returncode:
+        reason = f"ngspice exited with status {returncode}"
     elif any(FAILURE.search(line) for line in lines):
         reason = "ngspice reported a failure"
     else:
@@ -248,9 +246,15 @@ class Pool:
         os.makedirs(os.path.dirname(path), exist_ok=True)
         entry = {"key": key, "label": label, "values": values, "ngspice": self.version, "cpu_seconds": cpu}
         handle, temporary = tempfile.mkstemp(dir=os.path.dirname(path), suffix=".tmp")
-        with os.fdopen(handle, "w") as file:
-            json.dump(entry, file, indent=1)
-        os.replace(temporary, path)
+        try:
+            with os.fdopen(handle, "w") as file:
+                json.dump(entry, file, indent=1)
+            os.replace(temporary, path)
+        except BaseException:
+            # an interrupted write leaves neither an entry nor its temporary file
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(temporary)
+            raise
 
     def run(self, jobs):
         start = time.perf_counter()
@@ -288,7 +292,7 @@ class Pool:
         missing = [key for key in first if key not in results]
         failure = None
         if missing:
-            executor = self.executor or ProcessPoolExecutor(max_workers=self.workers)
+            executor = self.executor or interrupt.processes(self.workers)
             try:
                 futures = {}
                 for key in missing:

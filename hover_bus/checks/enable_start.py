@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import cells as cellmod
 from .. import characterise
+from .. import interrupt
 from .. import kit as kitmod
 from .. import measure
 from ..pool import Pool
@@ -149,6 +150,7 @@ def report(rows):
     return "\n".join(lines)
 
 
+@interrupt.guard("enable_start")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hover_bus.checks.enable_start")
     parser.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))

@@ -3,6 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import characterise
+from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
@@ -245,6 +246,7 @@ def page(data, command):
     return "\n".join(lines)
 
 
+@interrupt.guard("ramp_study")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hover_bus.checks.ramp_study")
     parser.add_argument("-j", "--jobs", type=int, default=None)

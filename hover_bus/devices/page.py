@@ -3,6 +3,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from .. import interrupt
 from .. import layout
 from ..errors import HoverBusError, failed, read_json
 from ..pool import Pool
@@ -141,6 +142,7 @@ def page(kit, command, pool):
     return "\n".join(lines).rstrip() + "\n"
 
 
+@interrupt.guard("device page")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hover_bus.devices.page")
     parser.add_argument("--kit", default="hd")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import cells as cellmod
 from .. import characterise
+from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
@@ -412,6 +413,7 @@ def report(rows):
     return "\n".join(lines)
 
 
+@interrupt.guard("playback")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hover_bus.devices.playback")
     parser.add_argument("--kit", default="hd", choices=kitmod.BUILT_KITS)

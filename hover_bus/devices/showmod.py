@@ -2,13 +2,13 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import cells as cellmod
+from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
@@ -156,8 +156,7 @@ def _simulate(run_dir, label, text):
     (folder / "deck.sp").write_text(text)
     try:
         with open(folder / "deck.out", "wb") as output:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=output, stderr=subprocess.STDOUT).returncode
+            status, _ = interrupt.ngspice("deck.sp", folder, output)
     except FileNotFoundError:
         raise ShowmodError("ngspice not found on PATH") from None
     return status, (folder / "deck.out").read_text(errors="replace").splitlines(), folder
@@ -423,6 +422,7 @@ def vsat_playback(pool, cards):
     return values
 
 
+@interrupt.guard("showmod")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hover_bus.devices.showmod")
     parser.add_argument("--kit", default="hd", choices=sorted(kitmod.KITS))

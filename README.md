@@ -112,7 +112,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `python -m hover_bus.checks.enable_start` | `--kit`, `--corner`, `--cells`, `--netlist`, `-j N` | the enable-start gap between the steady state and a short pull |
 | `python -m hover_bus.checks.sta LIBRARY ...` | | OpenSTA's reading check alone |
 
-`-j` defaults to the cores that the process may use. `--kit` offers hd, and `--cells` offers ebufn_1 and einvp_2. The other kit and cells of the specification are not built yet, and the commands say so. Every error is one line that starts `hover-bus:`, and the command then exits with status 2.
+`-j` defaults to the cores that the process may use. `--kit` offers hd, and `--cells` offers ebufn_1 and einvp_2. The other kit and cells of the specification are not built yet, and the commands say so. Every error is one line that starts `hover-bus:`, and the command then exits with status 2. Ctrl-C, SIGTERM or SIGHUP stops every ngspice run that the command started within 5 s, and the command says so in one such line and exits with 128 plus the signal number (130, 143 or 129). Results already cached stay, and a run that was stopped leaves no entry. `kill` of a `make` target is passed on by make to the command, which then stops its workers.
 
 ### Files
 
