@@ -1,12 +1,13 @@
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 
 from . import arguments
 from . import cells as cellmod
 from . import characterise
 from . import extract as extraction
+from . import interrupt
 from . import kit as kitmod
 from . import liberty
 from . import layout
@@ -63,7 +64,7 @@ def command_lib(options):
     bound = kitmod.bound(kit)
     started = time.time()
     cpu_start = os.times()
-    executor = ProcessPoolExecutor(max_workers=workers)
+    executor = interrupt.processes(workers)
     try:
         run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers, source)
     finally:
@@ -378,15 +379,16 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     options = build_parser().parse_args(argv)
     options.line = command_line(argv)
-    try:
-        if options.command == "lib":
-            return command_lib(options)
-        if options.command == "check":
-            return command_check(options)
-        if options.command == "devices":
-            return command_devices(options)
-    except HoverBusError as problem:
-        return failed(problem)
+    with interrupt.guard(options.command):
+        try:
+            if options.command == "lib":
+                return command_lib(options)
+            if options.command == "check":
+                return command_check(options)
+            if options.command == "devices":
+                return command_devices(options)
+        except HoverBusError as problem:
+            return failed(problem)
     return 0
 
 

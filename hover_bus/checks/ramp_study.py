@@ -3,6 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from .. import arguments
 from .. import characterise
+from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
@@ -246,6 +247,7 @@ def page(data, command):
     return "\n".join(lines)
 
 
+@interrupt.guard("ramp_study")
 def main(argv=None):
     parser = arguments.Parser(prog="python -m hover_bus.checks.ramp_study")
     arguments.add_jobs(parser)

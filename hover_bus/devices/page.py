@@ -1,7 +1,7 @@
 import sys
 from collections import defaultdict
 
-from .. import arguments, layout
+from .. import arguments, interrupt, layout
 from ..errors import HoverBusError, failed, read_json
 from ..files import write_text
 from ..pool import Pool
@@ -140,6 +140,7 @@ def page(kit, command, pool):
     return "\n".join(lines).rstrip() + "\n"
 
 
+@interrupt.guard("device page")
 def main(argv=None):
     parser = arguments.Parser(prog="python -m hover_bus.devices.page")
     arguments.add_kit(parser)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from .. import arguments
 from .. import cells as cellmod
 from .. import characterise
+from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
@@ -411,6 +412,7 @@ def report(rows):
     return "\n".join(lines)
 
 
+@interrupt.guard("playback")
 def main(argv=None):
     parser = arguments.Parser(prog="python -m hover_bus.devices.playback")
     arguments.add_kit(parser)
