@@ -34,7 +34,7 @@ The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magi
     make lib     # characterise the default cells at the three corners, print what was written with its measured error
     make test    # the tests
 
-The first command that needs the Python packages makes a virtual environment in `build/venv` and installs them with pip, so the machine must reach the Python package registry once. `make lib` refines every grid afresh and writes the refined grids back to `tests/cases/grids/`. `make lib-ci` characterises from the committed grids without refinement, as CI does, and writes nothing under `tests/`. Both keep every finished ngspice run in `build/cache/`, so a second run takes seconds.
+The first command that needs the Python packages makes a virtual environment in `build/venv` and installs them with pip, so the machine must reach the Python package registry once. `make lib` refines every grid afresh and writes the refined grids back to `tests/cases/grids/`. With an empty cache it took 16 minutes on one core (`taskset -c 7 make lib JOBS=1` on a clean clone at commit 3a7e2cf: 1,241 ngspice runs, 968 core-s, 972 s wall), and it wrote the committed grids back unchanged. `make lib-ci` characterises from the committed grids without refinement, as CI does, and writes nothing under `tests/`. Both keep every finished ngspice run in `build/cache/`, so a second run takes seconds.
 
 Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 and ss_125C_1v60 and `sky130_fd_sc_hd__einvp_2` at ss_125C_1v60. The hdll kit, the other six cells and the other corners of the specification are not built yet, and the commands refuse them in one line.
 
