@@ -18,6 +18,8 @@ The run before it, at commit 4001017 with 467 tests and no device evaluator, too
 
 ## Refined afresh
 
+`make lib JOBS=1` under `taskset -c 7`, on a clean clone at commit 3a7e2cf with an empty cache and an empty HOME, refined every grid again in 972 s wall (1,241 ngspice runs, 959 ngspice core-s, 968 core-s in all) and wrote the committed grids back unchanged (`git status` clean afterwards).
+
 `hover-bus lib --kit hd --refine -j 8` at commit c2f185d, in the work tree with a partly filled cache, refined every grid again in 157 s wall and wrote the committed grids back unchanged, byte for byte. A grid is set in external loads, so the new Z value does not move it, and only the index written into the library shifts.
 
 The figures below are those of the earlier refinement. `make lib` on the clean clone at commit 400dd28, with its cache emptied and 8 workers, refined every grid afresh in 157 s wall. The refined grids had the committed grids' points to within 3.0e-15 relative, the round-off of the change between seconds and ns. The committed grids were then written again from that run's results by `hover_bus.characterise.grid_of`, which keeps 12 significant digits, and `make lib-ci` afterwards found all 505 of its decks in the cache, so no deck changed by a character.
