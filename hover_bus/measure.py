@@ -18,6 +18,8 @@ CHARGE_RAMP = 10e-9
 CHARGE_TAIL = 0.2e-9
 CURVE_STEPS = 10
 CHARGE_STEPS = 200
+LONG_CHARGE_STEPS = 400
+STOP_UNIT = 0.1e-9
 FIRST_LOAD = 0.5e-15
 
 # generous, so a run that ends before the output crosses fails its meas and never reads short
@@ -50,9 +52,11 @@ def nanoseconds(time, digits=6):
     return f"{time * 1e9:.{digits}g}n"
 
 
-def stop_time(stop):
-    # a stop time off the 5 ps step leaves a last step that ngspice rejects as too small
-    return f"{math.ceil(stop * 1e10 - 1e-9) / 10:.1f}n"
+def stop_time(stop, step=0.0):
+    # a stop time off the step leaves a last step that ngspice rejects as too small
+    if step <= STOP_UNIT:
+        return f"{math.ceil(stop * 1e10 - 1e-9) / 10:.1f}n"
+    return nanoseconds(math.ceil(stop / step - 1e-9) * step, 10)
 
 
 def settle(load):
@@ -334,11 +338,22 @@ STEPS = (5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12, 0.05e-12, 0.02e-12, 0.0
 
 
 def charge_step(ramp):
-    """Largest time step of a charge run with at least CHARGE_STEPS steps along the ramp."""
+    """Largest time step of a charge run: at least CHARGE_STEPS steps along a ramp up to CHARGE_RAMP, else
+    LONG_CHARGE_STEPS, on the 1, 2, 5 series so that it divides the 0.1 ns of a stop time or is a multiple of it."""
+    if ramp > CHARGE_RAMP * (1 + 1e-9):
+        most = ramp / LONG_CHARGE_STEPS
+        decade = math.floor(math.log10(most))
+        return max(float(f"{mantissa}e{decade}") for mantissa in (1, 2, 5)
+                   if float(f"{mantissa}e{decade}") <= most * (1 + 1e-9))
     for step in STEPS:
         if step <= ramp / CHARGE_STEPS * (1 + 1e-9):
             return step
     raise MeasureError(f"a ramp of {ramp:g} s is too short to integrate")
+
+
+def side_sources(setup, state):
+    """Ideal sources holding the other pins at `state`, a level of 0 or 1 by pin name."""
+    return "\n".join(f"vside_{name.lower()} {name.lower()} 0 {spice(setup.level(value))}" for name, value in state.items())
 
 
 def charge_job(setup, pin, state, load=None, ramp=CHARGE_RAMP):
@@ -347,15 +362,14 @@ def charge_job(setup, pin, state, load=None, ramp=CHARGE_RAMP):
     if not 0 < ramp <= LONGEST_RAMP:
         raise MeasureError(f"{setup.label(pin, 'charge')}: ramp {ramp!r} s must be positive and at most {LONGEST_RAMP:g} s")
     end = START + ramp
-    sides = [f"vside_{name.lower()} {name.lower()} 0 {spice(setup.level(value))}" for name, value in state.items()]
     if load is not None and not 0 < load < math.inf:
         raise MeasureError(f"{setup.label(pin, 'charge')}: load {load!r} F must be positive")
     low, high = _edge_levels(setup, "rise")
     untils = [START + ramp * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
     text = render(
         "charge.sp", common=setup.common(), cell=cell.name, corner=setup.corner.name, pin=pin.lower(),
-        sides="\n".join(sides), load=f"cload z 0 {spice(load)}" if load else "",
-        start=nanoseconds(START), end=nanoseconds(end), stop=stop_time(end + CHARGE_TAIL),
+        sides=side_sources(setup, state), load=f"cload z 0 {spice(load)}" if load else "",
+        start=nanoseconds(START), end=nanoseconds(end), stop=stop_time(end + CHARGE_TAIL, charge_step(ramp)),
         step=f"{charge_step(ramp) * 1e12:.6g}p",
         untils=words(map(nanoseconds, untils)), low=spice(low), high=spice(high),
     )
@@ -374,20 +388,29 @@ class Charge:
     curve: tuple
 
 
+def curve_steps(setup, edge):
+    """Voltage step (V) from the starting rail to each tenth of the swing, negative on a falling edge."""
+    sign = 1.0 if edge == "rise" else -1.0
+    return [sign * setup.vdd * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
+
+
+def edge_charge(setup, edge, charges, label=""):
+    """Threshold and whole-swing charge of one edge from the charge (C) delivered up to each tenth of the swing."""
+    steps = curve_steps(setup, edge)
+    middle = CURVE_STEPS // 2
+    threshold = charges[middle - 1] / steps[middle - 1]
+    whole = charges[-1] / steps[-1]
+    if not (threshold > 0 and whole > 0) or not all(map(math.isfinite, charges)):
+        raise MeasureError(f"{label}: {edge} charge is not positive ({charges[middle - 1] * 1e15:.4g} fC at half swing)")
+    if setup.header.delay_threshold[edge] != 50.0:
+        raise MeasureError(f"{label}: the charge curve is read at 50%, the kit's threshold is {setup.header.delay_threshold[edge]}%")
+    return Charge(edge, threshold, whole, tuple(zip(steps, charges)))
+
+
 def read_charge(setup, values, label=""):
     result = {}
     for edge in ("rise", "fall"):
-        sign = 1.0 if edge == "rise" else -1.0
-
         # current into the source's positive node is positive, so the charge delivered is minus its integral
         charges = [-values[f"{edge}_q{step}"] for step in range(1, CURVE_STEPS + 1)]
-        steps = [sign * setup.vdd * step / CURVE_STEPS for step in range(1, CURVE_STEPS + 1)]
-        middle = CURVE_STEPS // 2
-        threshold = charges[middle - 1] / steps[middle - 1]
-        whole = charges[-1] / steps[-1]
-        if not (threshold > 0 and whole > 0) or not all(map(math.isfinite, charges)):
-            raise MeasureError(f"{label}: {edge} charge is not positive ({charges[middle - 1] * 1e15:.4g} fC at half swing)")
-        if setup.header.delay_threshold[edge] != 50.0:
-            raise MeasureError(f"{label}: the charge curve is read at 50%, the kit's threshold is {setup.header.delay_threshold[edge]}%")
-        result[edge] = Charge(edge, threshold, whole, tuple(zip(steps, charges)))
+        result[edge] = edge_charge(setup, edge, charges, label)
     return result

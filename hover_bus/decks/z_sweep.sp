@@ -1,0 +1,21 @@
+* hover-bus DC current of @cell@ pin Z at @corner@
+@common@
+@tolerances@
+@sides@
+vin z 0 0
+.control
+dc vin 0 @vdd@ @increment@
+let current = i(vin)
+let volts = v(z)
+let count = length(current)
+echo "points = $&count"
+let k = 0
+while k < count
+  let value = current[k]
+  let level = volts[k]
+  echo "i{$&k} = $&value"
+  echo "v{$&k} = $&level"
+  let k = k + 1
+end
+.endc
+.end
