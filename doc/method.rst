@@ -703,3 +703,172 @@ it. Entries already written stay in the cache, because an entry appears only
 when its file is renamed into place, and a write that is interrupted removes
 its temporary file. A kill that cannot be caught (SIGKILL) of the main process
 leaves each worker to end its current run.
+
+Bus cases
+---------
+
+A bus case is a TOML file in ``tests/cases/bus/``. It names one kit, the
+corners at which the bus is timed, the wire, every driver and receiver on it,
+and the driver that enables. Lengths and positions are written in um, loads in
+fF and times in ps, as plain numbers. A position is the distance along the wire
+from its first end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - holds
+   * - ``kit``
+     - a kit that the project builds
+   * - ``corners``
+     - corners of the kit's locked set
+   * - ``settle``
+     - time from the holder's A move to the enable, at least 1000 ps, which is
+       also the value when the field is left out
+   * - ``[wire]``
+     - ``layer`` (``li1`` or ``met1`` to ``met5``), ``width``, which may not
+       be below the layer's minimum width, and ``length``
+   * - ``[[driver]]``
+     - ``name``, ``cell``, ``at``, and ``a``, the driver's A while it is
+       disabled (0 or 1)
+   * - ``[[receiver]]``
+     - ``name``, ``cell``, ``pin``, ``at``, and ``load``, the capacitance on
+       the receiver's own output
+   * - ``[enable]``
+     - ``driver``, the driver that enables, ``holder``, ``edges`` of Z
+       (``rise``, ``fall``), and ``slews``, the enable pin's index slews
+
+The enabling driver carries no ``a``, because the edge of Z sets its A. A
+receiver pin is any input of a built cell. The receiver's enable pin is tied
+to its enabled level and its other inputs to 0. Drivers and receivers share
+one set of names, each a letter followed by letters, digits or underscores,
+because the names become nodes and instances of the full-bus deck.
+
+The holder keeps the bus at its starting rail until the enable. It is another
+driver of the case, whose A first sets that rail. The holder is then disabled,
+its A moves to its ``a``, and the bus settles for ``settle`` before the
+enabling driver's input crosses its threshold. A case that names no holder, as
+every case with one driver must, is held by an ideal source, released as in
+the enable deck with no release charge.
+
+The reader refuses a case with one line that names the file and the field.
+Beyond the form of each field, it refuses a kit, cell, pin, layer or corner
+that the project does not build, a position off the wire, a name used twice
+and an A other than 0 or 1. It then reads the delivered library of each
+corner (``build/lib/KIT/delivered/CORNER.lib``). A cell or corner that the
+library does not hold is refused, with the ``signoff/pending`` row that leaves
+it out or the statement that no row does. Every enable slew must lie within
+the enabling driver's enable table at each corner, so that no delay is
+extrapolated.
+
+The load on the enabling driver is summed as OpenSTA forms it: the wire's
+capacitance and the written capacitance of every receiver pin and of every
+driver's Z, the enabling driver's own included, each for the edge of Z. At
+every corner and edge of the case it must not exceed the enabling driver's
+``max_capacitance``. A load past it is reported as an electrical violation,
+and the case gets no delay.
+
+Wire
+~~~~
+
+The wire's resistance and capacitance per length come from the routing
+layer's ``RPERSQ``, ``CPERSQDIST`` and ``EDGECAPACITANCE`` in the technology
+LEF of sky130_fd_sc_hd. R is ``RPERSQ`` over the width, and C is
+``CPERSQDIST`` times the width plus twice ``EDGECAPACITANCE``. tt takes
+``sky130_fd_sc_hd__nom.tlef``, ss ``sky130_fd_sc_hd__max.tlef`` and ff
+``sky130_fd_sc_hd__min.tlef``, which differ in ``RPERSQ`` alone. hdll takes
+the same files, because its install has no technology LEF and both libraries
+sit on the same metal stack. A layer that is missing or given twice, that is
+not a routing layer, or whose three values are not each given once as a
+positive number, is an error, and so are units other than pF and ohm.
+
+.. list-table:: Wire at the minimum width, from the nominal file
+   :header-rows: 1
+
+   * - layer
+     - width (um)
+     - R (ohm/um)
+     - C (fF/um)
+   * - met1
+     - 0.14
+     - 0.893
+     - 0.0847
+   * - met2
+     - 0.14
+     - 0.893
+     - 0.0779
+   * - met3
+     - 0.30
+     - 0.157
+     - 0.0857
+
+The wire is cut at every pin, and each stretch between cuts is divided into
+equal π segments of at most 10 um. A segment puts its resistance between its
+two nodes and half its capacitance on each. The nodes run from ``w0`` at the
+first end to ``wN`` at the far end, and each pin joins the node at its
+position. The full-bus deck, the calculator and the SPEF all take this one
+network.
+
+Committed cases
+~~~~~~~~~~~~~~~
+
+``default`` is the calculator's default case. Together the cases hold one
+lone driver, two to six drivers, met1, met2 and met3 from 50 um to close to
+the ``max_capacitance`` of ebufn_1 at ss_125C_1v60, disabled drivers all at A
+low, all at A high and mixed, both edges, enable slews at the first, middle and
+a late index of the enable table, receivers beside the enabling driver and at
+the far end, and every delivered cell and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - corners
+     - wire
+     - drivers and A while disabled
+     - holder
+   * - ``default``
+     - tt, ss
+     - met2, 300 um
+     - four ebufn_1, A 0, 1 and 0
+     - driver at the far end
+   * - ``one_driver``
+     - tt, ss
+     - met2, 300 um
+     - one ebufn_1
+     - ideal source
+   * - ``met1_short``
+     - tt
+     - met1, 50 um
+     - two ebufn_1, A 0
+     - driver at the far end
+   * - ``met2_long``
+     - tt, ss
+     - met2, 560 um
+     - two ebufn_1, A 1
+     - ideal source
+   * - ``met3_long``
+     - tt, ss
+     - met3, 440 um
+     - three ebufn_1, A 1
+     - driver at the far end
+   * - ``met3_wide``
+     - tt, ss
+     - met3 at 0.6 um, 250 um
+     - five ebufn_1, A 0, enabled from the far end
+     - driver at the first end
+   * - ``six_drivers``
+     - tt
+     - met2, 400 um
+     - six ebufn_1, A 1, enabled from the middle
+     - driver at the first end
+   * - ``einvp_ss``
+     - ss
+     - met2, 600 um
+     - three einvp_2, A 0
+     - driver at the far end
+   * - ``mixed_cells``
+     - ss
+     - met1, 340 um
+     - three ebufn_1, A 1 and 0, and an einvp_2 holder, A 1
+     - einvp_2 at the far end

@@ -57,3 +57,16 @@ def test_corner_reasons_of_a_missing_or_garbled_list_fail(tmp_path):
         pending.corner_reasons(tmp_path / "nothing", {"hd"})
     with pytest.raises(pending.PendingError, match="not a row"):
         pending.corner_reasons(write(tmp_path, "ci_hd:liberty:ff_n40C_1v95/present\n"), {"hd"})
+
+
+def test_left_out_by_names_each_row(tmp_path):
+    path = write(tmp_path, "ci_hd:liberty:ff_n40C_1v95/present  left out: median\n"
+                           "hd:liberty:ff_n40C_1v95/present     left out: as for ci_hd\n"
+                           "ci_hd:liberty:cell_y/tt_025C_1v80/present  left out: median\n"
+                           "ci_hdll:liberty:ss_125C_1v60/present  left out: other kit\n"
+                           "hover-bus:bus:calculator  not built yet\n")
+    assert pending.left_out_by(path, {"hd", "ci_hd"}) == {
+        "ff_n40C_1v95": ["ci_hd:liberty:ff_n40C_1v95/present", "hd:liberty:ff_n40C_1v95/present"],
+        ("cell_y", "tt_025C_1v80"): ["ci_hd:liberty:cell_y/tt_025C_1v80/present"]}
+    with pytest.raises(pending.PendingError, match="cannot read the left-out item"):
+        pending.left_out_by(write(tmp_path, "hd:liberty:a/b/c/present  left out\n"), {"hd"})

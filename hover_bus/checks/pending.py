@@ -46,7 +46,7 @@ def check(path):
 
 
 def _liberty_rows(path, names):
-    """Rows NAME:liberty:ITEM/present for NAME among `names`, as (the parts of ITEM, reason)."""
+    """Rows NAME:liberty:ITEM/present for NAME among `names`, as (the parts of ITEM, reason, key)."""
     for key, reason, number in read(path):
         parts = key.split(":")
         if len(parts) != 3 or parts[1] != "liberty" or parts[0].split("-")[0] not in names:
@@ -54,13 +54,13 @@ def _liberty_rows(path, names):
         item = parts[2].split("/")
         if item[-1] != "present" or len(item) not in (2, 3):
             raise PendingError(f"{path}:{number}: cannot read the left-out item {parts[2]!r}")
-        yield item[:-1], reason
+        yield item[:-1], reason, key
 
 
 def corner_reasons(path, names):
     """Reason of each row NAME:liberty:CORNER/present, for NAME among `names`."""
     found = {}
-    for item, reason in _liberty_rows(path, names):
+    for item, reason, _ in _liberty_rows(path, names):
         if len(item) == 1:
             found.setdefault(item[0], []).append(reason)
     return found
@@ -73,9 +73,17 @@ def left_out(path, names):
     NAME:liberty:CORNER/present a whole corner, for NAME among `names`.
     """
     cells, corners = set(), set()
-    for item, _ in _liberty_rows(path, names):
+    for item, _, _ in _liberty_rows(path, names):
         if len(item) == 2:
             cells.add(tuple(item))
         else:
             corners.add(item[0])
     return cells, corners
+
+
+def left_out_by(path, names):
+    """Keys of the rows that leave each (CELL, CORNER) or whole CORNER out, for NAME among `names`."""
+    found = {}
+    for item, _, key in _liberty_rows(path, names):
+        found.setdefault(tuple(item) if len(item) == 2 else item[0], []).append(key)
+    return found

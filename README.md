@@ -120,7 +120,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 
 ### Files
 
-Committed grids (`tests/cases/grids/KIT/CORNER/CELL.json`) are written by `make lib` and read by `make lib-ci`. Their figures are in the Liberty units, ns and pF.
+Committed grids (`tests/cases/grids/KIT/CORNER/CELL.json`) are written by `make lib` and read by `make lib-ci`. Their figures are in the Liberty units, ns and pF. Bus cases (`tests/cases/bus/NAME.toml`) give lengths in um, loads in fF and times in ps (Method manual, section Bus cases).
 
 | key | holds |
 |---|---|
