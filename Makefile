@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check devices devices-page results study test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,6 +44,13 @@ results: $(BIN)/hover-bus
 # the reference ramp of the Z capacitance, chosen on the study set
 study: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.checks.ramp_study $(if $(JOBS),-j $(JOBS)) --page doc/results/z_reference_ramp.md
+
+# driver-off Z charge computed from the devices, against quasi-static ngspice
+zcharge: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.checks.z_computed --kit $(KIT) $(if $(JOBS),-j $(JOBS))
+
+zcharge-page: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.checks.z_computed --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --page doc/results/z_computed_$(KIT).md
 
 test: $(BIN)/hover-bus extract
 	$(BIN)/python -m pytest -q

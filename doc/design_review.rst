@@ -160,7 +160,12 @@ Findings
      - medium
      - Deck and computation start floating nodes at one stated voltage, and
        the spread is reported beside the figure.
-     - Comes with later work (computed Z charge and the start study).
+     - ``make zcharge`` (``hover_bus.checks.z_computed``): deck and computation
+       start the stack nodes at the operating point, and the start study runs
+       the same quasi-static deck from 0 V and from Z's other rail, with the
+       spread beside every row (Computed driver-off Z charge of hd). The three
+       figures of the finding are whole-swing charges; in threshold charge the
+       spread of that row is 1.31 fF.
    * - R12
      - A 55 fF bus on hd ebufn_1 at ss_125C_1v60 lies beyond the driver's
        max_capacitance there (44.9 fF in the kit at ss_100C), so the lookup
@@ -257,9 +262,10 @@ and the last column says what this repository builds and runs.
      - The computation is compared with a ramp lengthened until doubling it
        moves the charge by less than 1%, with the DC current at the same Z
        voltage subtracted.
-     - Comes with later work (computed Z charge), which stands in
-       ``signoff/pending``. The charge table of this repository shows the
-       same rise (2.17 fF at 1196 ps and 2.44 fF at 2.5 ns on that case).
+     - ``make zcharge`` compares with ramps doubled from 2.5 ns until no
+       further doubling moves the charge by 1%, the DC current's charge
+       subtracted (tests/test_z_static.py, tests/test_z_computed.py). On that
+       case it settles at 20 ns with 3.114 fF, against 3.151 fF computed.
    * - R19
      - With disabled drivers modelled as a capacitance and an R-C branch, the
        calculator's effective capacitance is not OpenSTA's pin sum, so an

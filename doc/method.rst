@@ -651,6 +651,105 @@ finds no bin runs in a deck of its own, because it stops the deck.
 its drain net, wrapper, bin, L, W, nf, Leff, Weff, the binned vth0, u0 and
 vsat, and CGSO, CGDO and CGBO, each marked as given by the card or defaulted.
 
+Computed Z charge
+~~~~~~~~~~~~~~~~~
+
+The driver-off threshold charge of Z is also computed from the evaluated
+devices (``hover_bus.devices.zcharge``, with the device charges in
+``hover_bus.devices.bsim4``), and compared with ngspice. The cell is disabled,
+A is held, and the gate nets follow from a logic pass over the netlist from the
+rails, A and the enable pin. Z moves from its starting rail to the delay
+threshold, and the charge that Z must supply is the sum of the terms below,
+each integrated over the voltage and taken only while its net moves with Z.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - from
+   * - junction
+     - ``ad``, ``as``, ``pd`` and ``ps`` of the extracted netlist, the area,
+       sidewall and gate-edge parts with the card's ``cj``, ``mj`` and ``pb``
+       of each part and their temperature rules against ``tnom``, the gate
+       edge on the effective width, and the linear extension in forward bias,
+       as BSIM4.5 in ngspice 45 gives them
+   * - overlap
+     - ``cgdo`` and ``cgso``, the bias-dependent ``cgdl`` and ``cgsl`` with
+       ``ckappad`` and ``ckappas``, and the fringe ``cf``, on the effective
+       width for capacitance
+   * - channel
+     - the inversion charge of a device whose both ends move with Z, at
+       Vds = 0 with capMod 2 (the threshold with its body effect, ``noff``
+       and ``voffcv``, and the charge centroid); the depletion charge cancels
+       between gate and body at Vds = 0
+   * - wiring
+     - the extracted capacitors from Z and from each joined stack node to a
+       fixed net
+
+A stack node is an internal net that a device joins to Z by its source or
+drain. Each cell has two. A node whose device to Z is held off by its gate
+(an nfet with its gate low, a pfet with its gate high) never joins. The other
+node sits at its stated start until Z passes that voltage in the direction in
+which the device conducts, and then follows Z. Stacks deeper than one node are
+refused.
+
+The stated start of every stack node is its leakage balance, the operating
+point of the deck with Z at its starting rail, which is the idle-bus steady
+state that every other measurement of the project starts from. The ngspice
+reference prints those voltages, and the computation takes them as its start.
+The balance lies deep in subthreshold (at tt, 1.409 V for the nfet-joined node
+with Z high and 0.478 V for the pfet-joined node with Z low), far from the
+strong-inversion cutoff of the joining device, so a rule from the threshold
+voltage alone would join the node at the wrong voltage.
+
+The ngspice reference is quasi-static. Each cell, corner and state of A runs
+one deck of eleven full-swing ramps, doubling from 2.5 ns to 2.56 us, with a
+time step of a four-hundredth of the ramp. The settled ramp is the first from
+which every further doubling moves the threshold charge by less than 1%. A
+rule that stops at the first doubling under 1% stops too early, because a
+lagging node adds charge in proportion to the ramp at first (hd ebufn_1, A
+high, Z rising: 0.66% from 2.5 ns to 5 ns, then moves of up to 8%). A DC sweep
+of Z in the same state, in steps of a hundredth of the supply, gives the
+current at each Z voltage, and the charge that this current carries over the
+ramp is subtracted at every tenth of the swing, so leakage is not counted.
+These decks set ``reltol=1e-5``, ``abstol=1e-16``, ``vntol=1e-9`` and
+``chgtol=1e-20``, because with ngspice's default ``abstol`` of 1 pA a 640 ns
+ramp came out 18% low after a node's starting transient. A charge still moving
+at the last doubling is an error.
+
+The bound is 5% or 0.2 fF, whichever is larger, for every cell, state of A,
+edge and corner, and a miss fails ``make zcharge`` and CI. Its page (Computed
+driver-off Z charge of hd, ``make zcharge-page``) gives every row with the
+written value under the 140 ps reference ramp beside it, so the charge that
+lags a bus edge is seen as the gap between the two. Rows where a node joins
+part-way come out 1% to 2.7% high, because the node floats with its charge
+kept until Z reaches it and the wiring between Z and the node then draws less
+than the rule counts.
+
+The start study runs the same quasi-static deck with the stack nodes started
+two other ways: at 0 V through ``.ic``, released 0.2 ns before the ramp, and
+where Z's other rail leaves them (Z held at the other rail since the operating
+point, switched to its starting rail in 10 ps ending 0.1 ns before the ramp).
+The spread of the three is reported beside each row, and nothing is chosen
+among them. It reaches 3.0 fF on hd einvp_2 (ss_125C_1v60, A low, Z rising),
+because a node started away from its balance joins at another voltage or not
+at all.
+
+A second check takes one point a cell (hd ebufn_1 with A low and Z rising,
+einvp_2 with A high and Z falling, at tt): the junction area term of the first
+nfet on Z from the card's ``cj``, ``mj`` and ``pb`` and the drawn area alone,
+and its overlap term as ``cgdo`` (or ``cgso``) times the width less twice
+``dwc``, each within 2% of the computation's own term. An nfet is taken because
+on the hvt pfet ``cf`` is a fifth of ``cgdo``, which a closed form without the
+fringe would miss.
+
+The planted Leff and Weff swap also moves the computed charge, through the
+channel term alone: on hd ebufn_1 at tt by +0.02 fF (A low, Z rising), +0.28 fF
+(A low, falling), +0.36 fF (A high, rising) and +0.84 fF (A high, falling), in
+a copy of the work tree at commit 6a6d778 with the patch applied. Three of the four
+rows then miss, so a second ``[[fault]]`` entry of the same patch runs the
+computed-charge check of ebufn_1 at tt and must print ``z charge miss``.
+
 Job pool and cache
 ------------------
 

@@ -39,6 +39,10 @@ def unseen(kit):
     return char_dir(kit) / "unseen.json"
 
 
+def z_computed(kit):
+    return char_dir(kit) / "z_computed.json"
+
+
 def equivalence(kit):
     return char_dir(kit) / "equivalence.json"
 

@@ -1,11 +1,12 @@
 import math
 import sys
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .. import arguments
 from .. import cells as cellmod
 from .. import characterise
+from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
 from .. import measure
@@ -335,52 +336,67 @@ def _split(text):
     return [item for item in (text or "").split(",") if item]
 
 
-def main(argv=None):
-    parser = arguments.Parser(prog="python -m hover_bus.checks.z_static")
+def measure_all(kit, shorts, corners, workers):
+    """Rows of every cell and corner, and the ngspice core-seconds of each, through one pool of `workers`."""
+    work = [(corner, short) for corner in corners for short in shorts]
+    executor = interrupt.processes(workers)
+    pools = {item: Pool(layout.CACHE, layout.RUNS / "z_static", executor=executor, workers=workers,
+                        name=f"{kit} {item[1]} {item[0]}") for item in work}
+
+    def one(item):
+        corner, short = item
+        found = measure_cell(pools[item], characterise.setup_for(kit, short, corner))
+        stats = pools[item].stats
+        print(f"z_static: {short} {corner}: {stats['ngspice_runs']} ngspice runs, {stats['cache_hits']} cached, "
+              f"{stats['ngspice_cpu_seconds']:.1f} ngspice core-s", file=sys.stderr, flush=True)
+        return found
+
+    try:
+        with ThreadPoolExecutor(max_workers=len(work)) as runner:
+            rows = [line for found in runner.map(one, work) for line in found]
+    finally:
+        executor.shutdown(wait=True)
+    seconds = {f"{short}/{corner}": pools[(corner, short)].stats["ngspice_cpu_seconds"] for corner, short in work}
+    return rows, seconds
+
+
+def selection(options):
+    """Kit, cells and corners of a command line, refused in one line when not built."""
+    arguments.built(options.kit, _split(options.cells))
+    shorts = _split(options.cells) or list(cellmod.DEFAULT_CELLS)
+    corners = _split(options.corners) or list(kitmod.corners(options.kit))
+    for corner in corners:
+        kitmod.corner(options.kit, corner)
+    return shorts, corners
+
+
+def add_selection(parser):
     arguments.add_kit(parser)
     parser.add_argument("--corners", help="comma-separated corner names (default: the locked corners)")
     parser.add_argument("--cells", help="comma-separated short names (default: the built cells)")
     arguments.add_jobs(parser)
+
+
+@interrupt.guard("z_static")
+def main(argv=None):
+    parser = arguments.Parser(prog="python -m hover_bus.checks.z_static")
+    add_selection(parser)
     parser.add_argument("--json", required=True, metavar="FILE", help="where to write the rows, in SI units")
     options = parser.parse_args(argv)
     try:
-        arguments.built(options.kit, _split(options.cells))
-        shorts = _split(options.cells) or list(cellmod.DEFAULT_CELLS)
-        corners = _split(options.corners) or list(kitmod.corners(options.kit))
-        for corner in corners:
-            kitmod.corner(options.kit, corner)
+        shorts, corners = selection(options)
         arguments.announce(options.jobs)
-        work = [(corner, short) for corner in corners for short in shorts]
-        executor = ProcessPoolExecutor(max_workers=options.jobs)
-        pools = {item: Pool(layout.CACHE, layout.RUNS / "z_static", executor=executor, workers=options.jobs,
-                            name=f"{options.kit} {item[1]} {item[0]}") for item in work}
-
-        def one(item):
-            corner, short = item
-            found = measure_cell(pools[item], characterise.setup_for(options.kit, short, corner))
-            stats = pools[item].stats
-            print(f"z_static: {short} {corner}: {stats['ngspice_runs']} ngspice runs, {stats['cache_hits']} cached, "
-                  f"{stats['ngspice_cpu_seconds']:.1f} ngspice core-s", file=sys.stderr, flush=True)
-            return found
-
-        try:
-            with ThreadPoolExecutor(max_workers=len(work)) as runner:
-                rows = [line for found in runner.map(one, work) for line in found]
-        finally:
-            executor.shutdown(wait=True)
-        cpu = sum(pool.stats["ngspice_cpu_seconds"] for pool in pools.values())
+        rows, seconds = measure_all(options.kit, shorts, corners, options.jobs)
         write_json(options.json, {
             "kit": options.kit, "cells": shorts, "corners": corners, "settled_within": SETTLED, "doublings": DOUBLINGS,
-            "stated_start": STATED, "starts": STARTS,
-            "ngspice_cpu_seconds": {f"{short}/{corner}": pools[(corner, short)].stats["ngspice_cpu_seconds"]
-                                    for corner, short in work},
-            "rows": rows,
+            "stated_start": STATED, "starts": STARTS, "ngspice_cpu_seconds": seconds, "rows": rows,
         })
     except HoverBusError as problem:
         return failed(problem)
     print(report(rows))
-    print(f"z_static: {cpu:.1f} ngspice core-s for {len(work)} cells and corners, "
-          f"{cpu / len(work):.1f} a cell and corner", file=sys.stderr)
+    cpu = sum(seconds.values())
+    print(f"z_static: {cpu:.1f} ngspice core-s for {len(seconds)} cells and corners, "
+          f"{cpu / len(seconds):.1f} a cell and corner", file=sys.stderr)
     return 0
 
 

@@ -26,6 +26,7 @@ Each cell has three timing groups on Z: `combinational` from A, and `three_state
 | Issue 5, case 2: the disable arc's transition in min analysis | `doc/results/issue5_case2.md` |
 | CI time on two cores | `doc/results/ci_time.md` |
 | Device evaluation of hd | `doc/results/devices_hd.md`, written by `make devices-page` after `make devices` |
+| Computed driver-off Z charge of hd | `doc/results/z_computed_hd.md`, written by `make zcharge-page` |
 
 ## Set-up
 
@@ -49,6 +50,7 @@ Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 an
 | ff_n40C_1v95 | left out | Kit median at equal index and at equal external load |
 | Z capacitance | threshold charge under the 140 ps reference ramp | Reference ramp of the Z capacitance, Characterisation of hd |
 | device evaluator | every transistor of both cells at the three corners: bin, Leff, Weff and a flattened card | Device evaluation of hd |
+| computed Z charge | every cell, state of A, edge and corner within 2.7% of quasi-static ngspice, with the start study beside it | Computed driver-off Z charge of hd |
 
 Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
 
@@ -84,6 +86,8 @@ signoff starts its enable runs from Z driven, disabled and pulled to the startin
 | bin choice | the bin that ngspice's `showmod` prints, for every transistor of both cells at the three corners and for cases on, inside and outside each bin edge of the two wrappers, including width per finger (Method manual, section Bin choice) | exact |
 | overlap defaults | `showmod`'s CGSO, CGDO and CGBO of test cards that leave them out (`tests/cases/models/overlap.sp`) | half a unit of the sixth printed digit |
 | flattened cards | the kit's binned models in ngspice: the drain current of every transistor at four bias points, and each cell's A to Z delay at 100 ps and 5 fF, at the three corners | 0.1% |
+| driver-off Z charge, computed | the threshold charge that ngspice gives under a ramp lengthened until doubling it moves the charge by less than 1%, the DC current's charge subtracted, stack nodes started at the operating point (Method manual, section Computed Z charge) | 5% or 0.2 fF, whichever is larger |
+| junction and overlap terms | closed forms from the card's `cj`, `mj`, `pb` and `cgdo` and the drawn area and width, at one point a cell | 2% |
 | vsat example | the BSIM3v3 Manual, Appendix D: 1.28e5 with binunit 1, 0 and omitted, and the same drain current as a plain card in ngspice | 1e-12 relative |
 
 A cell, arc or corner whose model misses its bound is left out of the written library and stands in `signoff/pending` by name with its measured error until it passes. No accuracy check ever stands there. `signoff/pending` also lists every part of the specification that is not built yet, and `.ci/run` prints it.
@@ -102,6 +106,10 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make study` | `JOBS` | `python -m hover_bus.checks.ramp_study`: the reference-ramp study on hd ebufn_1 and einvp_2 at tt, written to `doc/results/z_reference_ramp.md` |
 | `make devices` | `KIT`, `JOBS` | the bin-choice, overlap and playback checks of the device evaluator; each fails when any row misses, and writes its rows under `build/devices/KIT/` |
 | `make devices-page` | `KIT` | writes the device evaluation page from the last `make devices` run |
+| `make zcharge` | `KIT`, `JOBS` | `python -m hover_bus.checks.z_computed`: the computed Z charge against quasi-static ngspice with the start study, for every built cell, state of A, edge and corner; fails on any row past the bound or a hand-check miss, and writes `build/char/KIT/z_computed.json` |
+| `make zcharge-page` | `KIT`, `JOBS` | the same, and writes the page `doc/results/z_computed_KIT.md` |
+| `python -m hover_bus.checks.z_static` | `--kit`, `--cells`, `--corners`, `-j N`, `--json FILE` | the quasi-static ngspice reference and the start study alone |
+| `python -m hover_bus.devices.zcharge` | `--kit`, `--cell`, `--corner`, `--a`, `--edge`, `--start NET=V,...`, `--end`, `--hand-check` | the computed charge of one cell, state and edge with every term |
 | `hover-bus devices CELL` | `--corner` (required), `--kit` | one row for each transistor of the cell: drain net, wrapper, bin, L, W, nf, Leff, Weff, binned vth0, u0 and vsat, and CGSO, CGDO and CGBO marked as given or defaulted |
 | `python -m hover_bus.devices.showmod` | `--kit`, `--cards FILE`, `-j N`, `--json FILE` | the bin-choice check, or with `--cards` the overlap defaults of a file's plain cards |
 | `python -m hover_bus.devices.playback` | `--kit`, `--corner`, `--cell`, `-j N`, `--json [FILE]` | the flattened-card playback; a miss prints a line that starts `playback miss:` and names the device by its terminals |
