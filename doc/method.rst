@@ -467,6 +467,8 @@ locked limits (5% or 2 ps), whichever is larger. The tables are judged as
 they will be written, from the library text in memory, and the libraries are
 written to disk once the judgement is made. An arc that misses at any point is
 left out of both variants of the written library, and ``make lib`` names it.
+An arc of a left-out cell that misses is dropped from the left-out library in
+the same way.
 
 Second simulations
 ------------------

@@ -117,6 +117,7 @@ PENDING = "left out (signoff/pending)"
 NOT_CONVERGED = "left out (grid did not converge at the cap)"
 UNSEEN_MISS = "left out (unseen point past the bound)"
 BUS_MISS = "left out (bus equivalence of the Z capacitance past the bound)"
+LEFT_OUT_NOTE = "Left out of the delivered libraries; see signoff/pending."
 
 
 def ngspice_version(pools):
@@ -178,7 +179,7 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
         for kind, found in groups[corner].items():
             if not found:
                 continue
-            comment = "Left out of the delivered libraries; see signoff/pending." if kind == "left_out" else ""
+            comment = LEFT_OUT_NOTE if kind == "left_out" else ""
             texts[(corner, kind)] = liberty.render_library(kit, corner, found, omit=omit, comment=comment,
                                                            provenance=written_by)
             library = liberty.read_text(texts[(corner, kind)], f"the {kind} library of {kit} {corner}")
@@ -206,10 +207,16 @@ def _characterise_all(kit, shorts, corners, grids, refine, bound, executor, work
             libraries.append({"corner": corner, "variant": variant, "path": str(shown(path)),
                               "cells": [result["cell"] for result in delivered]})
         path = layout.left_out(kit, corner)
-        if groups[corner]["left_out"]:
-            liberty.write_text(path, texts[(corner, "left_out")])
+        left = groups[corner]["left_out"]
+        if left:
+            # the text that the unseen check read still holds the arcs that it missed
+            if missed:
+                liberty.write_library(path, kit, corner, left, omit=leave_out, comment=LEFT_OUT_NOTE,
+                                      provenance=written_by)
+            else:
+                liberty.write_text(path, texts[(corner, "left_out")])
             libraries.append({"corner": corner, "variant": "left_out", "path": str(shown(path)),
-                              "cells": [result["cell"] for result in groups[corner]["left_out"]]})
+                              "cells": [result["cell"] for result in left]})
         elif path.exists():
             path.unlink()
 

@@ -13,13 +13,16 @@ CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 # made-up bus-equivalence misses; einvp_2 at ff_n40C_1v95 is listed by name in signoff/pending
 LISTED_BUS_MISS = {("einvp_2", "ff_n40C_1v95"): 1.3}
 
+# a made-up unseen miss of 1.2 of the bound at 4 ps on the einvp_2 enable arc at ss_125C_1v60
+UNSEEN_MISS = {("einvp_2", "ss_125C_1v60", "three_state_enable"): 1.2}
+
 
 @pytest.fixture
 def run(tmp_path, monkeypatch, capsys):
     return drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS)
 
 
-def drive(tmp_path, monkeypatch, capsys, bus_misses, make=synthetic):
+def drive(tmp_path, monkeypatch, capsys, bus_misses, make=synthetic, unseen_misses=UNSEEN_MISS):
     """`hover-bus lib` on made-up results, with no ngspice: tables, unseen rows and writes recorded."""
     monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
     monkeypatch.setattr(layout, "CACHE", tmp_path / "build" / "cache")
@@ -39,9 +42,7 @@ def drive(tmp_path, monkeypatch, capsys, bus_misses, make=synthetic):
     def check_cell(pool, result, library, skip=(), bound=None):
         rows = []
         for entry in result["tables"]:
-            # one made-up miss of 1.2 of the bound at 4 ps on the einvp_2 enable arc at ss_125C_1v60
-            ratio = 1.2 if (result["short"], result["corner"], entry["timing_type"]) == \
-                ("einvp_2", "ss_125C_1v60", "three_state_enable") else 0.3
+            ratio = unseen_misses.get((result["short"], result["corner"], entry["timing_type"]), 0.3)
             ngspice = 100e-12
             rows.append({"cell": result["cell"], "corner": result["corner"], "timing_type": entry["timing_type"],
                          "edge": entry["edge"], "quantity": "delay", "tag": "drawn", "slew": 0.2 * NS,
@@ -205,6 +206,23 @@ def test_unlisted_bus_miss_leaves_the_cell_out_and_fails(tmp_path, monkeypatch, 
     assert "sky130_fd_sc_hd__ebufn_1" not in delivered and "sky130_fd_sc_hd__einvp_2" in delivered
     line = next(line for line in out.splitlines() if line.startswith("MISS sky130_fd_sc_hd__ebufn_1/ss_125C_1v60"))
     assert "does not list it" in line
+
+
+def test_unseen_miss_of_a_left_out_cell_leaves_its_library_too(tmp_path, monkeypatch, capsys):
+    # einvp_2 at tt_025C_1v80 is left out by signoff/pending, and its enable arc now misses an unseen point
+    misses = {("einvp_2", "tt_025C_1v80", "three_state_enable"): 1.2}
+    status, _, _, build = drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS, unseen_misses=misses)
+    assert status == 1
+    summary = json.loads((build / "char/hd/summary.json").read_text())
+    status = {(arc["cell"].split("__")[1], arc["corner"], arc["timing_type"]): arc["status"] for arc in summary["arcs"]}
+    assert status[("einvp_2", "tt_025C_1v80", "three_state_enable")] == cli.UNSEEN_MISS
+    assert status[("einvp_2", "tt_025C_1v80", "combinational")] == cli.PENDING
+
+    path = build / "lib/hd/left_out/tt_025C_1v80.lib"
+    tables = liberty.read_library(path)["sky130_fd_sc_hd__einvp_2"]["Z"].tables
+    assert ("three_state_enable", "TE", "cell_rise") not in tables
+    assert ("combinational", "A", "cell_rise") in tables and ("three_state_disable", "TE", "cell_rise") in tables
+    assert liberty.read_provenance(path.read_text(), path)["note"] == cli.LEFT_OUT_NOTE
 
 
 def test_bus_miss_just_inside_the_bound_is_written(tmp_path, monkeypatch, capsys):
