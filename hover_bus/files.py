@@ -1,3 +1,4 @@
+import contextlib
 import json
 import os
 import threading
@@ -22,7 +23,9 @@ def write_text(path, text):
     except OSError as problem:
         raise WriteError(f"cannot write {path}: {problem.strerror or problem}") from None
     finally:
-        temporary.unlink(missing_ok=True)
+        # a file in the place of the folder makes the temporary file's path no folder either
+        with contextlib.suppress(FileNotFoundError, NotADirectoryError):
+            temporary.unlink()
     return path
 
 

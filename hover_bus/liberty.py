@@ -6,6 +6,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import kit as kitmod
 from . import tables
+from .files import write_text
 from .liberty_text import LibertyError, parse
 
 GENERATOR = "hover_bus.liberty"
@@ -271,15 +272,6 @@ def render_library(kit, corner_name, results, variant="delivered", view=VIEW, om
         write_cell(writer, result, variant, view, omit)
     writer.close()
     return writer.text()
-
-
-def write_text(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return path
 
 
 def write_library(path, kit, corner_name, results, variant="delivered", view=VIEW, omit=(), comment="", *, provenance):

@@ -1,4 +1,3 @@
-import contextlib
 import hashlib
 import json
 import math
@@ -7,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 from collections import Counter
@@ -16,6 +14,7 @@ from dataclasses import dataclass
 
 from . import interrupt
 from .errors import HoverBusError
+from .files import write_text
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -242,19 +241,8 @@ class Pool:
         return None
 
     def _store(self, key, label, values, cpu):
-        path = self._entry_path(key)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
         entry = {"key": key, "label": label, "values": values, "ngspice": self.version, "cpu_seconds": cpu}
-        handle, temporary = tempfile.mkstemp(dir=os.path.dirname(path), suffix=".tmp")
-        try:
-            with os.fdopen(handle, "w") as file:
-                json.dump(entry, file, indent=1)
-            os.replace(temporary, path)
-        except BaseException:
-            # an interrupted write leaves neither an entry nor its temporary file
-            with contextlib.suppress(FileNotFoundError):
-                os.unlink(temporary)
-            raise
+        write_text(self._entry_path(key), json.dumps(entry, indent=1))
 
     def run(self, jobs):
         start = time.perf_counter()

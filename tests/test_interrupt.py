@@ -178,10 +178,11 @@ def test_signal_to_make_lib_ci(tmp_path, bin_folder, number, send):
 def test_interrupted_cache_write_leaves_no_entry(tmp_path, monkeypatch):
     pool = Pool(tmp_path / "cache", tmp_path / "run", workers=1)
 
-    def stop(*arguments, **options):
+    def stop(source, target):
         raise KeyboardInterrupt
 
-    monkeypatch.setattr(json, "dump", stop)
+    # the entry's text is written, and the rename is cut short
+    monkeypatch.setattr(os, "replace", stop)
     with pytest.raises(KeyboardInterrupt):
         pool._store("ab" + "0" * 62, "rc/stopped", {"delay": 1e-12}, 0.1)
     assert list((tmp_path / "cache").rglob("*")) == [tmp_path / "cache" / "ab"]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from hover_bus import cells, characterise, layout, measure, pool as poolmod
+from hover_bus import cells, characterise, files, layout, measure, pool as poolmod
 from hover_bus.pool import SPICEINIT, Job, JobError, Pool
 
 pytestmark = pytest.mark.ngspice
@@ -388,3 +388,28 @@ def test_missing_ngspice_fails(tmp_path, load, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(JobError, match="ngspice not found"):
         make_pool(tmp_path).run([Job(rc_deck(load), ("delay",), "rc/no tool")])
+
+
+# the cache entry's file
+
+def test_cache_entry_keeps_its_format(tmp_path):
+    pool = make_pool(tmp_path)
+    pool.version = "ngspice-45"
+    key = "ab" + "0" * 62
+    pool._store(key, "rc/kept", {"delay": 6.93e-12}, 0.25)
+    [path] = cache_entries(tmp_path)
+    entry = {"key": key, "label": "rc/kept", "values": {"delay": 6.93e-12}, "ngspice": "ngspice-45", "cpu_seconds": 0.25}
+    assert path == tmp_path / "cache" / "ab" / f"{key}.json"
+    assert path.read_text() == json.dumps(entry, indent=1)
+    assert pool._load(key, ("delay",)) == {"delay": 6.93e-12}
+
+
+def test_unwritable_cache_entry_is_one_error(tmp_path):
+    # a file in the place of the entry's folder
+    (tmp_path / "cache").mkdir()
+    (tmp_path / "cache" / "ab").write_text("not a folder\n")
+    pool = make_pool(tmp_path)
+    pool.version = "ngspice-45"
+    with pytest.raises(files.WriteError, match=r"cannot write .*/cache/ab/ab0+\.json"):
+        pool._store("ab" + "0" * 62, "rc/unwritable", {"delay": 1e-12}, 0.1)
+    assert sorted(item.name for item in (tmp_path / "cache").iterdir()) == ["ab"]
