@@ -704,4 +704,8 @@ number. A worker that is sent a signal itself takes its ngspice run down with
 it. Entries already written stay in the cache, because an entry appears only
 when its file is renamed into place, and a write that is interrupted removes
 its temporary file. A kill that cannot be caught (SIGKILL) of the main process
-leaves each worker to end its current run.
+leaves each worker to end its current run. A worker that dies from outside the
+command (a stray kill, or the kernel's out-of-memory killer) stops the run with
+one line that names the pool, and the command exits with status 2. A worker
+ended by SIGKILL cannot take its ngspice run with it, and that run goes on to
+its end.

@@ -9,10 +9,10 @@ import sys
 import threading
 import time
 from collections import Counter
-from concurrent.futures import as_completed
+from concurrent.futures import BrokenExecutor, as_completed
 from dataclasses import dataclass
 
-from . import interrupt
+from . import arguments, interrupt
 from .errors import HoverBusError
 from .files import write_text
 
@@ -196,7 +196,7 @@ class Pool:
         self.cache_dir = os.path.abspath(cache_dir)
         self.run_dir = os.path.abspath(run_dir)
         self.executor = executor
-        self.workers = workers or getattr(executor, "_max_workers", None) or len(os.sched_getaffinity(0))
+        self.workers = workers or getattr(executor, "_max_workers", None) or arguments.cores()
         self.progress = progress
         self.name = name
         self.version = None
@@ -285,7 +285,11 @@ class Pool:
                 futures = {}
                 for key in missing:
                     job = first[key]
-                    futures[executor.submit(_simulate, self.run_dir, job.deck, expect[key], job.label)] = key
+                    try:
+                        futures[executor.submit(_simulate, self.run_dir, job.deck, expect[key], job.label)] = key
+                    except BrokenExecutor:
+                        failure = self._broken()
+                        break
 
                 # let in-flight runs finish after a failure so no ngspice is left behind
                 for future in as_completed(futures):
@@ -295,7 +299,7 @@ class Pool:
                     try:
                         values, cpu = future.result()
                     except Exception as error:
-                        failure = failure or error
+                        failure = failure or (self._broken() if isinstance(error, BrokenExecutor) else error)
                         for other in futures:
                             other.cancel()
                         continue
@@ -316,6 +320,11 @@ class Pool:
         if total >= 20:
             self._report(done, total, cached)
         return [{name: results[key][name] for name in job.expect} for key, job in zip(keys, jobs)]
+
+    def _broken(self):
+        where = f" {self.name}" if self.name else ""
+        return JobError(f"pool{where}: a worker process ended without its result, killed from outside"
+                        f" (out of memory or a stray kill); the runs that finished are cached")
 
     # counters shared by concurrent runs
     def _count(self, name, amount):

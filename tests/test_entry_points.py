@@ -164,10 +164,9 @@ def test_help_gives_the_default_worker_count(entry, argv, monkeypatch, capsys):
 
 
 def test_every_jobs_option_comes_from_one_place():
-    # the pool's own fallback for callers that give no count is left to it
     found = [path.name for path in (ROOT / "hover_bus").rglob("*.py") if path.name != "arguments.py"
              and ("--jobs" in path.read_text() or "sched_getaffinity" in path.read_text())]
-    assert set(found) <= {"pool.py"}, found
+    assert found == []
 
 
 @pytest.fixture

@@ -123,6 +123,23 @@ def test_sigkill_of_lib_leaves_no_worker(tmp_path):
 
 
 @pytest.mark.ngspice
+def test_worker_killed_from_outside_stops_lib_in_one_line(tmp_path):
+    command = [sys.executable, str(STUB), "lib"]
+
+    def kill_a_worker(pid):
+        # a stray kill of one worker, whose handler takes its ngspice run with it
+        worker = next(child for child in children(pid) if children(child))
+        os.kill(worker, signal.SIGTERM)
+
+    status, stopped, stderr = interrupt_run(command, tmp_path, kill_a_worker, len(QUICK))
+    assert status == 2 and stopped < STOPPED
+    lines = [line for line in stderr.splitlines() if line.startswith("hover-bus:")]
+    assert "Traceback" not in stderr and len(lines) == 1, stderr
+    assert lines[0].startswith("hover-bus: pool hd ebufn_1 tt_025C_1v80: a worker process ended without its result")
+    assert entries(tmp_path) == QUICK
+
+
+@pytest.mark.ngspice
 def test_sigterm_to_playback_stops_its_own_pool(tmp_path):
     command = [sys.executable, str(STUB), "playback"]
     status, _, stderr = interrupt_run(command, tmp_path, lambda pid: os.kill(pid, signal.SIGTERM), len(QUICK))

@@ -4,12 +4,13 @@ import json
 import os
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import pytest
 
-from hover_bus import cells, characterise, files, layout, measure, pool as poolmod
+from hover_bus import arguments, cells, characterise, files, layout, measure, pool as poolmod
 from hover_bus.pool import SPICEINIT, Job, JobError, Pool
 
 pytestmark = pytest.mark.ngspice
@@ -388,6 +389,45 @@ def test_missing_ngspice_fails(tmp_path, load, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(JobError, match="ngspice not found"):
         make_pool(tmp_path).run([Job(rc_deck(load), ("delay",), "rc/no tool")])
+
+
+# workers that die from outside
+
+class Broken:
+    """An executor whose worker died from outside: each submit fails, or returns a future that does."""
+
+    _max_workers = 2
+
+    def __init__(self, at_submit):
+        self.at_submit = at_submit
+
+    def submit(self, *arguments):
+        error = BrokenProcessPool("A process in the process pool was terminated abruptly")
+        if self.at_submit:
+            raise error
+        future = Future()
+        future.set_exception(error)
+        return future
+
+
+@pytest.mark.parametrize("at_submit", [False, True], ids=["running", "submitting"])
+def test_worker_killed_from_outside_is_one_error_naming_the_pool(tmp_path, load, at_submit):
+    pool = Pool(tmp_path / "cache", tmp_path / "run", executor=Broken(at_submit), progress=io.StringIO(),
+                name="hd ebufn_1 tt_025C_1v80")
+    pool.version = "ngspice-45"
+    jobs = [Job(rc_deck(load, (f'echo "delay = {index}"',)), ("delay",), f"rc/killed {index}") for index in range(3)]
+    with pytest.raises(JobError) as error:
+        pool.run(jobs)
+    assert str(error.value).startswith("pool hd ebufn_1 tt_025C_1v80: a worker process ended without its result")
+    assert "\n" not in str(error.value)
+    assert cache_entries(tmp_path) == []
+
+
+def test_default_workers_are_the_cores_of_arguments(tmp_path, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    assert Pool(tmp_path / "cache", tmp_path / "run").workers == arguments.cores() == 3
+    assert Pool(tmp_path / "cache", tmp_path / "run", executor=ThreadPoolExecutor(5)).workers == 5
+    assert Pool(tmp_path / "cache", tmp_path / "run", workers=1).workers == 1
 
 
 # the cache entry's file

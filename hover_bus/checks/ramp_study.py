@@ -257,9 +257,12 @@ def main(argv=None):
     try:
         arguments.announce(options.jobs)
         bound = kitmod.bound(KIT)
-        pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs, name=f"{KIT} ramp study")
-        reproduced = reproduce(pool, bound)
-        studies = [study_cell(pool, short, bound) for short in CELLS]
+
+        # the cases run in threads, so their ngspice runs must share the -j workers of one executor
+        with interrupt.processes(options.jobs) as executor:
+            pool = Pool(layout.CACHE, layout.RUNS, workers=options.jobs, executor=executor, name=f"{KIT} ramp study")
+            reproduced = reproduce(pool, bound)
+            studies = [study_cell(pool, short, bound) for short in CELLS]
         best, worst = choose(studies)
         characterise.write_json(layout.char_dir(KIT) / "ramp_study.json",
                                 {"reproduced": reproduced, "studies": studies, "chosen": best, "worst": worst})
