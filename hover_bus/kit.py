@@ -69,6 +69,8 @@ def _limits(kit, limits_dir=None):
         raise KitError(f"{path} is missing")
     try:
         return path, tomllib.loads(path.read_text())
+    except UnicodeDecodeError as problem:
+        raise KitError(f"{path} is not UTF-8 text: {problem}") from None
     except tomllib.TOMLDecodeError as problem:
         raise KitError(f"{path} is not TOML: {problem}") from None
 

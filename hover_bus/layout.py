@@ -67,6 +67,10 @@ def left_out(kit, corner):
     return library_dir(kit) / "left_out" / f"{corner}.lib"
 
 
+def sta_logs():
+    return BUILD / "sta"
+
+
 def limits(kit):
     return SIGNOFF / f"{kit}.limits.toml"
 

@@ -123,6 +123,28 @@ def test_grid_that_is_not_utf8_stops_lib_in_one_line(tmp_path, monkeypatch, caps
     assert "einvp_2.json is not UTF-8" in one_line(capsys)
 
 
+@pytest.fixture
+def signoff_copy(tmp_path, monkeypatch):
+    """A copy of signoff/ that the commands read in its place."""
+    folder = tmp_path / "signoff"
+    shutil.copytree(layout.SIGNOFF, folder)
+    monkeypatch.setattr(layout, "SIGNOFF", folder)
+    return folder
+
+
+def test_limits_that_are_not_utf8_stop_lib_in_one_line(signoff_copy, monkeypatch, capsys):
+    (signoff_copy / "hd.limits.toml").write_bytes(b"[limits]\narc_error_pct = 5 # \xb1\n")
+    monkeypatch.setattr(cli, "extract", lambda kit, shorts: pytest.fail("lib went on past its limits"))
+    assert cli.main(["lib", "-j", "1"]) == 2
+    assert "hd.limits.toml is not UTF-8 text" in one_line(capsys)
+
+
+def test_pending_list_that_is_not_utf8_stops_check_in_one_line(signoff_copy, capsys):
+    (signoff_copy / "pending").write_bytes(b"hover-bus:views:min  the min view \xe2\x80 is not written yet\n")
+    assert cli.main(["check", "-j", "1"]) == 2
+    assert "pending is not UTF-8 text" in one_line(capsys)
+
+
 def test_library_that_is_not_utf8_stops_the_reference_check_in_one_line(tmp_path, capsys):
     library = tmp_path / "ours.lib"
     library.write_bytes(b"library (\xff) {\n}\n")

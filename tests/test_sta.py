@@ -1,9 +1,11 @@
+import re
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
-from hover_bus import liberty
+from hover_bus import cli, layout, liberty
 from hover_bus.checks import sta
 
 pytestmark = pytest.mark.sta
@@ -28,6 +30,13 @@ def liberty_table(path, cell, related, timing_type, group):
 
 def pin_capacitance(path, cell, pin_name, edge):
     return liberty.read_library(path)[cell][pin_name].capacitance[edge]
+
+
+@pytest.fixture(autouse=True)
+def build(tmp_path, monkeypatch):
+    """A build folder of the test's own, which takes the logs of failed OpenSTA runs."""
+    monkeypatch.setattr(layout, "BUILD", tmp_path / "build")
+    return tmp_path / "build"
 
 
 def fake_sta(tmp_path, body):
@@ -120,6 +129,64 @@ def test_read_sta_stderr(tmp_path):
     executable = fake_sta(tmp_path, "import sys\nprint('hover_bus_read 1 sta_cases')\nprint('boom', file=sys.stderr)")
     with pytest.raises(sta.StaError, match="standard error"):
         sta.read_check([TBUF], executable=executable)
+
+
+def logged(error, build):
+    """The log that a one-line error names, read whole."""
+    message = str(error.value)
+    assert "\n" not in message
+    path = re.search(r"; whole log: (\S+)$", message).group(1)
+    assert Path(path).is_relative_to(build)
+    return Path(path).read_text()
+
+
+def test_read_error_is_one_line_with_the_whole_log(build):
+    with pytest.raises(sta.StaError) as error:
+        sta.read_check([CASES / "truncated.lib"])
+    assert re.match(r"sta read.tcl on \S*truncated.lib ended with exit 1: Error: 164 \S*truncated.lib line 93, syntax error;",
+                    str(error.value))
+    assert "Error: 164" in logged(error, build)
+
+
+def test_read_warnings_are_one_line_quoting_the_first(build):
+    with pytest.raises(sta.StaError) as error:
+        sta.read_check([CASES / "case2_none.lib"])
+    assert "line 117, missing rise_transition;" in str(error.value) and "fall_transition" not in str(error.value)
+    log = logged(error, build)
+    assert "missing rise_transition" in log and "missing fall_transition" in log
+    assert "HOVER_BUS_LIBERTY=" in log.splitlines()[0]
+
+
+def test_dcalc_warning_is_one_line_with_the_whole_log(build):
+    with pytest.raises(sta.StaError) as error:
+        sta.dcalc(CASES / "unknown_template.lib", "tbuf", "A", "Z", SLEW, LOAD, "rise")
+    assert str(error.value).startswith("OpenSTA complains during report_dcalc on ")
+    assert "table template wide_template not found;" in str(error.value)
+    assert "HOVER_BUS_SLEW=" in logged(error, build)
+
+
+def test_stray_standard_error_is_quoted(tmp_path, build):
+    executable = fake_sta(tmp_path, "import sys\nprint('hover_bus_read 1 sta_cases')\nprint('boom', file=sys.stderr)")
+    with pytest.raises(sta.StaError, match="wrote to standard error: boom; whole log: ") as error:
+        sta.read_check([TBUF], executable=executable)
+    assert "hover_bus_read 1 sta_cases" in logged(error, build)
+
+
+def test_silent_failure_says_so(tmp_path, build):
+    executable = fake_sta(tmp_path, "import sys\nsys.exit(3)")
+    with pytest.raises(sta.StaError, match="ended with exit 3, with no output; whole log: ") as error:
+        sta.read_check([TBUF], executable=executable)
+    assert "status: 3" in logged(error, build)
+
+
+def test_check_command_stops_in_one_line_on_a_warning(build, capsys):
+    folder = build / "lib" / "hd" / "delivered"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "case2_none.lib", folder / "tt_025C_1v80.lib")
+    assert cli.main(["check", "-j", "1"]) == 2
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].startswith("hover-bus: OpenSTA complains about "), error
+    assert "missing rise_transition; whole log: " in error[0]
 
 
 # interpolation against OpenSTA
@@ -295,7 +362,8 @@ def first_difference(expected, printed):
 @pytest.mark.parametrize("name", ["copy", "zero", "none"])
 def test_case2_report(name):
     # the library is named relative to the case folder, so the report holds no path and is compared whole
-    printed = sta.run(CASES / "case2.tcl", {"HOVER_BUS_LIBERTY": f"case2_{name}.lib"}, CASES)
+    library = f"case2_{name}.lib"
+    printed = sta.run(CASES / "case2.tcl", {"HOVER_BUS_LIBERTY": library}, CASES, CASES / library).stdout
     expected = (CASES / f"case2_{name}.ok").read_text()
     difference = first_difference(expected.splitlines(), printed.splitlines())
     assert difference is None, f"case2_{name}.ok differs at {difference}"

@@ -15,8 +15,12 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path} is missing")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise PendingError(f"{path} is not UTF-8 text: {problem}") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = re.match(r"^(\S+)\s+(\S.*)$", line)

@@ -1,13 +1,16 @@
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import layout
 from ..errors import HoverBusError, failed
+from ..files import write_text
 
 TCL = Path(__file__).resolve().parents[1] / "sta"
 EXECUTABLE = "sta"
@@ -88,8 +91,9 @@ class Arc:
 
 # running OpenSTA
 
-def run(script, env, cwd, executable=EXECUTABLE):
-    """Run one Tcl script in a fresh OpenSTA and return its standard output."""
+def run(script, env, cwd, library, executable=EXECUTABLE):
+    """Run one Tcl script in a fresh OpenSTA on a library, and return the finished run."""
+    script = Path(script)
     command = [executable, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
     try:
         done = subprocess.run(command, cwd=cwd, env={**os.environ, **env}, capture_output=True, text=True)
@@ -97,14 +101,31 @@ def run(script, env, cwd, executable=EXECUTABLE):
         raise StaError(f"{executable} is not on PATH") from None
     if done.returncode != 0:
         how = f"signal {-done.returncode}" if done.returncode < 0 else f"exit {done.returncode}"
-        raise StaError(f"{executable} {script} ended with {how}:\n{done.stdout}{done.stderr}".rstrip())
+        raise _failure(f"{executable} {script.name} on {library} ended with {how}", library, done, env)
     if done.stderr.strip():
-        raise StaError(f"{executable} {script} wrote to standard error:\n{done.stderr}".rstrip())
-    return done.stdout
+        raise _failure(f"{executable} {script.name} on {library} wrote to standard error", library, done, env)
+    return done
 
 
 def complaints(text):
-    return [line for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+    return [line.strip() for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
+
+
+def _failure(problem, library, done, env):
+    """One line that quotes OpenSTA's first warning or error, else its first line, and names the whole log."""
+    output = done.stderr + "\n" + done.stdout
+    first = (complaints(output) or [line.strip() for line in output.splitlines() if line.strip()] or [""])[0]
+    name = re.sub(r"[^\w.-]+", "_", str(_shown(Path(library).resolve()))).strip("_")
+    log = layout.sta_logs() / f"{Path(done.args[-1]).stem}_{name}.log"
+    command = shlex.join([f"{key}={value}" for key, value in env.items()] + done.args)
+    write_text(log, f"{command}\nstatus: {done.returncode}\n\nstandard output:\n{done.stdout}\n"
+                    f"standard error:\n{done.stderr}")
+    quote = f": {first.rstrip('. ')}" if first else ", with no output"
+    return StaError(f"{problem}{quote}; whole log: {_shown(log)}")
+
+
+def _shown(path):
+    return path.relative_to(layout.ROOT) if path.is_relative_to(layout.ROOT) else path
 
 
 # reading check
@@ -113,14 +134,14 @@ def read_one(path, executable=EXECUTABLE):
     path = Path(path)
     if not path.is_file():
         raise StaError(f"{path} is missing")
+    env = {"HOVER_BUS_LIBERTY": str(path.resolve())}
     with tempfile.TemporaryDirectory(prefix="hover_bus_sta_") as folder:
-        text = run(TCL / "read.tcl", {"HOVER_BUS_LIBERTY": str(path.resolve())}, folder, executable)
-    problems = complaints(text)
-    if problems:
-        raise StaError(f"OpenSTA complains about {path}:\n" + "\n".join(problems))
+        done = run(TCL / "read.tcl", env, folder, path, executable)
+    if complaints(done.stdout):
+        raise _failure(f"OpenSTA complains about {path}", path, done, env)
 
     found = []
-    for line in text.splitlines():
+    for line in done.stdout.splitlines():
         match = re.fullmatch(r"hover_bus_read (\d+) (\S+)", line.strip())
         if not match:
             raise StaError(f"{path}: unexpected OpenSTA output {line!r}")
@@ -263,16 +284,15 @@ def report_dcalc_text(liberty, verilog, top, from_pin, to_pin, input_slew, load,
         "HOVER_BUS_MIN_MAX": min_max,
     }
     with tempfile.TemporaryDirectory(prefix="hover_bus_sta_") as folder:
-        text = run(TCL / "dcalc.tcl", env, folder, executable)
-    problems = complaints(text)
-    if problems:
-        raise StaError(f"OpenSTA complains during report_dcalc on {liberty}:\n" + "\n".join(problems))
-    lines = text.splitlines()
+        done = run(TCL / "dcalc.tcl", env, folder, liberty, executable)
+    if complaints(done.stdout):
+        raise _failure(f"OpenSTA complains during report_dcalc on {liberty}", liberty, done, env)
+    lines = done.stdout.splitlines()
     if lines.count("hover_bus_dcalc begin") != 1 or lines.count("hover_bus_dcalc end") != 1:
-        raise StaError(f"report_dcalc on {liberty} did not run to its end:\n{text}")
+        raise _failure(f"report_dcalc on {liberty} did not run to its end", liberty, done, env)
     start, end = lines.index("hover_bus_dcalc begin"), lines.index("hover_bus_dcalc end")
     if any(line.strip() for line in lines[:start] + lines[end + 1:]):
-        raise StaError(f"unexpected OpenSTA output around report_dcalc on {liberty}:\n{text}")
+        raise _failure(f"unexpected OpenSTA output around report_dcalc on {liberty}", liberty, done, env)
     return "\n".join(lines[start + 1:end])
 
 

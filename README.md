@@ -155,6 +155,8 @@ A left-out library adds a sentence that points to `signoff/pending`. A tree that
 
 `make devices` writes `showmod.json` (every bin-choice case with the evaluator's and ngspice's bin limits), `overlap.json` (every overlap value of the test cards) and `playback.json` (every playback row with the kit's and the flattened value and the error) under `build/devices/KIT/`.
 
+A failed OpenSTA check of `make check` or `python -m hover_bus.checks.sta` writes OpenSTA's whole output to `build/sta/SCRIPT_LIBRARY.log`, and its one-line error quotes OpenSTA's first warning or error and names the log.
+
 A page under `doc/results/` is written by its generator, through a temporary file in the same folder that is renamed over the page once the whole text is made. A run that fails leaves the committed page as it was.
 
 ## Python packages
