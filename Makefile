@@ -39,7 +39,7 @@ devices-page: $(BIN)/hover-bus
 
 # the characterisation page, from the last lib or lib-ci run
 results: $(BIN)/hover-bus
-	$(BIN)/python -m hover_bus.report --kit $(KIT) --command "$(or $(RUN),make lib-ci)" --page doc/results/characterisation_$(KIT).md
+	$(BIN)/python -m hover_bus.report --kit $(KIT) $(if $(RUN),--command "$(RUN)") --page doc/results/characterisation_$(KIT).md
 
 # the reference ramp of the Z capacitance, chosen on the study set
 study: $(BIN)/hover-bus extract

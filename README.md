@@ -97,7 +97,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make lib` | `KIT=hd`, `JOBS=N` | extracts the netlists, refines every grid afresh, writes the libraries and the grids under `tests/cases/grids/` |
 | `make lib-ci` | `KIT`, `JOBS` | the same from the committed grids, without refinement, as CI runs it |
 | `make check` | `KIT`, `JOBS` | the own checks on what was written: the pending list, OpenSTA reading, the index shift, the second simulations |
-| `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run |
+| `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run, which the page names by the command and commit that the run recorded, or by `RUN` when it is given |
 | `make test` | | extracts the netlists and runs the tests |
 | `make study` | `JOBS` | `python -m hover_bus.checks.ramp_study`: the reference-ramp study on hd ebufn_1 and einvp_2 at tt, written to `doc/results/z_reference_ramp.md` |
 | `make devices` | `KIT`, `JOBS` | the bin-choice, overlap and playback checks of the device evaluator; each fails when any row misses, and writes its rows under `build/devices/KIT/` |
