@@ -149,3 +149,30 @@ def test_garbled_module_fails(tmp_path):
     write(package, {"__init__.py": "", "first.py": "from . import (\n"})
     with pytest.raises(SyntaxError):
         graph(package)
+
+
+# imports that are not used
+
+def unused_imports(path):
+    """Names that a module's plain import lines bring in and it never uses. A from-import can be a re-export
+    (characterise.write_json), so it is not judged."""
+    tree = ast.parse(path.read_text(), str(path))
+    used = {node.id for node in ast.walk(tree) if isinstance(node, ast.Name)}
+    brought = [alias.asname or alias.name.split(".")[0]
+               for node in tree.body if isinstance(node, ast.Import) for alias in node.names]
+    return [name for name in brought if name not in used]
+
+
+def test_every_module_uses_its_imports():
+    found = {module_name(path): unused_imports(path) for path in sorted(PACKAGE.rglob("*.py"))}
+    assert {name: names for name, names in found.items() if names} == {}
+
+
+def test_unused_import_is_found(tmp_path):
+    write(tmp_path, {"first.py": "import math\nimport os.path\nimport re as pattern\n\nos.path.join(pattern.escape('x'))\n"})
+    assert unused_imports(tmp_path / "first.py") == ["math"]
+
+
+def test_combined_models_are_named_in_kit_alone():
+    found = [module_name(path) for path in sorted(PACKAGE.rglob("*.py")) if "sky130.lib.spice" in path.read_text()]
+    assert found == ["hover_bus.kit"]

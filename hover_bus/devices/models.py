@@ -176,10 +176,10 @@ def _section_files(process):
 def _section_lines(process, params):
     """The combined library's path and the line number of each of the section's .param lines (0 if not found)."""
     try:
-        library = kitmod.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+        library = kitmod.pdk_root() / kitmod.MODELS
         lines = library.read_text().splitlines()
     except (kitmod.KitError, OSError):
-        return Path("sky130.lib.spice"), [0] * len(params)
+        return Path(Path(kitmod.MODELS).name), [0] * len(params)
     start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".lib", process]), 0)
     numbers = []
     for text in params:
