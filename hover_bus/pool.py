@@ -1,4 +1,3 @@
-import contextlib
 import hashlib
 import json
 import math
@@ -7,15 +6,15 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import threading
 import time
 from collections import Counter
-from concurrent.futures import as_completed
+from concurrent.futures import BrokenExecutor, as_completed
 from dataclasses import dataclass
 
-from . import interrupt
+from . import arguments, interrupt
 from .errors import HoverBusError
+from .files import write_text
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -197,7 +196,7 @@ class Pool:
         self.cache_dir = os.path.abspath(cache_dir)
         self.run_dir = os.path.abspath(run_dir)
         self.executor = executor
-        self.workers = workers or getattr(executor, "_max_workers", None) or len(os.sched_getaffinity(0))
+        self.workers = workers or getattr(executor, "_max_workers", None) or arguments.cores()
         self.progress = progress
         self.name = name
         self.version = None
@@ -242,19 +241,8 @@ class Pool:
         return None
 
     def _store(self, key, label, values, cpu):
-        path = self._entry_path(key)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
         entry = {"key": key, "label": label, "values": values, "ngspice": self.version, "cpu_seconds": cpu}
-        handle, temporary = tempfile.mkstemp(dir=os.path.dirname(path), suffix=".tmp")
-        try:
-            with os.fdopen(handle, "w") as file:
-                json.dump(entry, file, indent=1)
-            os.replace(temporary, path)
-        except BaseException:
-            # an interrupted write leaves neither an entry nor its temporary file
-            with contextlib.suppress(FileNotFoundError):
-                os.unlink(temporary)
-            raise
+        write_text(self._entry_path(key), json.dumps(entry, indent=1))
 
     def run(self, jobs):
         start = time.perf_counter()
@@ -297,7 +285,11 @@ class Pool:
                 futures = {}
                 for key in missing:
                     job = first[key]
-                    futures[executor.submit(_simulate, self.run_dir, job.deck, expect[key], job.label)] = key
+                    try:
+                        futures[executor.submit(_simulate, self.run_dir, job.deck, expect[key], job.label)] = key
+                    except BrokenExecutor:
+                        failure = self._broken()
+                        break
 
                 # let in-flight runs finish after a failure so no ngspice is left behind
                 for future in as_completed(futures):
@@ -307,7 +299,7 @@ class Pool:
                     try:
                         values, cpu = future.result()
                     except Exception as error:
-                        failure = failure or error
+                        failure = failure or (self._broken() if isinstance(error, BrokenExecutor) else error)
                         for other in futures:
                             other.cancel()
                         continue
@@ -328,6 +320,11 @@ class Pool:
         if total >= 20:
             self._report(done, total, cached)
         return [{name: results[key][name] for name in job.expect} for key, job in zip(keys, jobs)]
+
+    def _broken(self):
+        where = f" {self.name}" if self.name else ""
+        return JobError(f"pool{where}: a worker process ended without its result, killed from outside"
+                        f" (out of memory or a stray kill); the runs that finished are cached")
 
     # counters shared by concurrent runs
     def _count(self, name, amount):

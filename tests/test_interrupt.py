@@ -123,6 +123,23 @@ def test_sigkill_of_lib_leaves_no_worker(tmp_path):
 
 
 @pytest.mark.ngspice
+def test_worker_killed_from_outside_stops_lib_in_one_line(tmp_path):
+    command = [sys.executable, str(STUB), "lib"]
+
+    def kill_a_worker(pid):
+        # a stray kill of one worker, whose handler takes its ngspice run with it
+        worker = next(child for child in children(pid) if children(child))
+        os.kill(worker, signal.SIGTERM)
+
+    status, stopped, stderr = interrupt_run(command, tmp_path, kill_a_worker, len(QUICK))
+    assert status == 2 and stopped < STOPPED
+    lines = [line for line in stderr.splitlines() if line.startswith("hover-bus:")]
+    assert "Traceback" not in stderr and len(lines) == 1, stderr
+    assert lines[0].startswith("hover-bus: pool hd ebufn_1 tt_025C_1v80: a worker process ended without its result")
+    assert entries(tmp_path) == QUICK
+
+
+@pytest.mark.ngspice
 def test_sigterm_to_playback_stops_its_own_pool(tmp_path):
     command = [sys.executable, str(STUB), "playback"]
     status, _, stderr = interrupt_run(command, tmp_path, lambda pid: os.kill(pid, signal.SIGTERM), len(QUICK))
@@ -178,10 +195,11 @@ def test_signal_to_make_lib_ci(tmp_path, bin_folder, number, send):
 def test_interrupted_cache_write_leaves_no_entry(tmp_path, monkeypatch):
     pool = Pool(tmp_path / "cache", tmp_path / "run", workers=1)
 
-    def stop(*arguments, **options):
+    def stop(source, target):
         raise KeyboardInterrupt
 
-    monkeypatch.setattr(json, "dump", stop)
+    # the entry's text is written, and the rename is cut short
+    monkeypatch.setattr(os, "replace", stop)
     with pytest.raises(KeyboardInterrupt):
         pool._store("ab" + "0" * 62, "rc/stopped", {"delay": 1e-12}, 0.1)
     assert list((tmp_path / "cache").rglob("*")) == [tmp_path / "cache" / "ab"]

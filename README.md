@@ -101,7 +101,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make lib` | `KIT=hd`, `JOBS=N` | extracts the netlists, refines every grid afresh, writes the libraries and the grids under `tests/cases/grids/` |
 | `make lib-ci` | `KIT`, `JOBS` | the same from the committed grids, without refinement, as CI runs it |
 | `make check` | `KIT`, `JOBS` | the own checks on what was written: the pending list, OpenSTA reading, the index shift, the second simulations |
-| `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run |
+| `make results` | `KIT`, `RUN="the command"` | writes the characterisation page from the last `lib` or `lib-ci` run, which the page names by the command and commit that the run recorded, or by `RUN` when it is given |
 | `make test` | | extracts the netlists and runs the tests |
 | `make study` | `JOBS` | `python -m hover_bus.checks.ramp_study`: the reference-ramp study on hd ebufn_1 and einvp_2 at tt, written to `doc/results/z_reference_ramp.md` |
 | `make devices` | `KIT`, `JOBS` | the bin-choice, overlap and playback checks of the device evaluator; each fails when any row misses, and writes its rows under `build/devices/KIT/` |
@@ -162,6 +162,8 @@ Every written library, delivered, raw or left out, names its source in its `comm
 A left-out library adds a sentence that points to `signoff/pending`. A tree that is not a git checkout, or that lies inside another checkout, is written as `commit: none, not a git checkout`, and a machine without git gives `commit: unknown, git is not installed`. Any other failure of git, such as a checkout with no commit, stops the command with an error, because the library would name a source that cannot be checked out. `liberty.read_provenance` reads the fields back. signoff's rebuilt check ignores the comment, so the committed sample still compares with a library rebuilt at a later commit.
 
 `make devices` writes `showmod.json` (every bin-choice case with the evaluator's and ngspice's bin limits), `overlap.json` (every overlap value of the test cards) and `playback.json` (every playback row with the kit's and the flattened value and the error) under `build/devices/KIT/`.
+
+A failed OpenSTA check of `make check` or `python -m hover_bus.checks.sta` writes OpenSTA's whole output to `build/sta/SCRIPT_LIBRARY.log`, and its one-line error quotes OpenSTA's first warning or error and names the log.
 
 A page under `doc/results/` is written by its generator, through a temporary file in the same folder that is renamed over the page once the whole text is made. A run that fails leaves the committed page as it was.
 
