@@ -802,8 +802,9 @@ any further ngspice run, prints one line and exits with 128 plus the signal
 number. A worker that is sent a signal itself takes its ngspice run down with
 it. Entries already written stay in the cache, because an entry appears only
 when its file is renamed into place, and a write that is interrupted removes
-its temporary file. A kill that cannot be caught (SIGKILL) of the main process
-leaves each worker to end its current run. A worker that dies from outside the
+its temporary file. After a kill that cannot be caught (SIGKILL) of the main
+process, each worker sees within half a second that the main process is gone
+and kills its own group with its ngspice run. A worker that dies from outside the
 command (a stray kill, or the kernel's out-of-memory killer) stops the run with
 one line that names the pool, and the command exits with status 2. A worker
 ended by SIGKILL cannot take its ngspice run with it, and that run goes on to
