@@ -1,14 +1,16 @@
 Design review findings
 ======================
 
-The table below holds the findings R1 to R15 of the design review, and a
-second table the findings R16 to R21 on the bus-speed and model-set changes. Each row
-gives the case that showed the fault, its severity, the fix taken into the
-design and the test or run of this repository that covers it. The figures in
-the failing cases are those of the design review. The last column gives the
-state of the first release, which characterises hd ebufn_1 and einvp_2 at the
-three locked corners. Where a row says that the cover comes with later work,
-the fix is a rule of that work and applies from its start.
+The table below holds the findings R1 to R15 of the design review, and a second
+table the findings R16 to R21 on the bus-speed and model-set changes. Two more
+tables hold the findings R22 to R25 on the bus design and R26 to R31 from the
+prototype of the calculator and the review of its amendments. Each row gives
+the case that showed the fault, its severity, the fix taken into the design and
+the test or run of this repository that covers it. The figures in the failing
+cases are those of the design review. The last column gives the state of the
+first release, which characterises hd ebufn_1 and einvp_2 at the three locked
+corners. Where a row says that the cover comes with later work, the fix is a
+rule of that work and applies from its start.
 
 Findings
 --------
@@ -175,15 +177,24 @@ Findings
        each corner. A load beyond it is reported as an electrical violation,
        never as a delay.
      - ``max_capacitance`` is written for every cell (Method manual,
-       section max_capacitance). The bus cases come with later work (bus
-       calculator).
+       section max_capacitance). The bus case reader refuses a load past it
+       at any corner and edge as an electrical violation with no delay
+       (Method manual, section Bus cases). On synthetic libraries,
+       ``test_load_just_past_max_capacitance_is_an_electrical_violation``,
+       ``test_heavier_edge_sets_the_violation_in_either_order`` and
+       ``test_violation_at_one_corner_in_either_order`` in
+       ``tests/test_bus_cases.py`` hold it.
    * - R13
      - hdll has no technology LEF with ``RPERSQ``, ``CPERSQDIST`` or
        ``EDGECAPACITANCE``, so an hdll bus case had no wire RC.
      - medium
      - Both kits take the wire RC from the technology LEF of the sky130hd
        platform, since they share the metal stack.
-     - Comes with later work (bus calculator).
+     - The wire of a bus case takes its layer values from the technology LEF
+       of sky130_fd_sc_hd for both kits (Method manual, section Wire), held
+       by ``test_hdll_takes_the_hd_technology_lef`` in
+       ``tests/test_wire.py``. The SPEF and the full-bus deck of an hdll case
+       come with later work.
    * - R14
      - The turnaround margin subtracted a disable delay (to the end of drive)
        from an enable delay (to the 50% crossing), two events that do not
@@ -298,6 +309,203 @@ and the last column says what this repository builds and runs.
        test of the check set). The CI time with the new checks is recorded
        in CI time on two cores.
 
+Review of the bus design
+------------------------
+
+The bus delay method was rewritten before the bus work from a probe of three
+buses of four hd drivers each, on 300 and 600 um of met1 and met2 at tt and
+ss_125C_1v60. The probe set full-bus ngspice against OpenSTA 3.1.0, which read
+the delivered Liberty and a SPEF of the same wire. The rows below hold the
+findings R22 to R25 of the review of that method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The min view is to be compared with full-bus runs whose disabled
+       drivers sit in their least state. At the 140 ps reference ramp its
+       lumped values came out up to 3.0% early against a bus held by a
+       switch, and the release of a driver that holds the bus made the bus up
+       to 4.0% later again. On hd einvp_2 and ebufn_1 at ss_125C_1v60 with
+       300 um of met2, Z falling and A low, the delay is 504.1 ps lumped,
+       519.7 ps switch-held and 533.7 ps with the holder. The two shifts
+       together go past the 5% bound, and Liberty has no term for the
+       release.
+     - high
+     - The release charge is measured for every cell, corner, edge and state
+       of A, and the calculator carries it. OpenSTA is compared with a bus
+       that an ideal source holds, with the release shift reported beside
+       each row and named in the README. The min-view comparison on the
+       committed cases runs ahead of any other OpenSTA work.
+     - The switch-held run and the release shift come with the full-bus
+       deck. The release charge and the calculator gate against runs with the
+       case's holder come with later work (bus calculator). The OpenSTA
+       comparison of both views also comes with later work, because the min
+       view is not written yet, and both stand in ``signoff/pending``.
+   * - R23
+     - The branch of a disabled driver is not fixed by the charge table
+       alone. The charges of hd einvp_2, 1.91, 2.13 and 3.10 fF at 0.1, 1 and
+       10 ns, are met within 0.02 fF by any Cb from 2 fF to 854 fF, while the
+       calculator uses Cb in the network, in the π model and for the start
+       voltage.
+     - medium
+     - Ca + Cb is held to the quasi-static threshold charge of the computed-Z
+       check, and the fit finds only Ca and tau. A fit that leaves a stated
+       range or exceeds a stated residual fails.
+     - The quasi-static threshold charge is built (Method manual, section
+       Computed Z charge), with its rows in Computed driver-off Z charge of
+       hd. The fit, its unit tests on charges made from known parameters and
+       on a curve whose Cb the ramps leave open, and the ngspice playback of
+       the branch come with later work (pin models of a bus).
+   * - R24
+     - A case with a single driver (hd ebufn_1, Z falling, 300 um of met2)
+       has no second driver to hold the bus, so the reference run starts
+       wherever the leakage of the off devices leaves Z.
+     - medium
+     - Each case names its holder. A case with one driver, or with no holder
+       named, holds Z with an ideal source that is released as in the
+       enable-arc characterisation, and has no release charge.
+     - ``tests/cases/bus/one_driver.toml``, a lone ebufn_1 on 300 um of met2
+       with no holder (Method manual, section Committed cases).
+       ``test_one_driver_case_is_held_by_an_ideal_source``,
+       ``test_lone_driver_takes_no_holder`` and
+       ``test_holder_left_out_is_an_ideal_source`` in
+       ``tests/test_bus_cases.py`` hold that the case reads with no holder,
+       that a lone driver named as its own holder is refused and that a case
+       without a holder is held by an ideal source. The ideal source's
+       release in the deck comes with the full-bus deck.
+   * - R25
+     - The bus budget counted one configuration of A and one corner. The
+       checks need the case's own states, the largest and the least, at each
+       corner, which comes to 432 full-bus runs (2,160 core-s) for eight
+       cases rather than 100.
+     - low
+     - CI runs a fixed sample within 900 core-s, in which every delivered
+       cell and corner appears at least once with two edges and two slews.
+       ``make bus-check`` runs every case.
+     - The committed cases hold every delivered cell and corner, both edges
+       and three enable slews (``test_committed_set_covers_the_issue`` in
+       ``tests/test_bus_cases.py``). The CI sample, its budget and ``make
+       bus-check`` come with later work (full-bus ngspice), and the timed CI
+       run is recorded in CI time on two cores. A run's length follows its
+       settle time, which is a case field of at least 1 ns today (Method
+       manual, section Bus cases). Its rule from the pins' time constants
+       comes with the pin models of a bus.
+
+Prototype of the calculator
+---------------------------
+
+The calculator's method was then tried in a numpy prototype on the three
+probe buses (48 receiver rows). Its quasi-static charges, branch fits and
+release charges were measured with scratch decks that follow the project's
+conventions. Every row met 5% or 2 ps, and the rows against the buses with a
+driver holder came to -0.3% to +2.6%. The prototype showed the faults R26 and
+R27, and the review of the method as amended for them gave R28 to R31. The
+prototype and its decks are not part of this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Receiver pins were counted at their written capacitance, the threshold
+       charge under a 10 ns ramp. On a bus edge of 1.33 ns the A pin of hd
+       ebufn_1 takes 1.83 fF against the written 2.14 fF at tt, and 1.70
+       against 1.82 fF at ss_125C_1v60. That difference alone made rising bus
+       delays 1.2% to 1.7% late.
+     - medium
+     - Input pins are measured against ramp time as Z is, written at the same
+       reference ramp and modelled in the calculator by the same branch fit.
+     - Input pins are still written under the 10 ns ramp (Method manual,
+       section Pin capacitance). Their charge against ramp time, its table on
+       the characterisation page and the receivers' share of the
+       calculator's error come with later work (pin models of a bus, bus
+       calculator).
+   * - R27
+     - The holder's A moved 0.5 ns before the edge, so the bus was still
+       drifting when the new driver was enabled. A start voltage taken as the
+       release charge over the net's capacitance was off by a factor of 1.26
+       to 1.73 with the einvp_2 holder at ss_125C_1v60, against 0.98 to 1.06
+       where the bus had settled. Injecting the release current over time
+       instead left a worst error of 3.7%.
+     - medium
+     - The release charge spans the holder's whole sequence, its disable and
+       its A move. The case settles before the edge by the rule of R29, and
+       the calculator starts from the release charge over the quasi-static
+       capacitance.
+     - A bus case gives the settle time from the holder's A move to the
+       enable, at least 1 ns (``test_settle_at_and_past_its_floor`` in
+       ``tests/test_bus_cases.py``). The start-voltage check and the
+       calculator gate against runs with a driver holder come with later
+       work (pin models of a bus, bus calculator).
+   * - R28
+     - Nothing fixed the total of a receiver pin's branch. Two fits through
+       the A pin of hd ebufn_1 (1.83 fF at 1.33 ns, 2.14 fF at 10 ns), with
+       time constants of 5 and 30 ns, lie within 0.014 fF of each other over
+       the table's ramps, yet their quasi-static totals are 2.78 and 6.35 fF,
+       which moves the calculator's start offset by 16% on a four-driver bus.
+       The receivers' model was never played back, and the load-index test
+       would have set modelled receivers against OpenSTA's written values.
+     - high
+     - Input pins take the quasi-static charge by the lengthened-ramp rule of
+       R18, which pins their branch. Every committed bus case is played back
+       with each receiver and disabled driver replaced by its branch. The
+       load-index test sums the receivers at their written value.
+     - The bus case reader sums receivers at their written capacitance for
+       the max_capacitance check (``test_load_is_wire_pins_and_every_z`` in
+       ``tests/test_bus_cases.py``). The quasi-static charge of input pins,
+       the playback of the pin models and the calculator's load-index test
+       come with later work (pin models of a bus, bus calculator).
+   * - R29
+     - A settle rule on the peak of the release current stops too early. An
+       einvp_2 holder at ss_125C_1v60 whose stack node dumps about 1 fC in a
+       fast burst sets a high peak, and 1% of that peak is reached at the
+       1 ns floor while 92% of the slow charge (10 mV on 37 fF, time constant
+       11.6 ns) has yet to move. A settle long enough for that tail costs
+       about 40 core-s a run at a 1 ps step.
+     - high
+     - The settle time is five times the largest time constant among the pin
+       models of the net, and at least 1 ns. It runs at a coarser step that
+       is shown to move the start voltage by less than 0.5 mV, and each run
+       reports the bus's drift over its last nanosecond.
+     - The settle time is a case field of at least 1 ns today
+       (``test_settle_at_and_past_its_floor`` in
+       ``tests/test_bus_cases.py``). Its rule from the pins' time constants
+       comes with the pin models of a bus, and the coarser step and the drift
+       of every run come with the full-bus deck.
+   * - R30
+     - Writing the input pins at the 140 ps reference ramp lowers the
+       receivers' values (the A pin of hd ebufn_1 from 2.14 fF to an
+       estimated 1.4 to 1.8 fF), which moves OpenSTA's bus rows an estimated
+       2% to 4% earlier. The probe's rows (-2.5% to -0.4%) were taken with
+       the 10 ns values, so the worst row could go past -5%.
+     - medium
+     - OpenSTA's rows of both views are measured again with the new input
+       values before other OpenSTA work. If a view misses on cases with a
+       wire, the reference ramp is chosen again on a study set that holds
+       such cases with receivers.
+     - Comes with later work (pin models of a bus, OpenSTA against full-bus
+       ngspice), and the OpenSTA comparison stands in ``signoff/pending``.
+       The study set of the reference ramp holds no wire today (Reference
+       ramp of the Z capacitance).
+   * - R31
+     - The example of an unfixed Cb mixed a 10 ns point into the fit, while
+       only the table's ramps (30 ps to 2.5 ns) are measured.
+     - low
+     - The example is given on the table's ramps.
+     - No test is needed.
+
 Cases from the second review of the plan
 ----------------------------------------
 
@@ -329,4 +537,7 @@ Cases from the second review of the plan
    that the holder's A first sets the starting rail and, once the holder is
    disabled, moves to the state that the check requires and settles before
    the new driver is enabled.
-   State: not built yet. The case stands in ``signoff/pending``.
+   State: a bus case gives the holder, each driver's A while disabled and the
+   settle time (Method manual, section Bus cases). The holder sequence of the
+   full-bus deck comes with the full-bus deck in this issue's later commits.
+   The case stands in ``signoff/pending``.
