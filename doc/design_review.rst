@@ -343,8 +343,12 @@ findings R22 to R25 of the review of that method.
        that an ideal source holds, with the release shift reported beside
        each row and named in the README. The min-view comparison on the
        committed cases runs ahead of any other OpenSTA work.
-     - The switch-held run and the release shift come with the full-bus
-       deck. The release charge and the calculator gate against runs with the
+     - The full-bus deck has a switch-held variant beside the run with the
+       case's holder, every disabled driver at its case A from the start
+       (``test_switch_hold_keeps_every_disabled_driver_at_its_case_a`` in
+       ``tests/test_bus_reference.py``), and ``hover-bus bus CASE
+       --reference`` reports their difference as the release shift (Full-bus
+       reference of hd). The release charge and the calculator gate against runs with the
        case's holder come with later work (bus calculator). The OpenSTA
        comparison of both views also comes with later work, because the min
        view is not written yet, and both stand in ``signoff/pending``.
@@ -378,8 +382,10 @@ findings R22 to R25 of the review of that method.
        ``test_holder_left_out_is_an_ideal_source`` in
        ``tests/test_bus_cases.py`` hold that the case reads with no holder,
        that a lone driver named as its own holder is refused and that a case
-       without a holder is held by an ideal source. The ideal source's
-       release in the deck comes with the full-bus deck.
+       without a holder is held by an ideal source. In the full-bus deck the
+       ideal source opens 100 ps before the enable
+       (``test_one_driver_is_held_by_an_ideal_switch_released_before_the_enable``
+       in ``tests/test_bus_reference.py``).
    * - R25
      - The bus budget counted one configuration of A and one corner. The
        checks need the case's own states, the largest and the least, at each
@@ -538,6 +544,9 @@ Cases from the second review of the plan
    disabled, moves to the state that the check requires and settles before
    the new driver is enabled.
    State: a bus case gives the holder, each driver's A while disabled and the
-   settle time (Method manual, section Bus cases). The holder sequence of the
-   full-bus deck comes with the full-bus deck in this issue's later commits.
-   The case stands in ``signoff/pending``.
+   settle time (Method manual, section Bus cases). The full-bus deck and the
+   release deck run the holder's sequence at the same times: enabled with the
+   A that sets the starting rail, disabled, its A moved to the case's state,
+   then the settle before the enable
+   (``test_release_and_full_bus_decks_share_the_holders_sequence`` and the
+   committed four-driver deck in ``tests/test_bus_reference.py``).
