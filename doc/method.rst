@@ -978,3 +978,67 @@ the far end, and every delivered cell and corner.
      - met1, 340 um
      - three ebufn_1, A 1 and 0, and an einvp_2 holder, A 1
      - einvp_2 at the far end
+
+Full-bus deck
+-------------
+
+The full-bus deck (``hover_bus/decks/bus.sp``) holds every driver and receiver
+of a case as its extracted netlist, with the kit's models of the corner, the
+wire as its resistors and the half-segment capacitors at each node, and each
+receiver's output loaded by its ``load``. A disabled driver has its enable pin
+at the disabled level and A at its ``a``. The enabling driver's A is set so that
+Z makes the edge, and its enable pin takes a straight ramp of the index slew,
+as in the enable deck.
+
+A driver holder is enabled from the operating point with the A that drives the
+starting rail. Its enable pin moves to the disabled level in 100 ps from
+0.2 ns, its A moves to its ``a`` in 100 ps from 0.5 ns, and the bus then floats
+for the case's ``settle`` before the enable ramp starts. A case with no holder
+is held at the starting rail through a 1 ohm switch that opens 100 ps before
+the enable ramp, as in the enable deck, and has no release charge. The
+switch-held run of the same case holds the bus in the same way and sets every
+disabled driver, the holder included, at its ``a`` from the start. The holder
+run's delay less the switch run's is the release shift, the part of the bus
+delay that comes from the holder's own release and that no Liberty attribute
+carries.
+
+ngspice takes one largest time step for a run, which is 50 ps here. A pulse
+source that drives no node puts a breakpoint every 4 ps over the holder's
+sequence and over the enable ramp and the edge, and ngspice cuts its step after
+each breakpoint, so the steps there are 0.4 to 1.6 ps. The settle between them
+runs at the coarse step. Each run prints where the fine window ends, and a run
+whose edge ends after it fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured
+   * - delay at a receiver
+     - from the enable pin's delay threshold to the receiver pin's
+   * - transition
+     - between the slew thresholds at each receiver pin and at every driver's
+       Z, over the derate
+   * - start
+     - the bus voltage at the enabling driver's Z when the enable ramp starts
+   * - drift
+     - the change of that voltage over the last nanosecond before it
+
+The release deck (``hover_bus/decks/release.sp``) runs the holder's sequence at
+the same times on the holder alone, with Z held at the starting rail by an
+ideal source. It integrates the source's current from the disable to 1, 2, 4
+and so on up to 256 ns after the A move, and subtracts the steady current of
+the final state, found by an operating point, over the same time. A charge
+counts as settled at the first of those times from which every later charge
+stays within 1% of it, or within 0.01 fC where that is larger. Most
+sequences do not settle by 256 ns, because a stack node that charges through a
+device in subthreshold keeps the current falling roughly as one over time, and
+the start of the full bus follows the same curve. ``hover-bus bus CASE
+--reference`` therefore reports the release charge at the case's settle time
+beside whether and when it settled, and the rule for the settle time comes
+with the pin models of a bus.
+
+The page Full-bus reference of hd (``make bus-page``) gives every committed
+case's runs, and the check on the default case at tt that halving the fine
+step moves no delay by more than 0.1 ps and that running the settle at the fine
+step moves the start voltage by less than 0.5 mV.
