@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus-check bus-ci bus-page test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +51,18 @@ zcharge: $(BIN)/hover-bus extract
 
 zcharge-page: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.checks.z_computed --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --page doc/results/z_computed_$(KIT).md
+
+# full-bus ngspice of every committed bus case, each at every corner and slew it names
+bus-check: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS))
+
+# the CI sample: each delivered cell and corner at least once, both edges, two slews
+bus-ci: $(BIN)/hover-bus extract
+	$(BIN)/hover-bus bus default --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
+	$(BIN)/hover-bus bus einvp_ss --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
+
+bus-page: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS)) --page doc/results/bus_reference_hd.md
 
 test: $(BIN)/hover-bus extract
 	$(BIN)/python -m pytest -q

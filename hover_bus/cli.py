@@ -11,6 +11,7 @@ from . import interrupt
 from . import kit as kitmod
 from . import liberty
 from . import layout
+from .bus import command as bus_command
 from .devices import report as device_report
 from .checks import equivalence, pending, second, shift, sta, unseen
 from .errors import HoverBusError, failed
@@ -372,6 +373,14 @@ def build_parser():
     devices.add_argument("cell", help=f"short name ({', '.join(cellmod.DEFAULT_CELLS)})")
     devices.add_argument("--corner", required=True, help="a locked corner")
     arguments.add_kit(devices)
+
+    bus = commands.add_parser("bus", help="a bus case; the delay calculator is not built yet, --reference runs "
+                                          "the full-bus ngspice reference")
+    bus.add_argument("case", help="a case file, or the name of a case under tests/cases/bus")
+    bus.add_argument("--reference", action="store_true", help="run the full-bus ngspice reference of the case")
+    bus.add_argument("--corners", help="comma-separated corners among the case's own (default: all of them)")
+    bus.add_argument("--slews", help="comma-separated enable slews in ps among the case's own (default: all of them)")
+    arguments.add_jobs(bus)
     return parser
 
 
@@ -387,6 +396,8 @@ def main(argv=None):
                 return command_check(options)
             if options.command == "devices":
                 return command_devices(options)
+            if options.command == "bus":
+                return bus_command.command(options)
         except HoverBusError as problem:
             return failed(problem)
     return 0

@@ -5,6 +5,7 @@ BUILD = ROOT / "build"
 SIGNOFF = ROOT / "signoff"
 GRIDS = ROOT / "tests/cases/grids"
 MODEL_CASES = ROOT / "tests/cases/models"
+BUS_CASES = ROOT / "tests/cases/bus"
 
 CACHE = BUILD / "cache"
 RUNS = BUILD / "runs"
@@ -57,6 +58,14 @@ def showmod(kit):
 
 def overlap(kit):
     return BUILD / "devices" / kit / "overlap.json"
+
+
+def bus_dir(kit):
+    return BUILD / "bus" / kit
+
+
+def bus_result(kit, case):
+    return bus_dir(kit) / f"{case}.json"
 
 
 def library_dir(kit):

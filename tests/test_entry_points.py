@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from hover_bus import characterise, cli, extract, layout, report
+from hover_bus.bus import check as bus_check
 from hover_bus.checks import enable_start, ramp_study, reference
 from hover_bus.devices import page, playback, showmod
 from hover_bus.errors import PREFIX
@@ -137,6 +138,8 @@ JOBS = {
     "playback": (playback.main, []),
     "ramp_study": (ramp_study.main, []),
     "enable_start": (enable_start.main, []),
+    "bus": (cli.main, ["bus", "default", "--reference"]),
+    "bus_check": (bus_check.main, []),
 }
 
 

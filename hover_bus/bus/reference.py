@@ -144,18 +144,29 @@ def release_curve(values, label=""):
     return [(time - MOVED, integral - leak * (time - DISABLE)) for integral, time in zip(integrals, RELEASE_TIMES)]
 
 
+def settled_release(values, label=""):
+    """(time after the A move, charge) of the point at which read_release takes the charge, or None where the
+    charge has not settled within the run."""
+    curve = release_curve(values, label)
+    charges = [charge for _, charge in curve]
+    for index, charge in enumerate(charges[:-1]):
+        allowed = max(RELEASE_TOLERANCE * abs(charge), RELEASE_FLOOR)
+        if all(abs(later - charge) <= allowed for later in charges[index + 1:]):
+            return curve[index]
+    return None
+
+
 def read_release(values, label=""):
     """Release charge (C) of a release run: the charge at the first of RELEASE_TIMES from which every later
     charge of the run stays within RELEASE_TOLERANCE of it, or within RELEASE_FLOOR where that is larger.
 
     The run is RELEASE_POINTS doublings long, so the rule is limited by that count, and a charge that
     still moves in its last doubling fails."""
+    settled = settled_release(values, label)
+    if settled is not None:
+        return settled[1]
     curve = release_curve(values, label)
     charges = [charge for _, charge in curve]
-    for index, charge in enumerate(charges[:-1]):
-        allowed = max(RELEASE_TOLERANCE * abs(charge), RELEASE_FLOOR)
-        if all(abs(later - charge) <= allowed for later in charges[index + 1:]):
-            return charge
     moved = charges[-1] - charges[-2]
     raise BusReferenceError(
         f"{label}: the release charge has not settled {curve[-1][0] * 1e9:.4g} ns after the A move: "

@@ -1,0 +1,294 @@
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import arguments, interrupt, layout, provenance
+from ..errors import HoverBusError, failed
+from ..files import write_json, write_text
+from ..pool import Pool
+from . import cases as casemod
+from . import command as busmod
+from . import reference
+from .command import FEMTOCOULOMB, MILLIVOLT, NANOSECOND, PICOSECOND, ps
+
+# time-step check: one slew of the default case at tt, both edges
+STEP_CASE = "default"
+STEP_CORNER = "tt_025C_1v80"
+
+PROGRAM = "python -m hover_bus.bus.check"
+
+
+class BusCheckError(HoverBusError):
+    pass
+
+
+def step_slew(case):
+    return case.enable.slews[len(case.enable.slews) // 2]
+
+
+def run_cases(paths, workers, progress=None):
+    """Every case at every corner and slew it names, through one process pool; a case the reader refuses
+    or a run that fails is kept as a failure and the rest go on."""
+    read, refused = [], []
+    for path in paths:
+        try:
+            read.append(casemod.read_case(path))
+        except HoverBusError as problem:
+            refused.append({"case": path.stem, "stage": "refused by the reader", "reason": str(problem)})
+    for case in read:
+        busmod.extract(case)
+    results = []
+    executor = interrupt.processes(workers)
+    try:
+        done = []
+
+        def one(case):
+            busmod.announce(case, case.corners, case.enable.slews, progress)
+            pool = Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor, name=f"bus {case.name}")
+            started = time.time()
+            try:
+                result = busmod.run_case(pool, case, case.corners, case.enable.slews, keep_going=True)
+            except HoverBusError as problem:
+                refused.append({"case": case.name, "stage": "stopped before its runs", "reason": str(problem)})
+                return None
+            result["wall_seconds"] = time.time() - started
+            done.append(case.name)
+            print(f"bus check: {len(done)}/{len(read)} cases done ({case.name})", file=progress or sys.stderr, flush=True)
+            return result
+
+        with ThreadPoolExecutor(max_workers=max(1, len(read))) as runner:
+            results = [result for result in runner.map(one, read) if result is not None]
+    finally:
+        executor.shutdown(wait=True)
+    return results, refused
+
+
+def time_steps(workers, progress=None):
+    """reference.time_steps on the default case at tt, both edges, its middle slew."""
+    case = casemod.read_case(layout.BUS_CASES / f"{STEP_CASE}.toml")
+    if STEP_CORNER not in case.corners:
+        raise BusCheckError(f"{case.path}: the time-step check needs corner {STEP_CORNER}")
+    busmod.extract(case)
+    slew = step_slew(case)
+    print(f"bus check: time steps of {case.name} at {STEP_CORNER}, {ps(slew)} ps", file=progress or sys.stderr, flush=True)
+    executor = interrupt.processes(workers)
+    try:
+        pool = Pool(layout.CACHE, layout.RUNS, workers=workers, executor=executor, name=f"bus {case.name} steps")
+
+        def one(edge):
+            return {"edge": edge, **reference.time_steps(pool, case, STEP_CORNER, edge, slew)}
+
+        with ThreadPoolExecutor(max_workers=len(case.enable.edges)) as runner:
+            found = list(runner.map(one, case.enable.edges))
+    finally:
+        executor.shutdown(wait=True)
+    return {"case": case.name, "corner": STEP_CORNER, "slew": slew, "step": reference.STEP,
+            "coarse": reference.COARSE, "delay_limit": reference.DELAY_STEP_LIMIT,
+            "start_limit": reference.START_STEP_LIMIT, "edges": found,
+            "ngspice_cpu_seconds": pool.stats["ngspice_cpu_seconds"]}
+
+
+def worst(results, field):
+    """The row of largest magnitude of `field` over every case, with its case's name."""
+    found = [(row, result["case"]) for result in results for row in result["rows"]]
+    if not found:
+        return None
+    row, name = max(found, key=lambda item: abs(item[0][field]))
+    return {"case": name, **row}
+
+
+def _where(row):
+    return f"{row['case']}, {row['corner']}, Z {row['edge']}, {ps(row['slew'])} ps, {row['receiver']}"
+
+
+def describe(result):
+    cells = sorted({item["cell"] for item in result["drivers"]})
+    wire = result["wire"]
+    enabling = next(item for item in result["drivers"] if item["name"] == result["enabling"])
+    holder = (f"held by {result['holder']}" if result["holder"] else "held by an ideal source")
+    return (f"{len(result['drivers'])} drivers ({', '.join(cells)}) on {wire['length'] * 1e6:g} um of "
+            f"{wire['layer']} {wire['width'] * 1e6:g} um wide, enabled at {enabling['name']} "
+            f"({enabling['at'] * 1e6:g} um), {holder}, far driver {result['far_driver']['name']} "
+            f"({result['far_driver']['at'] * 1e6:g} um), settle {result['settle'] / NANOSECOND:g} ns, "
+            f"from `{result['file']}`.")
+
+
+def page(data, command, commit):
+    results, refused, steps = data["results"], data["refused"], data["steps"]
+    kit = data["kit"]
+    lines = [
+        f"# Full-bus reference of {kit}", "",
+        f"Written by `{command}` at commit {commit}, from the project's own ngspice runs of every committed case "
+        "under `tests/cases/bus/`. Each case runs at every corner, edge and enable slew that it names, twice: once "
+        "with the case's holder and once with the bus held at its starting rail by an ideal switch until just "
+        "before the enable ramp, every disabled driver at its case A throughout (the switch run). The delay runs "
+        "from the enable input's 50% crossing to the receiver pin's 50% crossing, and each transition is taken "
+        "from 20% to 80%. The start is the bus voltage at the start of the enable ramp less the starting rail, and "
+        f"the drift is its change over the last {reference.DRIFT_WINDOW / NANOSECOND:g} ns before it. The release "
+        "shift is the holder run's delay less the switch run's. The far driver is the one farthest along the wire "
+        "from the enabling driver, and its transition is that of its own Z. A case with an ideal-source holder "
+        "runs one deck for both, so its release shift is zero.", "",
+        f"The holder's sequence and the edge run with breakpoints every {reference.STEP / PICOSECOND:g} ps, and the "
+        f"settle between them at a largest step of {reference.COARSE / PICOSECOND:g} ps.", "",
+        "## Summary", "",
+        "| case | corners | runs | worst drift (mV) | worst switch-run drift (mV) | worst release shift (ps) "
+        "| worst release shift (%) | failed runs |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        rows = result["rows"]
+        if rows:
+            drift = max((row["drift"] for row in rows), key=abs)
+            switch = max((row["switch_drift"] for row in rows), key=abs)
+            shift = max(rows, key=lambda row: abs(row["release_shift"]))
+            figures = (f"{drift / MILLIVOLT:+.4f} | {switch / MILLIVOLT:+.4f} | "
+                       f"{shift['release_shift'] / PICOSECOND:+.2f} | "
+                       f"{100 * shift['release_shift'] / shift['switch_delay']:+.2f}")
+        else:
+            figures = "- | - | - | -"
+        lines.append(f"| {result['case']} | {', '.join(result['corners'])} | {len(result['runs'])} | {figures} "
+                     f"| {len(result['failures'])} |")
+    for item in refused:
+        lines.append(f"| {item['case']} | {item['stage']} | 0 | - | - | - | - | - |")
+
+    drift, shift = worst(results, "drift"), worst(results, "release_shift")
+    if drift and shift:
+        lines += ["", f"The largest drift of a holder run is {drift['drift'] / MILLIVOLT:+.4f} mV ({_where(drift)}), "
+                  f"and the largest release shift {shift['release_shift'] / PICOSECOND:+.2f} ps, "
+                  f"{100 * shift['release_shift'] / shift['switch_delay']:+.2f}% of the switch run's delay "
+                  f"({_where(shift)})."]
+
+    # time steps
+    if steps:
+        lines += ["", "## Time steps", "",
+                  f"The {steps['case']} case at {steps['corner']} and {ps(steps['slew'])} ps, with its holder, run "
+                  f"three ways: as above, with the fine step halved to {steps['step'] / 2 / PICOSECOND:g} ps, and with "
+                  f"the settle at the fine step of {steps['step'] / PICOSECOND:g} ps instead of "
+                  f"{steps['coarse'] / PICOSECOND:g} ps. Halving the step must move no delay by more than "
+                  f"{steps['delay_limit'] / PICOSECOND:g} ps, and the fine settle must move the start voltage by less "
+                  f"than {steps['start_limit'] / MILLIVOLT:g} mV.", "",
+                  "| edge | delay shift, step halved (ps) | transition shift, step halved (ps) "
+                  "| start shift, settle at the fine step (mV) | delay within the limit | start within the limit |",
+                  "|---|---|---|---|---|---|"]
+        for row in steps["edges"]:
+            lines.append(f"| {row['edge']} | {row['delay_shift'] / PICOSECOND:.4f} "
+                         f"| {row['transition_shift'] / PICOSECOND:.4f} | {row['start_shift'] / MILLIVOLT:.4f} "
+                         f"| {'yes' if row['delay_passed'] else 'no'} | {'yes' if row['start_passed'] else 'no'} |")
+
+    # release charge
+    end = reference.RELEASE_FIRST * 2 ** (reference.RELEASE_POINTS - 1) / NANOSECOND
+    lines += ["", "## Release charge", "",
+              "The holder's release charge from the release deck (Z held at the starting rail by an ideal source "
+              "through the holder's disable and A move), taken at the first point of its curve at or after the "
+              "case's settle time. A positive charge raises the bus. The curve has points at 1 ns after the A move "
+              f"and at each doubling of that up to {end:g} ns, and the charge is settled at the first point from "
+              f"which every later one stays within {100 * reference.RELEASE_TOLERANCE:g}% of it "
+              f"(or {reference.RELEASE_FLOOR / FEMTOCOULOMB:g} fC).", "",
+              "| case | corner | edge | holder | A | settle (ns) | charge at the settle (fC) | taken at (ns) "
+              f"| settled at (ns) | charge at {end:g} ns (fC) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result["releases"]:
+            settled = f"{row['settled_time'] / NANOSECOND:.4g}" if row["settled"] else "not within the run"
+            lines.append(f"| {result['case']} | {row['corner']} | {row['edge']} | {row['holder']} ({row['cell']}) "
+                         f"| {row['a_hold']} to {row['a_after']} | {row['settle'] / NANOSECOND:g} "
+                         f"| {row['charge'] / FEMTOCOULOMB:+.4f} | {row['time'] / NANOSECOND:.4g} | {settled} "
+                         f"| {row['curve'][-1][1] / FEMTOCOULOMB:+.4f} |")
+    held = [result["case"] for result in results if not result["holder"]]
+    if held:
+        lines += ["", f"Held by an ideal source, so without a release run: {', '.join(held)}."]
+
+    # cases
+    lines += ["", "## Cases"]
+    for result in results:
+        lines += ["", f"### {result['case']}", "", describe(result), "",
+                  "| corner | edge | slew (ps) | receiver | delay (ps) | transition (ps) | start (mV) | drift (mV) "
+                  "| switch delay (ps) | switch start (mV) | switch drift (mV) | release shift (ps) "
+                  "| far driver transition (ps) | same, switch run (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in result["rows"]:
+            lines.append(
+                f"| {row['corner']} | {row['edge']} | {ps(row['slew'])} | {row['receiver']} "
+                f"| {row['delay'] / PICOSECOND:.2f} | {row['transition'] / PICOSECOND:.2f} "
+                f"| {row['start_offset'] / MILLIVOLT:+.3f} | {row['drift'] / MILLIVOLT:+.4f} "
+                f"| {row['switch_delay'] / PICOSECOND:.2f} | {row['switch_start_offset'] / MILLIVOLT:+.3f} "
+                f"| {row['switch_drift'] / MILLIVOLT:+.4f} | {row['release_shift'] / PICOSECOND:+.2f} "
+                f"| {row['far_transition'] / PICOSECOND:.2f} | {row['switch_far_transition'] / PICOSECOND:.2f} |")
+        for item in result["failures"]:
+            lines += ["", f"Failed: {item['reason']}"]
+
+    failures = [(result["case"], item["reason"]) for result in results for item in result["failures"]]
+    failures += [(item["case"], item["reason"]) for item in refused]
+    if failures:
+        lines += ["", "## Failed runs", "", "| case | reason |", "|---|---|"]
+        lines += [f"| {name} | {reason} |" for name, reason in failures]
+
+    lines += ["", "## Runs", "",
+              "| case | decks | from the cache | ngspice core-s in this run |", "|---|---|---|---|"]
+    for result in results:
+        lines.append(f"| {result['case']} | {result['ngspice_runs'] + result['cache_hits']} | {result['cache_hits']} "
+                     f"| {result['ngspice_cpu_seconds']:.1f} |")
+    if steps:
+        lines.append(f"| time steps | {3 * len(steps['edges'])} | - | {steps['ngspice_cpu_seconds']:.1f} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def misses(results, refused, steps):
+    lines = [f"bus case {item['stage']}: {item['reason']}" for item in refused]
+    lines += [f"bus run failed: {item['reason']}" for result in results for item in result["failures"]]
+    for row in (steps or {}).get("edges", []):
+        if not row["delay_passed"]:
+            lines.append(f"bus time step miss: Z {row['edge']}: halving the step moves a delay by "
+                         f"{row['delay_shift'] / PICOSECOND:.4f} ps, past {steps['delay_limit'] / PICOSECOND:g} ps")
+        if not row["start_passed"]:
+            lines.append(f"bus time step miss: Z {row['edge']}: the fine settle moves the start voltage by "
+                         f"{row['start_shift'] / MILLIVOLT:.4f} mV, past {steps['start_limit'] / MILLIVOLT:g} mV")
+    return lines
+
+
+@interrupt.guard("bus check")
+def main(argv=None):
+    parser = arguments.Parser(prog=PROGRAM)
+    parser.add_argument("cases", nargs="*", help="case files or names under tests/cases/bus (default: every one)")
+    parser.add_argument("--page", metavar="FILE", help="also run the time-step check and write the results page here")
+    parser.add_argument("--command", default="make bus-page", help="the command that the page names")
+    arguments.add_jobs(parser)
+    options = parser.parse_args(argv)
+    try:
+        paths = [busmod.case_path(text) for text in options.cases] or sorted(layout.BUS_CASES.glob("*.toml"))
+        if not paths:
+            raise BusCheckError(f"no case under {busmod.CASES_FOLDER}")
+        commit = provenance.commit(layout.ROOT)
+        line = provenance.command_line(argv if argv is not None else sys.argv[1:], program=PROGRAM)
+        arguments.announce(options.jobs)
+        results, refused = run_cases(paths, options.jobs)
+        steps = time_steps(options.jobs) if options.page else None
+        kits = sorted({result["kit"] for result in results}) or ["hd"]
+        if len(kits) != 1:
+            raise BusCheckError(f"the cases name more than one kit: {', '.join(kits)}")
+        for result in results:
+            result["provenance"] = {"command": line, "commit": commit}
+            write_json(layout.bus_result(result["kit"], result["case"]), result)
+        if steps:
+            write_json(layout.bus_dir(kits[0]) / "time_steps.json", steps)
+        if options.page:
+            data = {"kit": kits[0], "results": results, "refused": refused, "steps": steps}
+            write_text(options.page, page(data, options.command, commit))
+    except HoverBusError as problem:
+        return failed(problem)
+
+    for result in results:
+        print(f"== {result['case']}")
+        print(busmod.table(result))
+        print(busmod.release_table(result))
+        print(busmod.pool_line(result, result["wall_seconds"], options.jobs))
+        print()
+    missed = misses(results, refused, steps)
+    for text in missed:
+        print(text)
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
