@@ -363,10 +363,13 @@ def test_worst_drift_and_release_shift_are_the_largest_in_magnitude(order):
     assert "largest release shift -4.00 ps, -4.00% of the switch run's delay (large" in text
 
 
-def steps(delay_shift, start_shift):
+def steps(delay_shift, start_shift, long_shift=0.0):
     return {"case": "default", "corner": TT, "slew": 122.4745 * PS, "step": reference.STEP,
             "coarse": reference.COARSE, "delay_limit": reference.DELAY_STEP_LIMIT,
-            "start_limit": reference.START_STEP_LIMIT, "ngspice_cpu_seconds": 1.0,
+            "start_limit": reference.START_STEP_LIMIT, "ngspice_cpu_seconds": 1.0, "settle": 1 * NS,
+            "long_settle": [{"edge": "fall", "settle": check.LONG_SETTLE, "rail": VDD, "start_coarse": VDD + 0.03,
+                             "start_fine": VDD + 0.03 + long_shift, "drift": 0.0, "start_shift": long_shift,
+                             "start_passed": long_shift <= reference.START_STEP_LIMIT}],
             "edges": [{"edge": "rise", **reference.judge_steps(
                 [{"delay": 100 * PS, "transition": 1 * PS, "start": 0.0}],
                 [{"delay": 100 * PS + delay_shift, "transition": 1 * PS, "start": 0.0}],
@@ -388,13 +391,39 @@ def test_page_names_the_command_commit_runs_and_misses(monkeypatch):
         "bus run failed: broken/x: failed"]
 
 
-@pytest.mark.parametrize("delay_shift, start_shift, missed", [
-    (0.1001 * PS, 0.2 * MV, "halving the step moves a delay by 0.1001 ps, past 0.1 ps"),
-    (0.05 * PS, 0.5001 * MV, "the fine settle moves the start voltage by 0.5001 mV, past 0.5 mV"),
+@pytest.mark.parametrize("delay_shift, start_shift, long_shift, missed", [
+    (0.1001 * PS, 0.2 * MV, 0.0, "halving the step moves a delay by 0.1001 ps, past 0.1 ps"),
+    (0.05 * PS, 0.5001 * MV, 0.0, "the fine settle moves the start voltage by 0.5001 mV, past 0.5 mV"),
+    (0.05 * PS, 0.2 * MV, 0.5001 * MV, "a 60 ns settle at the fine step moves the start voltage by 0.5001 mV"),
 ])
-def test_time_step_misses_fail_the_check(delay_shift, start_shift, missed):
-    lines = check.misses([], [], steps(delay_shift, start_shift))
+def test_time_step_misses_fail_the_check(delay_shift, start_shift, long_shift, missed):
+    lines = check.misses([], [], steps(delay_shift, start_shift, long_shift))
     assert len(lines) == 1 and missed in lines[0]
+    assert check.misses([], [], steps(0.0999 * PS, 0.4999 * MV, 0.4999 * MV)) == []
+
+
+class StartPool(StubPool):
+    """Made-up runs whose start voltage (V) depends on the largest step of the deck."""
+
+    def __init__(self, starts):
+        super().__init__()
+        self.starts = starts
+
+    def values(self, job):
+        coarse = re.search(r"^tran \S+ \S+ 0 (\S+)$", job.deck, re.M)[1]
+        return {**super().values(job), "start": self.starts[coarse]}
+
+
+@pytest.mark.parametrize("coarse, fine", [(1.8302, 1.8306), (1.8306, 1.8302)])
+def test_long_settle_step_is_the_start_shift_in_either_order(coarse, fine):
+    case = cases.parse(CASES / "default.toml")
+    row = check.settle_step(StartPool({"50p": coarse, "4p": fine}), case, TT, "fall", case.enable.slews[1])
+    assert row["settle"] == check.LONG_SETTLE and row["rail"] == VDD
+    assert row["start_shift"] == pytest.approx(0.4 * MV, rel=1e-6) and row["start_passed"]
+    assert (row["start_coarse"], row["start_fine"]) == (coarse, fine)
+    wide = check.settle_step(StartPool({"50p": coarse, "4p": coarse + 2 * (fine - coarse)}), case, TT, "fall",
+                             case.enable.slews[1])
+    assert wide["start_shift"] == pytest.approx(0.8 * MV, rel=1e-6) and not wide["start_passed"]
 
 
 def test_check_keeps_going_past_a_case_it_cannot_read_or_plan(delivered, monkeypatch):

@@ -1,8 +1,10 @@
+import dataclasses
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import arguments, interrupt, layout, provenance
+from .. import kit as kitmod
 from ..errors import HoverBusError, failed
 from ..files import write_json, write_text
 from ..pool import Pool
@@ -14,6 +16,10 @@ from .command import FEMTOCOULOMB, MILLIVOLT, NANOSECOND, PICOSECOND, ps
 # time-step check: one slew of the default case at tt, both edges
 STEP_CASE = "default"
 STEP_CORNER = "tt_025C_1v80"
+
+# At a settle of 1 ns the breakpoints of the holder's sequence run on into the edge's, so the coarse step is
+# tried again at a settle as long as the slowest pins will need (time constants up to 12 ns).
+LONG_SETTLE = 60e-9
 
 PROGRAM = "python -m hover_bus.bus.check"
 
@@ -63,8 +69,22 @@ def run_cases(paths, workers, progress=None):
     return results, refused
 
 
+def settle_step(pool, case, corner, edge, slew):
+    """Shift of the start voltage when a settle of LONG_SETTLE runs at the fine step instead of the coarse one."""
+    stretched = dataclasses.replace(case, settle=LONG_SETTLE)
+    jobs = [reference.full_bus_job(stretched, corner, edge, slew, "case", None, reference.STEP, coarse)
+            for coarse in (reference.COARSE, reference.STEP)]
+    coarse, fine = (reference.read_full_bus(stretched, values, job.label)[0] for job, values in zip(jobs, pool.run(jobs)))
+    shift = abs(fine["start"] - coarse["start"])
+    rail = reference.level(kitmod.corner(case.kit, corner).vdd, reference.rail(edge))
+    return {"edge": edge, "settle": LONG_SETTLE, "rail": rail, "start_coarse": coarse["start"],
+            "start_fine": fine["start"], "drift": coarse["drift"], "start_shift": shift,
+            "start_passed": shift <= reference.START_STEP_LIMIT}
+
+
 def time_steps(workers, progress=None):
-    """reference.time_steps on the default case at tt, both edges, its middle slew."""
+    """reference.time_steps on the default case at tt, both edges, its middle slew, and the settle step at
+    LONG_SETTLE."""
     case = casemod.read_case(layout.BUS_CASES / f"{STEP_CASE}.toml")
     if STEP_CORNER not in case.corners:
         raise BusCheckError(f"{case.path}: the time-step check needs corner {STEP_CORNER}")
@@ -78,13 +98,15 @@ def time_steps(workers, progress=None):
         def one(edge):
             return {"edge": edge, **reference.time_steps(pool, case, STEP_CORNER, edge, slew)}
 
-        with ThreadPoolExecutor(max_workers=len(case.enable.edges)) as runner:
-            found = list(runner.map(one, case.enable.edges))
+        with ThreadPoolExecutor(max_workers=2 * len(case.enable.edges)) as runner:
+            found = runner.map(one, case.enable.edges)
+            settled = runner.map(lambda edge: settle_step(pool, case, STEP_CORNER, edge, slew), case.enable.edges)
+            found, settled = list(found), list(settled)
     finally:
         executor.shutdown(wait=True)
     return {"case": case.name, "corner": STEP_CORNER, "slew": slew, "step": reference.STEP,
             "coarse": reference.COARSE, "delay_limit": reference.DELAY_STEP_LIMIT,
-            "start_limit": reference.START_STEP_LIMIT, "edges": found,
+            "start_limit": reference.START_STEP_LIMIT, "settle": case.settle, "edges": found, "long_settle": settled,
             "ngspice_cpu_seconds": pool.stats["ngspice_cpu_seconds"]}
 
 
@@ -165,7 +187,7 @@ def page(data, command, commit):
                   f"three ways: as above, with the fine step halved to {steps['step'] / 2 / PICOSECOND:g} ps, and with "
                   f"the settle at the fine step of {steps['step'] / PICOSECOND:g} ps instead of "
                   f"{steps['coarse'] / PICOSECOND:g} ps. Halving the step must move no delay by more than "
-                  f"{steps['delay_limit'] / PICOSECOND:g} ps, and the fine settle must move the start voltage by less "
+                  f"{steps['delay_limit'] / PICOSECOND:g} ps, and the fine settle must move the start voltage by no more "
                   f"than {steps['start_limit'] / MILLIVOLT:g} mV.", "",
                   "| edge | delay shift, step halved (ps) | transition shift, step halved (ps) "
                   "| start shift, settle at the fine step (mV) | delay within the limit | start within the limit |",
@@ -174,6 +196,20 @@ def page(data, command, commit):
             lines.append(f"| {row['edge']} | {row['delay_shift'] / PICOSECOND:.4f} "
                          f"| {row['transition_shift'] / PICOSECOND:.4f} | {row['start_shift'] / MILLIVOLT:.4f} "
                          f"| {'yes' if row['delay_passed'] else 'no'} | {'yes' if row['start_passed'] else 'no'} |")
+        long = steps["long_settle"]
+        lines += ["", f"At the case's own settle of {steps['settle'] / NANOSECOND:g} ns the breakpoints of the "
+                  "holder's sequence run on into those of the edge, so the whole settle already runs at the fine "
+                  "step and the start shift above says nothing of the coarse step. The coarse step is therefore tried on "
+                  f"the same runs with a settle of {long[0]['settle'] / NANOSECOND:g} ns, as long as the slowest "
+                  "pins are expected to need. ngspice prints the start to 6 digits, which is 10 uV here.", "",
+                  "| edge | settle (ns) | start, coarse settle (mV from the rail) | start, fine settle (mV from the rail) "
+                  "| start shift (mV) "
+                  "| drift over the last ns (mV) | within the limit |", "|---|---|---|---|---|---|---|"]
+        for row in long:
+            lines.append(f"| {row['edge']} | {row['settle'] / NANOSECOND:g} "
+                         f"| {(row['start_coarse'] - row['rail']) / MILLIVOLT:+.2f} "
+                         f"| {(row['start_fine'] - row['rail']) / MILLIVOLT:+.2f} | {row['start_shift'] / MILLIVOLT:.4f} "
+                         f"| {row['drift'] / MILLIVOLT:+.4f} | {'yes' if row['start_passed'] else 'no'} |")
 
     # release charge
     end = reference.RELEASE_FIRST * 2 ** (reference.RELEASE_POINTS - 1) / NANOSECOND
@@ -229,7 +265,8 @@ def page(data, command, commit):
         lines.append(f"| {result['case']} | {result['ngspice_runs'] + result['cache_hits']} | {result['cache_hits']} "
                      f"| {result['ngspice_cpu_seconds']:.1f} |")
     if steps:
-        lines.append(f"| time steps | {3 * len(steps['edges'])} | - | {steps['ngspice_cpu_seconds']:.1f} |")
+        count = 3 * len(steps["edges"]) + 2 * len(steps["long_settle"])
+        lines.append(f"| time steps | {count} | - | {steps['ngspice_cpu_seconds']:.1f} |")
     lines.append("")
     return "\n".join(lines)
 
@@ -237,6 +274,11 @@ def page(data, command, commit):
 def misses(results, refused, steps):
     lines = [f"bus case {item['stage']}: {item['reason']}" for item in refused]
     lines += [f"bus run failed: {item['reason']}" for result in results for item in result["failures"]]
+    for row in (steps or {}).get("long_settle", []):
+        if not row["start_passed"]:
+            lines.append(f"bus time step miss: Z {row['edge']}: a {row['settle'] / NANOSECOND:g} ns settle at the "
+                         f"fine step moves the start voltage by {row['start_shift'] / MILLIVOLT:.4f} mV, past "
+                         f"{steps['start_limit'] / MILLIVOLT:g} mV")
     for row in (steps or {}).get("edges", []):
         if not row["delay_passed"]:
             lines.append(f"bus time step miss: Z {row['edge']}: halving the step moves a delay by "
