@@ -366,7 +366,7 @@ def test_worst_drift_and_release_shift_are_the_largest_in_magnitude(order):
 def steps(delay_shift, start_shift, long_shift=0.0):
     return {"case": "default", "corner": TT, "slew": 122.4745 * PS, "step": reference.STEP,
             "coarse": reference.COARSE, "delay_limit": reference.DELAY_STEP_LIMIT,
-            "start_limit": reference.START_STEP_LIMIT, "ngspice_cpu_seconds": 1.0, "settle": 1 * NS,
+            "start_limit": reference.START_STEP_LIMIT, "ngspice_cpu_seconds": 1.0, "cache_hits": 0, "settle": 1 * NS,
             "long_settle": [{"edge": "fall", "settle": check.LONG_SETTLE, "rail": VDD, "start_coarse": VDD + 0.03,
                              "start_fine": VDD + 0.03 + long_shift, "drift": 0.0, "start_shift": long_shift,
                              "start_passed": long_shift <= reference.START_STEP_LIMIT}],

@@ -107,7 +107,7 @@ def time_steps(workers, progress=None):
     return {"case": case.name, "corner": STEP_CORNER, "slew": slew, "step": reference.STEP,
             "coarse": reference.COARSE, "delay_limit": reference.DELAY_STEP_LIMIT,
             "start_limit": reference.START_STEP_LIMIT, "settle": case.settle, "edges": found, "long_settle": settled,
-            "ngspice_cpu_seconds": pool.stats["ngspice_cpu_seconds"]}
+            "cache_hits": pool.stats["cache_hits"], "ngspice_cpu_seconds": pool.stats["ngspice_cpu_seconds"]}
 
 
 def worst(results, field):
@@ -201,7 +201,8 @@ def page(data, command, commit):
                   "holder's sequence run on into those of the edge, so the whole settle already runs at the fine "
                   "step and the start shift above says nothing of the coarse step. The coarse step is therefore tried on "
                   f"the same runs with a settle of {long[0]['settle'] / NANOSECOND:g} ns, as long as the slowest "
-                  "pins are expected to need. ngspice prints the start to 6 digits, which is 10 uV here.", "",
+                  "pins are expected to need. ngspice prints the start to 6 significant digits, so the shift is "
+                  "resolved to 10 uV or better.", "",
                   "| edge | settle (ns) | start, coarse settle (mV from the rail) | start, fine settle (mV from the rail) "
                   "| start shift (mV) "
                   "| drift over the last ns (mV) | within the limit |", "|---|---|---|---|---|---|---|"]
@@ -260,13 +261,15 @@ def page(data, command, commit):
         lines += [f"| {name} | {reason} |" for name, reason in failures]
 
     lines += ["", "## Runs", "",
-              "| case | decks | from the cache | ngspice core-s in this run |", "|---|---|---|---|"]
+              "A job that the cache holds counts no ngspice core-s in this run, and a job repeated within a case "
+              "(the two runs of an ideal-source holder) runs once.", "",
+              "| case | jobs | from the cache | ngspice core-s in this run |", "|---|---|---|---|"]
     for result in results:
         lines.append(f"| {result['case']} | {result['ngspice_runs'] + result['cache_hits']} | {result['cache_hits']} "
                      f"| {result['ngspice_cpu_seconds']:.1f} |")
     if steps:
         count = 3 * len(steps["edges"]) + 2 * len(steps["long_settle"])
-        lines.append(f"| time steps | {count} | - | {steps['ngspice_cpu_seconds']:.1f} |")
+        lines.append(f"| time steps | {count} | {steps['cache_hits']} | {steps['ngspice_cpu_seconds']:.1f} |")
     lines.append("")
     return "\n".join(lines)
 
