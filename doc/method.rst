@@ -1041,4 +1041,6 @@ with the pin models of a bus.
 The page Full-bus reference of hd (``make bus-page``) gives every committed
 case's runs, and the check on the default case at tt that halving the fine
 step moves no delay by more than 0.1 ps and that running the settle at the fine
-step moves the start voltage by less than 0.5 mV.
+step moves the start voltage by less than 0.5 mV. The settle check runs at a
+settle of 60 ns, because at the committed 1 ns the breakpoints of the holder's
+sequence and of the edge leave no stretch at the coarse step.

@@ -27,6 +27,7 @@ Each cell has three timing groups on Z: `combinational` from A, and `three_state
 | CI time on two cores | `doc/results/ci_time.md` |
 | Device evaluation of hd | `doc/results/devices_hd.md`, written by `make devices-page` after `make devices` |
 | Computed driver-off Z charge of hd | `doc/results/z_computed_hd.md`, written by `make zcharge-page` |
+| Full-bus reference of hd | `doc/results/bus_reference_hd.md`, written by `make bus-page` |
 
 ## Set-up
 
@@ -51,6 +52,7 @@ Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 an
 | Z capacitance | threshold charge under the 140 ps reference ramp | Reference ramp of the Z capacitance, Characterisation of hd |
 | device evaluator | every transistor of both cells at the three corners: bin, Leff, Weff and a flattened card | Device evaluation of hd |
 | computed Z charge | every cell, state of A, edge and corner within 2.7% of quasi-static ngspice, with the start study beside it | Computed driver-off Z charge of hd |
+| bus cases | nine committed cases of one to six drivers on met1, met2 and met3, run in full-bus ngspice with their holder and held by a switch; the delay calculator is not built yet | Full-bus reference of hd |
 
 Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
 
