@@ -59,25 +59,38 @@ class Transistor:
         return self.nodes[0]
 
 
-def transistors(netlist, cell):
-    """The X lines of a cell's subcircuit whose model is a kit MOSFET wrapper."""
+def subckt_lines(netlist, cell, error):
+    """(line number, logical line) of each element of a cell's subcircuit; `error` is raised on a file that
+    cannot be read or has no such subcircuit."""
     netlist = Path(netlist)
     try:
         lines = models.logical_lines(netlist)
     except models.ModelError as problem:
-        raise EvaluationError(str(problem)) from None
+        raise error(str(problem)) from None
     found = []
-    inside = False
+    inside = seen = False
     for number, line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
             continue
         if words[0].lower() == ".ends":
             if inside:
                 break
             continue
-        if not inside or not words[0].lower().startswith("x"):
+        if inside:
+            found.append((number, line))
+    if not seen:
+        raise error(f"{netlist} has no .subckt {cell}")
+    return found
+
+
+def transistors(netlist, cell):
+    """The X lines of a cell's subcircuit whose model is a kit MOSFET wrapper."""
+    found = []
+    for number, line in subckt_lines(netlist, cell, EvaluationError):
+        if not line.split()[0].lower().startswith("x"):
             continue
         pairs, head = models.assignments(line, netlist, number)
         parts = head.split()
@@ -90,9 +103,6 @@ def transistors(netlist, cell):
                 raise EvaluationError(f"{netlist}:{number}: {pair.name}={pair.text} is not a number")
             params[pair.name] = value
         found.append(Transistor(parts[0], tuple(parts[1:5]), parts[5].lower(), params, number))
-    else:
-        if not inside:
-            raise EvaluationError(f"{netlist} has no .subckt {cell}")
     if not found:
         raise EvaluationError(f"{netlist}: {cell} holds no transistor")
     return found

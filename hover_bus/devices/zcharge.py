@@ -38,22 +38,10 @@ class Capacitor:
 
 def read_capacitors(netlist, cell):
     """The C lines of a cell's subcircuit."""
-    netlist = Path(netlist)
-    try:
-        lines = models.logical_lines(netlist)
-    except models.ModelError as problem:
-        raise ZChargeError(str(problem)) from None
     found = []
-    inside = False
-    for number, line in lines:
+    for number, line in evaluate.subckt_lines(netlist, cell, ZChargeError):
         words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not words[0].lower().startswith("c"):
+        if not words[0].lower().startswith("c"):
             continue
         farads = expr.number(words[3]) if len(words) == 4 else None
         if farads is None or not math.isfinite(farads) or farads < 0:
