@@ -433,11 +433,13 @@ prototype and its decks are not part of this repository.
      - medium
      - Input pins are measured against ramp time as Z is, written at the same
        reference ramp and modelled in the calculator by the same branch fit.
-     - Input pins are still written under the 10 ns ramp (Method manual,
-       section Pin capacitance). Their charge against ramp time, its table on
-       the characterisation page and the receivers' share of the
-       calculator's error come with later work (pin models of a bus, bus
-       calculator).
+     - Input pins are written at the reference ramp, largest over their
+       states (``test_written_input_is_the_reference_ramp_value_largest_over_states``
+       in ``tests/test_characterise.py``), and their charge against ramp time
+       is on the characterisation page
+       (``test_page_has_the_charge_tables_and_the_bus_cases`` in
+       ``tests/test_report.py``). The receivers' share of the calculator's
+       error comes with later work (bus calculator).
    * - R27
      - The holder's A moved 0.5 ns before the edge, so the bus was still
        drifting when the new driver was enabled. A start voltage taken as the
@@ -470,9 +472,13 @@ prototype and its decks are not part of this repository.
        load-index test sums the receivers at their written value.
      - The bus case reader sums receivers at their written capacitance for
        the max_capacitance check (``test_load_is_wire_pins_and_every_z`` in
-       ``tests/test_bus_cases.py``). The quasi-static charge of input pins,
-       the playback of the pin models and the calculator's load-index test
-       come with later work (pin models of a bus, bus calculator).
+       ``tests/test_bus_cases.py``). Input pins get their quasi-static
+       charge in the lib run (``test_quasi_static_charge_is_the_branch_total``
+       in ``tests/test_characterise.py``, and
+       ``test_quasi_static_charge_of_an_input_capacitor_is_its_value`` in
+       ``tests/test_z_static.py``). The playback of the pin models and the
+       calculator's load-index test come with later work (pin models of a
+       bus, bus calculator).
    * - R29
      - A settle rule on the peak of the release current stops too early. An
        einvp_2 holder at ss_125C_1v60 whose stack node dumps about 1 fC in a

@@ -308,10 +308,10 @@ Pin capacitance
 A pin capacitance is threshold charge. The other pins are held at one state by
 ideal sources, the circuit starts at its steady state, and the pin is driven
 by a straight ramp over the full swing, rising from 0 V and falling from the
-supply in separate runs. The ramp lasts 10 ns on the inputs and 140 ps, the
-reference ramp, on Z (section Z capacitance at bus speed). The charge that the source delivers between
-the starting rail and the delay threshold, divided by that voltage step, is
-the capacitance of the edge. The charge is integrated at every tenth of the
+supply in separate runs. The written value of every pin is read under the
+reference ramp of 140 ps (section Z capacitance at bus speed). The charge that
+the source delivers between the starting rail and the delay threshold, divided
+by that voltage step, is the capacitance of the edge. The charge is integrated at every tenth of the
 swing, and the whole-swing charge is kept beside the threshold value in the
 results. The threshold value is read at half the swing, so the method requires
 a delay threshold of 50%.
@@ -333,13 +333,15 @@ a delay threshold of 50%.
      - largest over the states, for each edge
    * - Z
      - enable pin at its disabled level, with A low, and with A high
-     - the reference ramp
+     - driven
      - largest over the states for each edge (max view)
 
 Both states of A let the enable pin switch Z, and A switches Z only with the
 driver enabled. ``capacitance`` is the larger of ``rise_capacitance`` and
 ``fall_capacitance``. The least Z value over the states is kept in the results
-for the min view, which comes with later work.
+for the min view, which comes with later work. The inputs' threshold charge
+under a 10 ns ramp, at which they were written before, is kept in the results
+as ``slow_charges``.
 
 Z capacitance at bus speed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,6 +370,21 @@ to 10 ns and rules that follow the cell's own enable transition. The study,
 its candidates and their errors are in Reference ramp of the Z capacitance
 (``make study``). The study stops with an error when its choice differs from
 the value that the libraries are written with.
+
+Input pins at bus speed
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An input pin's threshold charge also falls with the ramp time, less than that
+of Z. On hd ebufn_1 at tt the rising A pin takes 1.68 fF under the reference
+ramp, 2.14 fF under 10 ns and 2.35 fF quasi-statically, and a bus edge of
+1.33 ns sees 1.83 fF. Each input is therefore measured as Z is, in each state
+of the table in Pin capacitance, with Z loaded by the first external load:
+under the 7 ramps of the Z charge table (``pin_ramps`` in the results), and
+quasi-statically by the lengthened-ramp rule of Computed Z charge
+(``pin_static``). Z's own quasi-static charge is kept beside them as
+``z_static``. These are the measurements that the branch fits of the
+disabled-driver model start from, and the characterisation page prints them
+with the reference-ramp and 10 ns values.
 
 Bus equivalence
 ~~~~~~~~~~~~~~~
@@ -508,7 +525,7 @@ whichever is larger. It is 3% because rising A and enable edges, and Z of
 einvp_2 with A low, reach the threshold on a knee of the charge curve, where a
 constant current and the 10 ns ramp differ by up to 2.5%.
 
-The Z rows compare the charge deck under its 10 ns ramp, not the written
+Every row compares the charge deck under its 10 ns ramp, not the written
 value. The deck under the fast ramps is checked by a unit test on a 3 fF
 capacitor at 30 ps, 140 ps and 10 ns, which must give 3 fF within 0.2% on both
 edges. The written Z value itself is checked by the bus-equivalence gate.
@@ -718,6 +735,11 @@ These decks set ``reltol=1e-5``, ``abstol=1e-16``, ``vntol=1e-9`` and
 ``chgtol=1e-20``, because with ngspice's default ``abstol`` of 1 pA a 640 ns
 ramp came out 18% low after a node's starting transient. A charge still moving
 at the last doubling is an error.
+
+The lib run takes the same deck and sweep from the stated start alone, for Z
+in each state of A and for each input pin in each of its states. An input pin
+is driven in place of Z, with Z loaded by the first external load and no stack
+node probed.
 
 The bound is 5% or 0.2 fF, whichever is larger, for every cell, state of A,
 edge and corner, and a miss fails ``make zcharge`` and CI. Its page (Computed

@@ -9,8 +9,10 @@ from . import cells as cellmod
 from . import kit as kitmod
 from . import measure
 from . import tables
+from .checks import z_static
 from .errors import HoverBusError, read_json
 from .files import write_json
+from .measure import EDGES, REFERENCE_RAMP, ramp_times, setup_for, z_states
 
 ROW_POINTS = 8
 AXIS_POINTS = 7
@@ -18,19 +20,12 @@ FIRST_SLEW = 10e-12
 MAX_CAP_TOLERANCE = 0.005
 MAX_CAP_STEPS = 12
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
-EDGES = ("rise", "fall")
 
 GENERATOR = "hover_bus.characterise (make lib)"
 
 
 class CharacteriseError(HoverBusError):
     pass
-
-
-def setup_for(kit, short, corner_name):
-    cell = cellmod.cell(kit, short)
-    corner = kitmod.corner(kit, corner_name)
-    return measure.Setup(cell, corner, kitmod.header(kit), kitmod.extracted_netlist(cell.name))
 
 
 def chunks(items):
@@ -75,48 +70,18 @@ def disable_measure(pool, setup, arc, edge):
 
 # pin charges
 
-def charges(pool, setup):
-    """Threshold charge of the inputs on the slow ramp, and of Z at the reference ramp, per state."""
-    cell = setup.cell
+def input_states(cell):
+    """States that let each input switch Z: A with the driver enabled, the enable pin with A low and high."""
     enabled = cellmod.enabled_state(cell)
-    jobs, keys = [], []
-    jobs.append(measure.charge_job(setup, "A", {cell.enable: enabled}, load=measure.FIRST_LOAD))
-    keys.append(("A", f"{cell.enable}={enabled}"))
-    for a_value in (0, 1):
-        jobs.append(measure.charge_job(setup, cell.enable, {"A": a_value}, load=measure.FIRST_LOAD))
-        keys.append((cell.enable, f"A={a_value}"))
-    for state, pins in z_states(cell).items():
-        jobs.append(measure.charge_job(setup, "Z", pins, ramp=REFERENCE_RAMP))
-        keys.append(("Z", state))
-    results = pool.run(jobs)
-    found = {}
-    for (pin, state), job, values in zip(keys, jobs, results):
-        measured = measure.read_charge(setup, values, job.label)
-        found.setdefault(pin, {})[state] = {
-            edge: {"threshold": charge.threshold, "whole": charge.whole, "curve": charge.curve}
-            for edge, charge in measured.items()
-        }
+    return {"A": {f"{cell.enable}={enabled}": {cell.enable: enabled}},
+            cell.enable: {f"A={a_value}": {"A": a_value} for a_value in (0, 1)}}
+
+
+def _record(charge, curve=True):
+    found = {"threshold": charge.threshold, "whole": charge.whole}
+    if curve:
+        found["curve"] = charge.curve
     return found
-
-
-# Z charge against ramp time
-
-FASTEST_RAMP = 30e-12
-RAMP_COUNT = 7
-
-# full swing of the ramp of the written Z value, the same for every cell, kit and corner. The study in
-# Reference ramp of the Z capacitance chose it, as the candidate with the least worst bus-delay error.
-REFERENCE_RAMP = 140e-12
-
-
-def ramp_times(header):
-    """Full-swing times of the Z charge table, log-spaced up to default_max_transition / (upper - lower)."""
-    span = (header.slew_upper["rise"] - header.slew_lower["rise"]) / 100
-    return [float(ramp) for ramp in tables.log_axis(FASTEST_RAMP, header.default_max_transition / span, RAMP_COUNT)]
-
-
-def z_states(cell):
-    return {f"A={a_value}": {"A": a_value, cell.enable: 1 - cellmod.enabled_state(cell)} for a_value in (0, 1)}
 
 
 def ramp_charges(pool, setup, ramps):
@@ -127,8 +92,106 @@ def ramp_charges(pool, setup, ramps):
     for (state, ramp), job, values in zip(plan, jobs, pool.run(jobs)):
         measured = measure.read_charge(setup, values, job.label)
         for edge, charge in measured.items():
-            found.setdefault(state, {}).setdefault(edge, []).append(
-                {"ramp": ramp, "threshold": charge.threshold, "whole": charge.whole, "curve": charge.curve})
+            found.setdefault(state, {}).setdefault(edge, []).append({"ramp": ramp, **_record(charge)})
+    return found
+
+
+def pin_charges(pool, setup, ramps):
+    """Charges of every pin and state in one batch: at the reference ramp (charges), the inputs at 10 ns
+    (slow_charges), at each ramp time (z_ramps, pin_ramps) and quasi-static (z_static, pin_static)."""
+    cell = setup.cell
+    drives = [(pin, state, pins, measure.FIRST_LOAD) for pin, states in input_states(cell).items()
+              for state, pins in states.items()]
+    drives += [("Z", state, pins, None) for state, pins in z_states(cell).items()]
+
+    # the quasi-static decks run longest, so they go first
+    plan = []
+    for pin, state, pins, load in drives:
+        plan.append(("static", pin, state, None, z_static.stated_jobs(setup, pin, pins, load)))
+    for pin, state, pins, load in drives:
+        plan.append(("charges", pin, state, None, (measure.charge_job(setup, pin, pins, load, REFERENCE_RAMP),)))
+        if pin != "Z":
+            plan.append(("slow_charges", pin, state, None, (measure.charge_job(setup, pin, pins, load),)))
+        for ramp in ramps:
+            plan.append(("ramps", pin, state, ramp, (measure.charge_job(setup, pin, pins, load, ramp),)))
+    jobs = [job for *_, group in plan for job in group]
+    results = iter(pool.run(jobs))
+
+    found = {name: {} for name in ("charges", "slow_charges", "z_ramps", "pin_ramps", "z_static", "pin_static")}
+    for kind, pin, state, ramp, group in plan:
+        values = [next(results) for _ in group]
+        if kind == "static":
+            place = found["z_static"] if pin == "Z" else found["pin_static"].setdefault(pin, {})
+            place[state] = z_static.read_stated(setup, pin, group, values)
+            continue
+        measured = measure.read_charge(setup, values[0], group[0].label)
+        if kind == "ramps":
+            place = found["z_ramps"] if pin == "Z" else found["pin_ramps"].setdefault(pin, {})
+            for edge, charge in measured.items():
+                place.setdefault(state, {}).setdefault(edge, []).append({"ramp": ramp, **_record(charge)})
+        else:
+            found[kind].setdefault(pin, {})[state] = {edge: _record(charge, kind == "charges")
+                                                      for edge, charge in measured.items()}
+    return found
+
+
+def checked_number(value, where, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and not value > 0):
+        raise CharacteriseError(f"{where} is {value!r}, not a {'positive ' if positive else ''}number")
+    return float(value)
+
+
+def _entry(data, name, keys, where):
+    found = data
+    for depth, key in enumerate(keys):
+        if not isinstance(found, dict) or key not in found:
+            raise CharacteriseError(f"{where}: {name} has no {'/'.join(keys[:depth + 1])}")
+        found = found[key]
+    return found
+
+
+def charge_tables(result, where):
+    """Reference-ramp, 10 ns, ramp-table and quasi-static charge per volt of every pin, state and edge of a result,
+    in F and s; a table or value that is missing or not a number is refused."""
+    cell = cellmod.cell(result["kit"], result["short"])
+    ramps = None
+    found = {}
+    for pin, states in {**input_states(cell), "Z": z_states(cell)}.items():
+        table, static = ("z_ramps", "z_static") if pin == "Z" else ("pin_ramps", "pin_static")
+        for state in states:
+            for edge in EDGES:
+                keys = (pin, state, edge)
+                name = "/".join(keys)
+                inside = keys[1:] if pin == "Z" else keys
+
+                rows = _entry(result.get(table), table, inside, where)
+                if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+                    raise CharacteriseError(f"{where}: {table} of {name} is not a list of ramps")
+                here = f"{where}: {table} of {name}"
+                points = [(checked_number(row.get("ramp"), f"{here}: ramp"), checked_number(row.get("threshold"), f"{here}: threshold"),
+                           checked_number(row.get("whole"), f"{here}: whole-swing charge")) for row in rows]
+                times = [ramp for ramp, _, _ in points]
+                ramps = ramps or times
+                if times != ramps:
+                    raise CharacteriseError(f"{here}: ramps {times} differ from {ramps}")
+
+                quasi = _entry(result.get(static), static, inside, where)
+                here = f"{where}: {static} of {name}"
+                entry = {
+                    "ramps": times,
+                    "thresholds": [threshold for _, threshold, _ in points],
+                    "wholes": [whole for _, _, whole in points],
+                    "reference": checked_number(_entry(result.get("charges"), "charges", keys + ("threshold",), where),
+                                         f"{where}: charges of {name}"),
+                    "static": checked_number(_entry(quasi, static, ("threshold",), here), f"{here}: threshold"),
+                    "static_ramp": checked_number(_entry(quasi, static, ("ramp",), here), f"{here}: ramp"),
+                    "leakage": checked_number(_entry(quasi, static, ("leakage",), here), f"{here}: leakage", positive=False),
+                }
+                if pin != "Z":
+                    entry["slow"] = checked_number(_entry(result.get("slow_charges"), "slow_charges", keys + ("threshold",), where),
+                                            f"{where}: slow_charges of {name}")
+                found.setdefault(pin, {}).setdefault(state, {})[edge] = entry
     return found
 
 
@@ -137,6 +200,20 @@ def pin_capacitance(per_state, pick=max):
     rise = pick(state["rise"]["threshold"] for state in per_state.values())
     fall = pick(state["fall"]["threshold"] for state in per_state.values())
     return {"rise": rise, "fall": fall, "capacitance": max(rise, fall)}
+
+
+def written_pins(cell, charges):
+    """Written capacitances from the reference-ramp charges: each input largest over its states, Z largest in the
+    max view and least in the min view."""
+    return {**{pin: pin_capacitance(charges[pin]) for pin in cell.inputs},
+            "Z": {"max": pin_capacitance(charges["Z"], max), "min": pin_capacitance(charges["Z"], min)}}
+
+
+def pin_results(pool, setup):
+    """The pin keys of a result: the ramps, every charge and the written capacitances."""
+    charged = pin_charges(pool, setup, ramp_times(setup.header))
+    return {"z_reference_ramp": REFERENCE_RAMP, "slow_ramp": measure.CHARGE_RAMP, **charged,
+            "pins": written_pins(setup.cell, charged["charges"])}
 
 
 # max_capacitance
@@ -183,10 +260,7 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
     cell = setup.cell
     header = setup.header
     arcs = cellmod.arcs(cell)
-    measured = charges(pool, setup)
-    z_ramps = ramp_charges(pool, setup, ramp_times(header))
-    z_max = pin_capacitance(measured["Z"], max)
-    z_min = pin_capacitance(measured["Z"], min)
+    pinned = pin_results(pool, setup)
 
     if grid is None:
         ext_max = min(max_load(pool, setup, edge) for edge in ("rise", "fall"))
@@ -234,14 +308,7 @@ def characterise(pool, kit, short, corner_name, grid=None, executor=None):
     return {
         "kit": kit, "cell": cell.name, "short": short, "corner": corner_name,
         "vdd": setup.corner.vdd, "temp": setup.corner.temp,
-        "charges": measured,
-        "z_reference_ramp": REFERENCE_RAMP,
-        "z_ramps": z_ramps,
-        "pins": {
-            "A": pin_capacitance(measured["A"]),
-            cell.enable: pin_capacitance(measured[cell.enable]),
-            "Z": {"max": z_max, "min": z_min},
-        },
+        **pinned,
         "max_load_ext": float(ext_max),
         "tables": found,
     }

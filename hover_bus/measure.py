@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import kit as kitmod
+from . import tables
 from .pool import Job
 from .errors import HoverBusError
 
@@ -21,6 +22,7 @@ CHARGE_STEPS = 200
 LONG_CHARGE_STEPS = 400
 STOP_UNIT = 0.1e-9
 FIRST_LOAD = 0.5e-15
+EDGES = ("rise", "fall")
 
 # generous, so a run that ends before the output crosses fails its meas and never reads short
 SETTLE = 3e-9
@@ -105,6 +107,16 @@ class Setup:
             "upper": self.header.slew_upper,
         }[kind][edge]
         return percent / 100 * self.vdd
+
+
+def setup_for(kit, short, corner_name):
+    cell = cellmod.cell(kit, short)
+    corner = kitmod.corner(kit, corner_name)
+    return Setup(cell, corner, kitmod.header(kit), kitmod.extracted_netlist(cell.name))
+
+
+def z_states(cell):
+    return {f"A={a_value}": {"A": a_value, cell.enable: 1 - cellmod.enabled_state(cell)} for a_value in (0, 1)}
 
 
 def _edge_levels(setup, edge):
@@ -332,6 +344,20 @@ def read_disable(values, count, label=""):
 
 
 # threshold charge
+
+FASTEST_RAMP = 30e-12
+RAMP_COUNT = 7
+
+# full swing of the ramp of every written pin capacitance, the same for every cell, kit and corner. The study in
+# Reference ramp of the Z capacitance chose it, as the candidate with the least worst bus-delay error.
+REFERENCE_RAMP = 140e-12
+
+
+def ramp_times(header):
+    """Full-swing times of the charge table, log-spaced up to default_max_transition / (upper - lower)."""
+    span = (header.slew_upper["rise"] - header.slew_lower["rise"]) / 100
+    return [float(ramp) for ramp in tables.log_axis(FASTEST_RAMP, header.default_max_transition / span, RAMP_COUNT)]
+
 
 # steps that divide the 0.1 ns of a stop time, so no last step is too small for ngspice
 STEPS = (5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12, 0.05e-12, 0.02e-12, 0.01e-12)

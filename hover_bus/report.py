@@ -1,6 +1,6 @@
 import sys
 
-from . import arguments, layout
+from . import arguments, characterise, layout
 from .checks import equivalence, unseen
 from .errors import HoverBusError, failed, read_json
 from .files import write_text
@@ -61,7 +61,7 @@ def _characterisation(kit, command):
             f" | {row['quantity']} | {row['edge']} | {row['slew'] * 1e12:.4g} | {row['load_ext'] * 1e15:.3g} | {row['ratio']:.2f}"
             f" | {status[key]} |"
         )
-    lines += z_ramps(kit, summary) + bus_equivalence(kit, summary)
+    lines += z_ramps(kit, summary) + pin_ramps(kit, summary) + bus_equivalence(kit, summary)
     lines += [
         "",
         "## Runs",
@@ -84,6 +84,22 @@ def _characterisation(kit, command):
     return "\n".join(lines)
 
 
+def femtofarads(value):
+    return f"{value * 1e15:.3f}"
+
+
+def _tables(kit, corner, short):
+    path = layout.result(kit, corner, short)
+    result = _load(path)
+    try:
+        found = characterise.charge_tables(result, str(path))
+        for name in ("z_reference_ramp", "slow_ramp"):
+            characterise.checked_number(result[name], f"{path}: {name}")
+    except KeyError as missing:
+        raise ReportError(f"{path} lacks {missing}; run hover-bus lib again") from None
+    return result, found
+
+
 def z_ramps(kit, summary):
     lines = [
         "",
@@ -91,27 +107,62 @@ def z_ramps(kit, summary):
         "",
         "Threshold charge and whole-swing charge of Z with the cell disabled and A held, under straight ramps from the"
         " steady state, in fF. Each entry is threshold / whole swing. The reference column is the threshold charge at"
-        " the reference ramp, which the library writes (largest over A in the max view).",
+        " the reference ramp, which the library writes (largest over A in the max view). The quasi-static column is the"
+        " threshold charge of the lengthened-ramp rule with leakage taken off, and the ramp at which it settled.",
         "",
     ]
     for corner in summary["corners"]:
         for short in summary["cells"]:
-            result = _load(layout.result(kit, corner, short))
-            ramps = [row["ramp"] for row in next(iter(next(iter(result["z_ramps"].values())).values()))]
+            result, found = _tables(kit, corner, short)
+            ramps = next(iter(next(iter(found["Z"].values())).values()))["ramps"]
             lines += [
                 f"### {result['cell']} at {corner}",
                 "",
                 "| A | Z edge | " + " | ".join(f"{ramp * 1e12:.0f} ps" for ramp in ramps)
-                + f" | reference ({result['z_reference_ramp'] * 1e12:.0f} ps) |",
-                "|---|---|" + "---|" * (len(ramps) + 1),
+                + f" | reference ({result['z_reference_ramp'] * 1e12:.0f} ps) | quasi-static | settled ramp (ns) |",
+                "|---|---|" + "---|" * (len(ramps) + 3),
             ]
-            for state, edges in result["z_ramps"].items():
-                for edge, rows in edges.items():
-                    if [row["ramp"] for row in rows] != ramps:
-                        raise ReportError(f"{layout.result(kit, corner, short)}: the ramps of {state} {edge} differ")
-                    cells = " | ".join(f"{row['threshold'] * 1e15:.3f} / {row['whole'] * 1e15:.3f}" for row in rows)
-                    written = result["charges"]["Z"][state][edge]["threshold"]
-                    lines.append(f"| {state.split('=')[1]} | {edge} | {cells} | {written * 1e15:.3f} |")
+            for state, edges in found["Z"].items():
+                for edge, entry in edges.items():
+                    cells = " | ".join(f"{femtofarads(threshold)} / {femtofarads(whole)}"
+                                       for threshold, whole in zip(entry["thresholds"], entry["wholes"]))
+                    lines.append(f"| {state.split('=')[1]} | {edge} | {cells} | {femtofarads(entry['reference'])}"
+                                 f" | {femtofarads(entry['static'])} | {entry['static_ramp'] * 1e9:.4g} |")
+            lines.append("")
+    return lines
+
+
+def pin_ramps(kit, summary):
+    lines = [
+        "## Input pin charge against ramp time",
+        "",
+        "Threshold charge and whole-swing charge of each input pin in each state that lets it switch Z, with Z loaded by"
+        " the first external load, under straight ramps from the steady state, in fF. Each entry is threshold / whole"
+        " swing. The library writes the reference column, largest over the states of the pin for each edge. The 10 ns"
+        " column is the threshold charge under a 10 ns ramp, and the quasi-static column that of the lengthened-ramp"
+        " rule with leakage taken off, with the ramp at which it settled.",
+        "",
+    ]
+    for corner in summary["corners"]:
+        for short in summary["cells"]:
+            result, found = _tables(kit, corner, short)
+            inputs = {pin: states for pin, states in found.items() if pin != "Z"}
+            ramps = next(iter(next(iter(inputs.values())).values()))["rise"]["ramps"]
+            lines += [
+                f"### {result['cell']} at {corner}",
+                "",
+                "| pin | state | edge | " + " | ".join(f"{ramp * 1e12:.0f} ps" for ramp in ramps)
+                + f" | reference ({result['z_reference_ramp'] * 1e12:.0f} ps) | {result['slow_ramp'] * 1e9:g} ns"
+                " | quasi-static | settled ramp (ns) |",
+                "|---|---|---|" + "---|" * (len(ramps) + 4),
+            ]
+            for pin, states in inputs.items():
+                for state, edges in states.items():
+                    for edge, entry in edges.items():
+                        cells = " | ".join(f"{femtofarads(threshold)} / {femtofarads(whole)}"
+                                           for threshold, whole in zip(entry["thresholds"], entry["wholes"]))
+                        lines.append(f"| {pin} | {state} | {edge} | {cells} | {femtofarads(entry['reference'])}"
+                                     f" | {femtofarads(entry['slow'])} | {femtofarads(entry['static'])} | {entry['static_ramp'] * 1e9:.4g} |")
             lines.append("")
     return lines
 

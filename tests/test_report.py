@@ -2,26 +2,30 @@ import json
 
 import pytest
 
-from hover_bus import layout, report
-from synthetic import WRITTEN_BY, synthetic
+from hover_bus import characterise, layout, report
+from synthetic import WRITTEN_BY, BranchPool, synthetic
 
 CORNER = "tt_025C_1v80"
-
-
-def z_ramps():
-    return {state: {edge: [{"ramp": ramp, "threshold": 1e-15 * (1 + ramp / 1e-9), "whole": 2e-15}
-                           for ramp in (30e-12, 1e-9)] for edge in ("rise", "fall")} for state in ("A=0", "A=1")}
+FF = 1e-15
+BRANCHES = {
+    ("A", "TE_B=0"): (1.5 * FF, 0.5 * FF, 1e-9),
+    ("TE_B", "A=0"): (1.6 * FF, 0.2 * FF, 0.5e-9),
+    ("TE_B", "A=1"): (1.2 * FF, 1.2 * FF, 2e-9),
+    ("Z", "A=0"): (2.0 * FF, 1.0 * FF, 0.3e-9),
+    ("Z", "A=1"): (2.5 * FF, 1.5 * FF, 1e-9),
+}
 
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """A made-up run of one cell at one corner: result, summary, unseen points and bus cases."""
+    setup = characterise.setup_for("hd", "ebufn_1", CORNER)
+    pool = BranchPool(setup.vdd, BRANCHES)
     monkeypatch.setattr(layout, "BUILD", tmp_path)
     result = synthetic("ebufn_1", CORNER)
-    result["z_ramps"] = z_ramps()
+    result.update(characterise.pin_charges(pool, setup, [30e-12, 1e-9]))
     result["z_reference_ramp"] = 140e-12
-    result["charges"] = {"Z": {state: {edge: {"threshold": 3e-15 if state == "A=1" else 2e-15} for edge in ("rise", "fall")}
-                               for state in ("A=0", "A=1")}}
+    result["slow_ramp"] = 10e-9
     paths = {layout.result("hd", CORNER, "ebufn_1"): result}
     arcs = [{"cell": result["cell"], "corner": CORNER, "timing_type": timing, "status": "written"}
             for timing in report.TIMINGS]
@@ -45,13 +49,18 @@ def build(tmp_path, monkeypatch):
     return paths
 
 
-def test_page_has_the_charge_table_and_the_bus_cases(build):
-    page = report.characterisation("hd", "make lib-ci")
-    assert "| A | Z edge | 30 ps | 1000 ps | reference (140 ps) |" in page
-    assert "| 1 | fall | 1.030 / 2.000 | 2.000 / 2.000 | 3.000 |" in page
-    worst = next(line for line in page.splitlines() if line.startswith("| sky130_fd_sc_hd__ebufn_1 | tt_025C_1v80 | fall | 1 | 2 |"))
+def test_page_has_the_charge_tables_and_the_bus_cases(build):
+    page = report.characterisation("hd", "make lib-ci").splitlines()
+    assert "| A | Z edge | 30 ps | 1000 ps | reference (140 ps) | quasi-static | settled ramp (ns) |" in page
+    assert "| 1 | fall | 2.762 / 2.762 | 3.102 / 3.102 | 2.806 | 4.359 | 80 |" in page
+    assert ("| pin | state | edge | 30 ps | 1000 ps | reference (140 ps) | 10 ns | quasi-static | settled ramp (ns) |"
+            in page)
+    assert "| A | TE_B=0 | rise | 1.504 / 1.504 | 1.607 / 1.607 | 1.517 | 1.901 | 1.988 | 80 |" in page
+    assert "| TE_B | A=1 | fall | 1.325 / 1.325 | 1.472 / 1.472 | 1.343 | 2.155 | 2.623 | 320 |" in page
+    assert page.index("## Input pin charge against ramp time") < page.index("## Bus equivalence")
+    worst = next(line for line in page if line.startswith("| sky130_fd_sc_hd__ebufn_1 | tt_025C_1v80 | fall | 1 | 2 |"))
     assert "| 200.0 |" in worst and "| +3.00% |" in worst and "| 0.60 |" in worst
-    cases = [line for line in page.splitlines() if line.startswith("| ebufn_1 | tt_025C_1v80 | fall | 1 |")]
+    cases = [line for line in page if line.startswith("| ebufn_1 | tt_025C_1v80 | fall | 1 |")]
     assert [line.split(" | ")[5] for line in cases] == ["100.0", "200.0"]
 
 
@@ -61,13 +70,30 @@ def test_missing_bus_cases_fail(build):
         report.characterisation("hd", "make lib-ci")
 
 
-def test_ramps_that_differ_between_states_fail(build):
+def change_result(change):
     path = layout.result("hd", CORNER, "ebufn_1")
     result = json.loads(path.read_text())
-    result["z_ramps"]["A=1"]["fall"][1]["ramp"] = 2e-9
+    change(result)
     path.write_text(json.dumps(result))
-    with pytest.raises(report.ReportError, match="ramps of A=1 fall differ"):
+
+
+def test_ramps_that_differ_between_states_fail(build):
+    change_result(lambda result: result["z_ramps"]["A=1"]["fall"][1].update(ramp=2e-9))
+    with pytest.raises(characterise.CharacteriseError, match=r"z_ramps of Z/A=1/fall: ramps \[3e-11, 2e-09\] differ"):
         report.characterisation("hd", "make lib-ci")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.pop("pin_ramps"), "pin_ramps has no A"),
+    (lambda result: result["pin_static"]["TE_B"]["A=0"]["rise"].update(threshold="2e-15"),
+     "pin_static of TE_B/A=0/rise: threshold is '2e-15'"),
+    (lambda result: result.pop("slow_ramp"), "lacks 'slow_ramp'"),
+])
+def test_missing_or_garbled_input_pin_charges_fail_in_one_line(build, capsys, change, message):
+    change_result(change)
+    assert report.main(["--kit", "hd"]) == 2
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].startswith("hover-bus: ") and message in error[0]
 
 
 def test_page_is_written_whole_and_a_page_that_cannot_be_written_fails_in_one_line(build, tmp_path, capsys):

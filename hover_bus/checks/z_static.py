@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 from .. import arguments
 from .. import cells as cellmod
-from .. import characterise
 from .. import interrupt
 from .. import kit as kitmod
 from .. import layout
@@ -16,7 +15,7 @@ from ..files import write_json
 from ..pool import Job, Pool
 
 OUTPUT = "Z"
-EDGES = characterise.EDGES
+EDGES = measure.EDGES
 SETTLED = 0.01
 DOUBLINGS = 10
 SWEEP_STEPS = 100
@@ -61,7 +60,7 @@ def stack_nodes(netlist, cell):
 
 def doubling_ramps(header, count=DOUBLINGS):
     """The slowest ramp of the charge table (s) and its doublings."""
-    first = characterise.ramp_times(header)[-1]
+    first = measure.ramp_times(header)[-1]
     return tuple(first * 2 ** doubling for doubling in range(count + 1))
 
 
@@ -94,11 +93,26 @@ def _state_text(state):
     return " ".join(f"{name}={value}" for name, value in state.items())
 
 
-def static_job(setup, state, start, nodes, ramps):
-    """Charge of Z at tenths of the swing on each ramp (s), both edges, the stack nodes `nodes` started at `start`."""
-    label = setup.label(OUTPUT, "quasi-static", _state_text(state), SHORT_NAMES.get(start, start))
+def _pin_fields(setup, pin, load, label):
+    """Deck fields of the driven pin: its node, and the Z load that an input pin sees."""
+    if pin != OUTPUT and pin not in setup.cell.inputs:
+        raise ZStaticError(f"{label}: {setup.cell.name} has no pin {pin!r}")
+    if pin == OUTPUT and load is not None:
+        raise ZStaticError(f"{label}: Z is the driven pin and takes no load")
+    if load is not None and not 0 < load < math.inf:
+        raise ZStaticError(f"{label}: load {load!r} F must be positive")
+    return {"pin": pin, "node": pin.lower(), "load": f"\ncload z 0 {measure.spice(load)}" if load else ""}
+
+
+def static_job(setup, state, start, nodes, ramps, pin=OUTPUT, load=None):
+    """Charge of `pin` at tenths of the swing on each ramp (s), both edges, the stack nodes `nodes` started at
+    `start`; an input pin sees `load` (F) on Z."""
+    label = setup.label(pin, "quasi-static", _state_text(state), SHORT_NAMES.get(start, start))
     if start not in STARTS:
         raise ZStaticError(f"{label}: unknown start {start!r}; known: {', '.join(STARTS)}")
+    if pin != OUTPUT and start != STATED:
+        raise ZStaticError(f"{label}: an input pin starts from {STARTS[STATED]} alone")
+    driven = _pin_fields(setup, pin, load, label)
     if not ramps or not all(0 < ramp <= measure.LONGEST_RAMP for ramp in ramps):
         raise ZStaticError(f"{label}: ramps {list(ramps)} s must be positive and at most {measure.LONGEST_RAMP:g} s")
     begin = measure.START
@@ -129,7 +143,8 @@ def static_job(setup, state, start, nodes, ramps):
 
     text = measure.render(
         "z_static.sp", common=setup.common(), cell=setup.cell.name, corner=setup.corner.name, start=STARTS[start],
-        tolerances=TOLERANCES, sides=measure.side_sources(setup, state), source=source, initial=initial,
+        pin=driven["pin"], node=driven["node"], tolerances=TOLERANCES,
+        sides=measure.side_sources(setup, state) + driven["load"], source=source, initial=initial,
         low=low, high=high, ends=measure.words(map(measure.nanoseconds, ends)),
         steps=measure.words(f"{step * 1e12:.6g}p" for step in steps),
         stops=measure.words(measure.stop_time(end + measure.CHARGE_TAIL, step) for end, step in zip(ends, steps)),
@@ -142,15 +157,18 @@ def static_job(setup, state, start, nodes, ramps):
     return Job(text, expect, label)
 
 
-def sweep_job(setup, state):
-    """DC current of the Z source at SWEEP_STEPS + 1 levels across the swing."""
+def sweep_job(setup, state, pin=OUTPUT, load=None):
+    """DC current of the source on `pin` at SWEEP_STEPS + 1 levels across the swing."""
+    label = setup.label(pin, "DC sweep", _state_text(state))
+    driven = _pin_fields(setup, pin, load, label)
     text = measure.render(
         "z_sweep.sp", common=setup.common(), cell=setup.cell.name, corner=setup.corner.name,
-        tolerances=TOLERANCES, sides=measure.side_sources(setup, state),
+        pin=driven["pin"], node=driven["node"], tolerances=TOLERANCES,
+        sides=measure.side_sources(setup, state) + driven["load"],
         vdd=measure.spice(setup.vdd), increment=measure.spice(setup.vdd / SWEEP_STEPS),
     )
     expect = ("points", *(f"{kind}{index}" for index in range(SWEEP_STEPS + 1) for kind in "iv"))
-    return Job(text, expect, setup.label(OUTPUT, "DC sweep", _state_text(state)))
+    return Job(text, expect, label)
 
 
 # results of the decks
@@ -252,19 +270,50 @@ def spread(values, where=""):
     return max(values) - min(values)
 
 
+# the lib run's quasi-static charge, from the stated start alone
+
+def _nodes_of(setup, pin):
+    return stack_nodes(setup.netlist, setup.cell.name) if pin == OUTPUT else ()
+
+
+def stated_jobs(setup, pin, state, load=None):
+    """The quasi-static deck from the stated start and the DC sweep of `pin` in `state`."""
+    ramps = doubling_ramps(setup.header)
+    return (static_job(setup, state, STATED, _nodes_of(setup, pin), ramps, pin, load),
+            sweep_job(setup, state, pin, load))
+
+
+def static_record(setup, edge, static):
+    """Threshold and whole-swing charge per volt, settled ramp, leakage at the threshold and stack node starts."""
+    record = _start_record(setup, edge, static)
+    kept = {name: record[name] for name in ("threshold", "whole", "ramp", "leakage")}
+    if static.nodes:
+        kept["node_starts"] = record["node_starts"]
+    return kept
+
+
+def read_stated(setup, pin, jobs, results):
+    """Records of each edge from the decks of stated_jobs and their values."""
+    (static, sweep), (static_values, sweep_values) = jobs, results
+    currents = read_sweep(setup, sweep_values, sweep.label)
+    runs = read_static(static_values, _nodes_of(setup, pin), doubling_ramps(setup.header), static.label)
+    return {edge: static_record(setup, edge, quasi_static(setup, edge, runs[edge], currents, static.label))
+            for edge in EDGES}
+
+
 # one cell and corner
 
 def measure_cell(pool, setup, ramps=None):
     """Rows of one cell and corner, one per state of A and edge."""
     ramps = tuple(ramps or doubling_ramps(setup.header))
     nodes = stack_nodes(setup.netlist, setup.cell.name)
-    states = characterise.z_states(setup.cell)
+    states = measure.z_states(setup.cell)
     plan, jobs = [], []
     for state, pins in states.items():
         plan.append((state, "sweep"))
         jobs.append(sweep_job(setup, pins))
         plan.append((state, "written"))
-        jobs.append(measure.charge_job(setup, OUTPUT, pins, ramp=characterise.REFERENCE_RAMP))
+        jobs.append(measure.charge_job(setup, OUTPUT, pins, ramp=measure.REFERENCE_RAMP))
         for start in STARTS:
             plan.append((state, start))
             jobs.append(static_job(setup, pins, start, nodes, ramps))
@@ -310,7 +359,7 @@ def edge_row(setup, state, edge, nodes, statics, written, currents):
         **starts[STATED],
         "starts": starts,
         "spread": spread([start["threshold"] for start in starts.values()], where),
-        "written": written, "reference_ramp": characterise.REFERENCE_RAMP,
+        "written": written, "reference_ramp": measure.REFERENCE_RAMP,
         "dc_current": [[setup.vdd * index / SWEEP_STEPS, current] for index, current in enumerate(currents)],
     }
 
@@ -345,7 +394,7 @@ def measure_all(kit, shorts, corners, workers):
 
     def one(item):
         corner, short = item
-        found = measure_cell(pools[item], characterise.setup_for(kit, short, corner))
+        found = measure_cell(pools[item], measure.setup_for(kit, short, corner))
         stats = pools[item].stats
         print(f"z_static: {short} {corner}: {stats['ngspice_runs']} ngspice runs, {stats['cache_hits']} cached, "
               f"{stats['ngspice_cpu_seconds']:.1f} ngspice core-s", file=sys.stderr, flush=True)

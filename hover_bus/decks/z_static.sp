@@ -1,8 +1,8 @@
-* hover-bus quasi-static charge of @cell@ pin Z at @corner@ from @start@
+* hover-bus quasi-static charge of @cell@ pin @pin@ at @corner@ from @start@
 @common@
 @tolerances@
 @sides@
-vin z 0 pwl(@source@)
+vin @node@ 0 pwl(@source@)
 @initial@
 .control
 set firsts = ( @low@ @high@ )

@@ -1,12 +1,12 @@
-* hover-bus DC current of @cell@ pin Z at @corner@
+* hover-bus DC current of @cell@ pin @pin@ at @corner@
 @common@
 @tolerances@
 @sides@
-vin z 0 0
+vin @node@ 0 0
 .control
 dc vin 0 @vdd@ @increment@
 let current = i(vin)
-let volts = v(z)
+let volts = v(@node@)
 let count = length(current)
 echo "points = $&count"
 let k = 0
