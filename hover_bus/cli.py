@@ -76,7 +76,7 @@ def command_lib(options):
     ngspice = sum(pool.stats["ngspice_cpu_seconds"] for pool in pools.values())
     total = sum(getattr(cpu_end, name) - getattr(cpu_start, name) for name in ("user", "system", "children_user", "children_system"))
     summary = {
-        "kit": kit, "cells": shorts, "corners": corners, "refine": options.refine, "workers": workers,
+        "kit": kit, "shorts": shorts, "corners": corners, "refine": options.refine, "workers": workers,
         "bound": {"pct": bound.pct, "floor": bound.floor},
         "wall_seconds": time.time() - started,
         "total_cpu_seconds": total,

@@ -112,7 +112,7 @@ def z_ramps(kit, summary):
         "",
     ]
     for corner in summary["corners"]:
-        for short in summary["cells"]:
+        for short in summary["shorts"]:
             result, found = _tables(kit, corner, short)
             ramps = next(iter(next(iter(found["Z"].values())).values()))["ramps"]
             lines += [
@@ -144,7 +144,7 @@ def pin_ramps(kit, summary):
         "",
     ]
     for corner in summary["corners"]:
-        for short in summary["cells"]:
+        for short in summary["shorts"]:
             result, found = _tables(kit, corner, short)
             inputs = {pin: states for pin, states in found.items() if pin != "Z"}
             ramps = next(iter(next(iter(inputs.values())).values()))["rise"]["ramps"]

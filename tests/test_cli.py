@@ -93,6 +93,9 @@ def test_summary_records_what_was_delivered_and_left_out(run):
     assert status[("einvp_2", "ss_125C_1v60", "three_state_disable")] == cli.WRITTEN
     libraries = {(entry["corner"], entry["variant"]): entry["cells"] for entry in summary["libraries"]}
     assert libraries[("tt_025C_1v80", "left_out")] == ["sky130_fd_sc_hd__einvp_2"]
+    assert summary["shorts"] == ["ebufn_1", "einvp_2"]
+    assert {(entry["cell"], entry["corner"]) for entry in summary["cells"]} == {
+        (f"sky130_fd_sc_hd__{short}", corner) for short in summary["shorts"] for corner in summary["corners"]}
     assert libraries[("ss_125C_1v60", "delivered")] == ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_2"]
 
 

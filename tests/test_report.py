@@ -29,8 +29,9 @@ def build(tmp_path, monkeypatch):
     paths = {layout.result("hd", CORNER, "ebufn_1"): result}
     arcs = [{"cell": result["cell"], "corner": CORNER, "timing_type": timing, "status": "written"}
             for timing in report.TIMINGS]
-    paths[layout.summary("hd")] = {"corners": [CORNER], "cells": ["ebufn_1"], "workers": 2, "bound": {"pct": 5.0, "floor": 2e-12},
-                                   "arcs": arcs, "per_cell_corner": {}, "ngspice_cpu_seconds": 1.0,
+    cells = [{"cell": result["cell"], "corner": CORNER, "library": "delivered", "reasons": []}]
+    paths[layout.summary("hd")] = {"corners": [CORNER], "shorts": ["ebufn_1"], "cells": cells, "workers": 2,
+                                   "bound": {"pct": 5.0, "floor": 2e-12}, "arcs": arcs, "per_cell_corner": {}, "ngspice_cpu_seconds": 1.0,
                                    "total_cpu_seconds": 1.0, "wall_seconds": 1.0, "pool_overhead": 1.0,
                                    "provenance": vars(WRITTEN_BY)}
     paths[layout.unseen("hd")] = [

@@ -143,7 +143,7 @@ A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs a
 | file | holds |
 |---|---|
 | `CORNER/CELL.json` | one cell at one corner: `charges` (for each pin, state and edge, the threshold and whole-swing capacitance and the charge curve at the reference ramp), `z_reference_ramp` (s), `slow_ramp` (s) and `slow_charges` (the inputs' threshold and whole-swing capacitance under that 10 ns ramp), `z_ramps` and `pin_ramps` (the threshold and whole-swing charge and curve of Z and of each input for each state, edge and ramp time), `z_static` and `pin_static` (the quasi-static threshold and whole-swing charge of each state and edge, the ramp at which it settled and the leakage taken off, with the stack nodes' starts for Z), `pins` (the written capacitances, Z in the max and min views), `max_load_ext`, and `tables`, each with its slews, external loads, values of delay and transition, whether it converged and how many points were simulated |
-| `summary.json` | the run: kit, cells, corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `provenance` (as in the library comment below), `libraries` (each written file with its corner, variant and cells), `cells` (each cell and corner, delivered or left out, with the reasons) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason, and `z_index`, the Z capacitance of each edge that its written index adds) |
+| `summary.json` | the run: kit, `shorts` (the short names of the cells), corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `provenance` (as in the library comment below), `libraries` (each written file with its corner, variant and cells), `cells` (each cell and corner, delivered or left out, with the reasons) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason, and `z_index`, the Z capacitance of each edge that its written index adds) |
 | `equivalence.json` | every bus-equivalence case: cell, corner, edge, state of A, slew, external load, written value, the bus and lumped delays and slews, the delay error in %, in s and as a share of the bound |
 | `ramp_study.json` | written by `make study`: the cases of design review R16, the study set of each cell with its lumped equivalents and each candidate's value and error, and the rule chosen |
 | `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
