@@ -13,7 +13,7 @@ The written Z value is the threshold charge under the 140 ps reference ramp (Met
 
 ## Figures
 
-The medians are of the absolute error of every delay and slew entry of the combinational and three_state_enable arcs. The "our grid" rows sample our delivered grid and look the kit's table up there, as signoff does. The "kit grid" rows sample the kit's own 7 by 7 grid. They come from `python -m hover_bus.checks.reference LIBRARY --kit hd --corner CORNER`, run on libraries that `hover_bus.liberty.write_library` wrote with both cells from the results of `hover-bus lib --refine` (the run of the 140 ps reference ramp), because the delivered tt library holds ebufn_1 alone and ff_n40C_1v95 has none. The "before" columns are the figures of the same command on the libraries of the 10 ns ramp.
+The medians are of the absolute error of every delay and slew entry of the combinational and three_state_enable arcs. The "our grid" rows sample our delivered grid and look the kit's table up there, as signoff does. The "kit grid" rows sample the kit's own 7 by 7 grid. They come from `python -m hover_bus.checks.reference LIBRARY --kit hd --corner CORNER`, run on libraries that `hover_bus.liberty.write_library` wrote with both cells from the results of `hover-bus lib --refine` (the run of the 140 ps reference ramp), because the delivered tt library holds ebufn_1 alone and ff_n40C_1v95 has none. The "before" columns are the figures of the same command on the libraries of the 10 ns ramp. The same command on libraries written in the same way from the results of `make lib-ci` at commit 62fac60, where the input pins are written at the reference ramp as well, gives every figure of the table unchanged, because the comparison reads only the Z tables and the Z capacitance.
 
 | corner | cells | sampling | entries | equal index | equal external load | offset | before: equal index | before: offset |
 |---|---|---|---|---|---|---|---|---|
