@@ -11,6 +11,7 @@ from . import interrupt
 from . import kit as kitmod
 from . import liberty
 from . import layout
+from .bus import models as bus_models
 from .devices import report as device_report
 from .checks import equivalence, pending, second, shift, sta, unseen
 from .errors import HoverBusError, failed
@@ -67,6 +68,9 @@ def command_lib(options):
     executor = interrupt.processes(workers)
     try:
         run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers, source)
+        delivered = {(entry["cell"], entry["corner"]) for entry in run["cells"] if entry["library"] == "delivered"}
+        models = bus_models.write_models(kit, corners, run["results"], delivered, pools=run["pools"],
+                                         provenance=run["provenance"])
     finally:
         # the workers and their ngspice runs count in cpu time once they are reaped
         executor.shutdown(wait=True)
@@ -85,6 +89,7 @@ def command_lib(options):
         "per_cell_corner": {f"{short}/{corner}": pool.stats for (corner, short), pool in pools.items()},
         "provenance": run["provenance"],
         "libraries": run["libraries"],
+        "bus_models": [str(shown(path)) for path in models],
         "cells": run["cells"],
         "arcs": run["arcs"],
         "bus_equivalence": {f"{cell}/{corner}": {"ratio": row["ratio"], "error_pct": row["error_pct"],
@@ -101,6 +106,7 @@ def command_lib(options):
     print(f"pool: {runs} ngspice runs, {cached} cached, {ngspice:.0f} ngspice core-s, {total:.0f} core-s in all "
           f"(overhead {overhead}), {summary['wall_seconds']:.0f} s wall on {workers} workers")
     print_equivalence(run["bus_rows"], bound, kit)
+    print_models(models)
     failed = [arc for arc in run["arcs"] if arc["status"] in (NOT_CONVERGED, UNSEEN_MISS)]
     for arc in failed:
         print(f"MISS {arc['cell']}/{arc['corner']}/{arc['timing_type']}: {arc['status']}; left out of the library")
@@ -314,6 +320,16 @@ def print_equivalence(rows, bound, kit):
               f"{row['written'] * 1e15:7.3f} {row['bus_slew'] * 1e12:7.1f} {row['lumped_slew'] * 1e12:7.1f}")
     print(f"bus equivalence: one enabled and {equivalence.COUNT} disabled drivers against {equivalence.COUNT} lumped Z "
           f"capacitances, delay bound {bound.pct:g}% or {bound.floor * 1e12:g} ps; every case: {shown(layout.equivalence(kit))}")
+
+
+def print_models(paths):
+    for path in paths:
+        data = bus_models.read_models(path)
+        worst = data["worst"]
+        figure = (f"worst residual {worst['residual'] * 1e15:.3f} fF ({worst['cell']} {worst['pin']} {worst['state']} "
+                  f"{worst['edge']})" if worst else "no fit")
+        fitted = "; ".join(f"{cell}: {', '.join(pins) or 'none'}" for cell, pins in data["fitted"].items())
+        print(f"pin models: {shown(path)}: fitted {fitted}; {figure}")
 
 
 def print_capacitances(results):

@@ -67,6 +67,10 @@ def library(kit, corner, variant):
     return library_dir(kit) / variant / f"{corner}.lib"
 
 
+def bus_models(kit, corner):
+    return library_dir(kit) / f"{corner}.bus.json"
+
+
 def left_out(kit, corner):
     return library_dir(kit) / "left_out" / f"{corner}.lib"
 

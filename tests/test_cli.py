@@ -4,7 +4,9 @@ import re
 import pytest
 
 from hover_bus import characterise, cli, layout, liberty, provenance
+from hover_bus.bus import models
 from hover_bus.checks import equivalence, unseen
+from pin_models import FF, releases, with_pin_charges
 from synthetic import NGSPICE, NS, PF, synthetic
 
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
@@ -62,6 +64,7 @@ def drive(tmp_path, monkeypatch, capsys, bus_misses, make=synthetic, unseen_miss
                 for edge in ("rise", "fall") for a_off in (0, 1)]
 
     monkeypatch.setattr(equivalence, "check_cell", bus_cell)
+    monkeypatch.setattr(models, "releases", releases)
     status = cli.main(["lib", "-j", "1"])
     return status, capsys.readouterr().out, writes, tmp_path / "build"
 
@@ -239,3 +242,53 @@ def test_help_and_errors_mark_what_is_not_built(capsys):
     assert "ebufn_4 is not built yet" in capsys.readouterr().err
     assert cli.main(["lib", "--kit", "hdll"]) == 2
     assert capsys.readouterr().err == "hover-bus: hdll is not built yet; built: hd\n"
+
+
+# pin models
+
+def test_model_file_is_written_for_each_corner_with_a_delivered_cell(tmp_path, monkeypatch, capsys):
+    stale = tmp_path / "build/lib/hd/ff_n40C_1v95.bus.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    status, out, _, build = drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS,
+                                  make=lambda short, corner: with_pin_charges(synthetic(short, corner)))
+    assert status == 1
+    assert sorted(path.name for path in (build / "lib/hd").glob("*.bus.json")) == [
+        "ss_125C_1v60.bus.json", "tt_025C_1v80.bus.json"]
+    data = models.read_models(build / "lib/hd/tt_025C_1v80.bus.json", "hd", "tt_025C_1v80")
+    assert list(data["cells"]) == ["sky130_fd_sc_hd__ebufn_1"]
+    assert data["fitted"] == {"sky130_fd_sc_hd__ebufn_1": ["A", "TE_B", "Z"]}
+    assert data["provenance"]["command"] == "hover-bus lib -j 1"
+    assert sorted(models.read_models(build / "lib/hd/ss_125C_1v60.bus.json")["release"]) == [
+        "sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__einvp_2"]
+    summary = json.loads((build / "char/hd/summary.json").read_text())
+    assert [path.split("/")[-1] for path in summary["bus_models"]] == ["tt_025C_1v80.bus.json", "ss_125C_1v60.bus.json"]
+    line = next(line for line in out.splitlines() if line.startswith("pin models: ") and "tt_025C_1v80" in line)
+    assert "fitted sky130_fd_sc_hd__ebufn_1: A, TE_B, Z; worst residual" in line
+
+
+def test_model_file_says_which_pins_were_not_fitted(run):
+    _, out, _, build = run
+    data = models.read_models(build / "lib/hd/ss_125C_1v60.bus.json")
+    assert data["fitted"] == {"sky130_fd_sc_hd__ebufn_1": [], "sky130_fd_sc_hd__einvp_2": []}
+    assert data["not_fitted"]["sky130_fd_sc_hd__einvp_2"] == {
+        "Z": models.NO_Z_STATIC, "A": models.NO_PIN_CHARGES, "TE": models.NO_PIN_CHARGES}
+    assert data["worst"] is None
+    assert "sky130_fd_sc_hd__einvp_2" in data["release"]
+    assert any(line.startswith("pin models: ") and line.endswith("; no fit") for line in out.splitlines())
+
+
+def test_a_bad_fit_stops_the_lib_command_in_one_line(tmp_path, monkeypatch, capsys):
+    def bad(short, corner):
+        result = with_pin_charges(synthetic(short, corner))
+        if (short, corner) == ("einvp_2", "ss_125C_1v60"):
+            result["z_ramps"]["A=0"]["fall"][1]["threshold"] += 0.6 * FF
+        return result
+
+    problems = []
+    failed = cli.failed
+    monkeypatch.setattr(cli, "failed", lambda problem: problems.append(str(problem)) or failed(problem))
+    status, _, _, _ = drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS, make=bad)
+    assert status == 2
+    assert len(problems) == 1 and "\n" not in problems[0]
+    assert problems[0].startswith("hd/einvp_2/ss_125C_1v60/Z/A=0/fall: fit residual ")

@@ -150,12 +150,17 @@ def read_release(values, label=""):
 
     The run is RELEASE_POINTS doublings long, so the rule is limited by that count, and a charge that
     still moves in its last doubling fails."""
+    return release_point(values, label)[1]
+
+
+def release_point(values, label=""):
+    """(time after the A move, charge) at which read_release's rule settles, in s and C."""
     curve = release_curve(values, label)
     charges = [charge for _, charge in curve]
     for index, charge in enumerate(charges[:-1]):
         allowed = max(RELEASE_TOLERANCE * abs(charge), RELEASE_FLOOR)
         if all(abs(later - charge) <= allowed for later in charges[index + 1:]):
-            return charge
+            return curve[index]
     moved = charges[-1] - charges[-2]
     raise BusReferenceError(
         f"{label}: the release charge has not settled {curve[-1][0] * 1e9:.4g} ns after the A move: "
@@ -208,7 +213,7 @@ def _pin_lines(name, node, edge, header, vdd, after):
     ]
 
 
-def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP, coarse=COARSE):
+def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP, coarse=COARSE, settle=None):
     """The case's bus with every driver and receiver as its extracted netlist, Z making `edge` (rise or fall)
     after the enabling driver's enable pin takes a straight ramp of index slew `slew` (s).
 
@@ -217,9 +222,13 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     time before the enable ramp starts; an ideal-source holder holds the bus as in the enable-arc
     characterisation. hold "switch" holds the bus at the rail by an ideal switch until HOLD_RELEASE before
     the enable ramp, every disabled driver at its case A throughout. The settle runs at `coarse`, the
-    holder's sequence and the edge at `step` (s)."""
+    holder's sequence and the edge at `step` (s). The settle lasts the larger of the case's settle field and
+    `settle` (s), the settle time of the net's pin models (models.settle_time), where that is given."""
     label = f"{case.name}/{corner}/Z {edge}/{slew * 1e12:.4g} ps/{hold}"
     _check_case(case, corner, edge, slew, hold, label)
+    if settle is not None and (isinstance(settle, bool) or not isinstance(settle, (int, float))
+                               or not settle >= SHORTEST_SETTLE or not math.isfinite(settle)):
+        raise BusReferenceError(f"{label}: settle time {settle!r} s must be a number of at least {SHORTEST_SETTLE:g} s")
     _steps(label, step, coarse)
     network = network or wiremod.network(case, corner)
     nodes = _nodes(case, network, label)
@@ -234,7 +243,7 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     # times
     z_start = rail(edge)
     holder = case.enable.holder if hold == "case" else None
-    edge_start = MOVED + case.settle
+    edge_start = MOVED + (case.settle if settle is None else max(case.settle, settle))
     driving = next(driver for driver in case.drivers if driver.name == case.enable.driver)
     driving_cell = cells[driving.cell]
     in_edge = enable_arc(driving_cell).enable_edge
@@ -403,9 +412,9 @@ def judge_steps(base, halved, settled_fine):
             "delay_passed": delay <= DELAY_STEP_LIMIT, "start_passed": start <= START_STEP_LIMIT}
 
 
-def time_steps(pool, case, corner, edge, slew, hold="case", network=None, step=STEP, coarse=COARSE):
+def time_steps(pool, case, corner, edge, slew, hold="case", network=None, step=STEP, coarse=COARSE, settle=None):
     """The full bus at its steps, with the fine step halved, and with the settle at the fine step."""
     runs = [(step, coarse), (step / 2, coarse), (step, step)]
-    jobs = [full_bus_job(case, corner, edge, slew, hold, network, fine, settle) for fine, settle in runs]
+    jobs = [full_bus_job(case, corner, edge, slew, hold, network, fine, settling, settle) for fine, settling in runs]
     base, halved, settled_fine = (read_full_bus(case, values, job.label) for job, values in zip(jobs, pool.run(jobs)))
     return judge_steps(base, halved, settled_fine)
