@@ -1035,10 +1035,117 @@ sequences do not settle by 256 ns, because a stack node that charges through a
 device in subthreshold keeps the current falling roughly as one over time, and
 the start of the full bus follows the same curve. ``hover-bus bus CASE
 --reference`` therefore reports the release charge at the case's settle time
-beside whether and when it settled, and the rule for the settle time comes
-with the pin models of a bus.
+beside whether and when it settled. The settle time follows the pin models of
+the bus (section Settle time).
 
 The page Full-bus reference of hd (``make bus-page``) gives every committed
 case's runs, and the check on the default case at tt that halving the fine
 step moves no delay by more than 0.1 ps and that running the settle at the fine
 step moves the start voltage by less than 0.5 mV.
+
+Disabled-driver model
+---------------------
+
+A bus edge is far slower than the reference ramp of the written Z value, so
+the calculator does not take a disabled driver or a receiver pin as one
+capacitor. Each is modelled as a capacitance ``Ca`` and a second capacitance
+``Cb`` behind a resistance ``Rb``, with ``tau = Rb Cb``. A straight ramp of
+full-swing time ``T`` draws a threshold charge per volt of::
+
+    Ca + Cb (1 - (2 tau / T) (1 - exp(-T / (2 tau))))
+
+which runs from ``Ca`` on a fast ramp to ``Ca + Cb`` on a quasi-static one.
+``Cb`` carries the charge of a stack node that joins the pin through a device
+in subthreshold. Z has a branch for each state of A and each edge, and an
+input pin for each state that lets it switch Z and each edge
+(``hover_bus/bus/branch.py``).
+
+Branch fit
+~~~~~~~~~~
+
+The charges at the 7 ramps of the charge table (30 ps to 2.5 ns for hd) do not
+fix ``Cb``. On hd einvp_2 two branches through 1.91 fF at 0.1 ns and 2.13 fF at
+1 ns, one with ``Cb`` of 2 fF and one of 854 fF, each meet the other's charges
+within 0.023 fF at every ramp of the table. ``Ca + Cb`` is therefore pinned to
+the quasi-static threshold charge (section Computed Z charge: the ramp
+lengthened until doubling it moves the charge by less than 1%, leakage
+subtracted), and only ``Ca`` and ``tau`` are fitted, by least squares on the
+charges. The fit starts from the best point of a scan of ``tau`` over 1 fs to
+1 ms, with ``Ca`` solved at each point, and is refined by
+``scipy.optimize.least_squares``. Where ``tau`` lies far below the fastest
+ramp only the product ``Cb tau`` shows in the charges, and a pin with no lag
+comes out with ``Cb`` of 0 and ``tau`` of 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range or limit
+   * - ``Ca``
+     - 0 to the quasi-static threshold charge
+   * - ``tau``
+     - 1 ps to 1 us
+   * - residual at every ramp
+     - 5% of the measured charge or 0.2 fF, whichever is larger
+
+A fit whose parameters leave these ranges, or whose residual passes the limit
+at any ramp, stops ``hover-bus lib`` with one line that names the cell,
+corner, pin, state and edge. A missing or garbled charge table or quasi-static
+charge stops it in the same way.
+
+Model file
+~~~~~~~~~~
+
+``hover-bus lib`` writes ``build/lib/KIT/CORNER.bus.json`` after the
+libraries, for every corner with a delivered cell, and removes the file of a
+corner that has none. Its ``generator`` key says that it is generated and by
+what. Times are in s, capacitances in F, charges in C and resistances in ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - holds
+   * - ``cells``
+     - for each delivered cell, pin, state and edge: ``ca``, ``cb``, ``tau``,
+       ``rb``, ``total``, the ramps and charges of the fit, its residuals and
+       ``worst_residual``
+   * - ``fitted``, ``not_fitted``
+     - the pins of each cell with a fit, and the reason for each pin without
+       one (the characterisation result lacks its charge table or
+       quasi-static charge)
+   * - ``ranges``, ``residual_limit``, ``worst``
+     - the stated ranges and limit, and the worst residual of the file with
+       its cell, pin, state and edge
+   * - ``release``
+     - for each delivered cell as holder, edge and pair of A states (``A
+       1->0`` is A from the level that drives the starting rail to 0): the
+       release curve, whether the release deck's rule settled, and the
+       charge and time at which it did
+
+Settle time
+~~~~~~~~~~~
+
+A case's settle time is five times the largest ``tau`` among the pins of its
+net over its edges, and at least 1 ns, so that less than 1% of the slowest
+charge is still to move when the enable ramp starts. Every driver's Z counts at
+the A that it holds during the settle: the disabled drivers and the holder at
+their ``a``, and the enabling driver at the A of its coming edge. Every
+receiver pin counts in the state of its other inputs in the full-bus deck. A
+case's ``settle`` field is a floor, and the run settles for the larger of the
+two.
+
+Start voltage
+~~~~~~~~~~~~~
+
+The bus of a case with a driver holder starts beyond the rail by the release
+charge over the net's quasi-static capacitance. That capacitance is the wire's
+capacitance plus the ``total`` of every pin on the net, the enabling driver's
+and the holder's own Z included, each at its settle state and the edge of Z.
+The release charge is read at the settle time from the release curve, straight
+between its points. ``python -m hover_bus.checks.start_voltage`` runs every
+committed case with a driver holder at each of its corners and edges, at its
+first slew, and compares the full-bus start voltage with this prediction. The
+bound is 10% of the measured offset or 2 mV, whichever is larger. The command
+prints one row a run and exits with status 1 on a miss.
+

@@ -5,6 +5,7 @@ BUILD = ROOT / "build"
 SIGNOFF = ROOT / "signoff"
 GRIDS = ROOT / "tests/cases/grids"
 MODEL_CASES = ROOT / "tests/cases/models"
+BUS_CASES = ROOT / "tests/cases/bus"
 
 CACHE = BUILD / "cache"
 RUNS = BUILD / "runs"
@@ -67,8 +68,8 @@ def library(kit, corner, variant):
     return library_dir(kit) / variant / f"{corner}.lib"
 
 
-def bus_models(kit, corner):
-    return library_dir(kit) / f"{corner}.bus.json"
+def bus_models(kit, corner, folder=None):
+    return Path(folder or library_dir(kit)) / f"{corner}.bus.json"
 
 
 def left_out(kit, corner):

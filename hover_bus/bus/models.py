@@ -110,11 +110,11 @@ def release_record(values, label=""):
     """The whole release curve, and the charge and time at which read_release's rule settles (None if not)."""
     curve = reference.release_curve(values, label)
     try:
-        time, charge = reference.release_point(values, label)
-        settled = True
+        charge = reference.read_release(values, label)
     except reference.BusReferenceError:
-        time, charge, settled = None, None, False
-    return {"charge": charge, "settled": settled, "time": time, "curve": [list(point) for point in curve]}
+        return {"charge": None, "settled": False, "time": None, "curve": [list(point) for point in curve]}
+    time = next(moment for moment, value in curve if value == charge)
+    return {"charge": charge, "settled": True, "time": time, "curve": [list(point) for point in curve]}
 
 
 def releases(pool, kit, short, corner):

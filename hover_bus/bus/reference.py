@@ -150,17 +150,12 @@ def read_release(values, label=""):
 
     The run is RELEASE_POINTS doublings long, so the rule is limited by that count, and a charge that
     still moves in its last doubling fails."""
-    return release_point(values, label)[1]
-
-
-def release_point(values, label=""):
-    """(time after the A move, charge) at which read_release's rule settles, in s and C."""
     curve = release_curve(values, label)
     charges = [charge for _, charge in curve]
     for index, charge in enumerate(charges[:-1]):
         allowed = max(RELEASE_TOLERANCE * abs(charge), RELEASE_FLOOR)
         if all(abs(later - charge) <= allowed for later in charges[index + 1:]):
-            return curve[index]
+            return charge
     moved = charges[-1] - charges[-2]
     raise BusReferenceError(
         f"{label}: the release charge has not settled {curve[-1][0] * 1e9:.4g} ns after the A move: "

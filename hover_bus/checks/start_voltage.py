@@ -15,7 +15,6 @@ from ..errors import HoverBusError, failed
 from ..pool import Pool
 
 LIMIT = {"fraction": 0.10, "floor": 2e-3}
-CASES = layout.ROOT / "tests" / "cases" / "bus"
 
 
 class StartError(HoverBusError):
@@ -124,7 +123,7 @@ def run(pool, plans):
     return rows
 
 
-def committed(kit, folder=CASES, library_dir=None, pending=None):
+def committed(kit, folder=layout.BUS_CASES, library_dir=None, pending=None):
     """The committed cases of `kit` that name a driver holder."""
     found = []
     for path in sorted(Path(folder).glob("*.toml")):
@@ -153,13 +152,14 @@ def table(rows):
     return "\n".join(lines)
 
 
-def check_cases(pool, cases, model_dir):
-    """Rows of every case at each of its corners and edges, the models read from `model_dir`."""
+def check_cases(pool, cases, model_dir=None):
+    """Rows of every case at each of its corners and edges, the models read from `model_dir` (by default
+    build/lib/KIT)."""
     models, plans = {}, []
     for case in cases:
         for corner in case.corners:
             if (case.kit, corner) not in models:
-                models[(case.kit, corner)] = modelmod.read_models(Path(model_dir) / f"{corner}.bus.json",
+                models[(case.kit, corner)] = modelmod.read_models(layout.bus_models(case.kit, corner, model_dir),
                                                                   case.kit, corner)
             plans += plan(case, corner, models[(case.kit, corner)])
     return run(pool, plans)
@@ -182,7 +182,7 @@ def main(argv=None):
             cases = committed(options.kit)
         arguments.announce(options.jobs)
         pool = Pool(layout.CACHE, layout.RUNS / "start_voltage", workers=options.jobs)
-        rows = check_cases(pool, cases, options.models or layout.library_dir(options.kit))
+        rows = check_cases(pool, cases, options.models)
     except HoverBusError as problem:
         return failed(problem)
     print(table(rows))
