@@ -118,16 +118,26 @@ def test_the_holder_release_runs_from_the_rail_to_its_case_a():
 def test_plan_settles_for_the_models_and_reads_the_charge_there():
     case = four_drivers()
     plans = start_voltage.plan(case, TT, model_set(), ladder(case))
-    assert [item["edge"] for item in plans] == ["fall", "rise"]
+    assert [item["edge"] for item in plans] == ["rise", "fall"]
     for item in plans:
         assert item["settle"] == pytest.approx(37.5 * NS, rel=1e-6)
         ramp = next(line for line in item["job"].deck.splitlines() if line.startswith("ven_d1 "))
         assert float(ramp.split()[5].rstrip("n")) * NS == pytest.approx(reference.MOVED + 37.5 * NS, rel=1e-6)
         charge = release_charge("einvp_2", item["edge"], 1)
         assert item["charge"] == pytest.approx(charge * (1 - math.exp(-37.5 / 2)), rel=1e-6)
-    assert plans[0]["rail"] == 1.8 and plans[1]["rail"] == 0.0
+    assert plans[0]["rail"] == 0.0 and plans[1]["rail"] == 1.8
     longer = dataclasses.replace(case, settle=50 * NS)
     assert start_voltage.plan(longer, TT, model_set(), ladder(case))[0]["settle"] == pytest.approx(50 * NS)
+
+
+def test_plan_runs_both_edges_of_a_case_that_names_one():
+    # the slowest pin of the rising edge is the holder's 7.5 ns, and the falling edge's is 0.5 ns
+    case = four_drivers()
+    one = dataclasses.replace(case, enable=dataclasses.replace(case.enable, edges=("fall",)))
+    assert models.settle_time(one, TT, model_set()) == pytest.approx(2.5 * NS, rel=1e-6)
+    plans = start_voltage.plan(one, TT, model_set(), ladder(case))
+    assert [item["edge"] for item in plans] == ["rise", "fall"]
+    assert all(item["settle"] == pytest.approx(37.5 * NS, rel=1e-6) for item in plans)
 
 
 def test_a_case_without_a_driver_holder_has_no_start_check():
@@ -164,8 +174,8 @@ def test_rows_compare_the_run_with_the_prediction():
     lines = text.splitlines()
     assert lines[0].split()[:6] == ["case", "corner", "edge", "settle", "release", "net"]
     assert lines[1].split()[:4] == ["ns", "fC", "fF", "mV"]
-    assert lines[2].startswith("four_drivers tt_025C_1v80  fall   37.50") and lines[2].endswith("MISS")
-    assert lines[3].endswith("pass")
+    assert lines[2].startswith("four_drivers tt_025C_1v80  rise   37.50") and lines[2].endswith("pass")
+    assert lines[3].startswith("four_drivers tt_025C_1v80  fall") and lines[3].endswith("MISS")
     assert lines[-1].startswith("bound: 10% of the measured offset or 2 mV")
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -90,9 +91,11 @@ def net_capacitance(case, corner, edge, models, network=None):
 
 
 def plan(case, corner, models, network=None):
-    """One full-bus run an edge, at the case's first slew and the settle of its net's pin models."""
+    """One full-bus run for each edge of Z, whichever edges the case names, at the case's first slew and the
+    settle of its net's pin models over both edges."""
     if case.enable.holder is None:
         raise StartError(f"{case.name}: the case has no driver holder, so no release charge starts its bus")
+    case = dataclasses.replace(case, enable=dataclasses.replace(case.enable, edges=modelmod.EDGES))
     network = network or wiremod.network(case, corner)
     settle = max(case.settle, modelmod.settle_time(case, corner, models))
     vdd = kitmod.corner(case.kit, corner).vdd
