@@ -135,6 +135,10 @@ def test_only_cb_tau_shows_when_tau_is_far_below_the_fastest_ramp():
 
 # residual limit
 
+def stated_limit(charge):
+    return max(0.05 * charge, 0.2 * FF)
+
+
 def planted(known, at, ratio):
     """Charges of `known` moved off the fit's tangent space from ramp `at`, so that the fit stays at `known`
     and its worst residual is `ratio` times its limit; and the limits."""
@@ -151,7 +155,7 @@ def planted(known, at, ratio):
     # the limit moves with the charge, so the scale is found again on the moved charges
     scale = 0.0
     for _ in range(30):
-        limits = np.array([branch.residual_limit(value) for value in base + scale * away])
+        limits = np.array([stated_limit(value) for value in base + scale * away])
         scale = ratio / np.max(np.abs(away) / limits)
     return list(base + scale * away), limits
 
@@ -167,9 +171,9 @@ def test_a_fit_just_past_its_residual_limit_fails_and_just_inside_passes(known, 
     assert ratios.max() == pytest.approx(0.98, rel=0.005)
     worst = int(np.argmax(ratios))
     if at == 0:
-        assert limits[worst] > branch.RESIDUAL_LIMIT["floor"] * 1.2
+        assert limits[worst] > 0.2 * FF * 1.2
     else:
-        assert limits[worst] == branch.RESIDUAL_LIMIT["floor"]
+        assert limits[worst] == 0.2 * FF
     moved, _ = planted(known, at, 1.02)
     with pytest.raises(BranchError, match=r"^past: fit residual [-+][\d.]+ fF at [\d.]+ ns, past the limit of"):
         branch.fit(RAMPS, moved, known.total, "past")

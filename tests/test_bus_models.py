@@ -202,7 +202,14 @@ def test_net_pins_take_the_states_of_the_settle():
         ("receiver", "middle", "ebufn_1", "A", "TE_B=0"),
         ("receiver", "end", "ebufn_1", "A", "TE_B=0"),
     ]
-    assert models.net_pins(four_drivers(), "fall")[0] == ("enabling", "left", "einvp_2", "Z", "A=1")
+    assert models.net_pins(four_drivers(), "fall") == [
+        ("enabling", "left", "einvp_2", "Z", "A=1"),
+        ("disabled", "second", "ebufn_1", "Z", "A=1"),
+        ("disabled", "third", "einvp_2", "Z", "A=0"),
+        ("holder", "right", "einvp_2", "Z", "A=1"),
+        ("receiver", "middle", "ebufn_1", "A", "TE_B=0"),
+        ("receiver", "end", "ebufn_1", "A", "TE_B=0"),
+    ]
     assert models.receiver_state(cellmod.cell("hd", "einvp_2"), "TE") == "A=0"
     assert models.receiver_state(cellmod.cell("hd", "einvp_2"), "A") == "TE=1"
 
@@ -218,18 +225,25 @@ def with_tau(data, cell, pin, state, edge, tau):
     return data
 
 
-@pytest.mark.parametrize("cell, pin, state, edge", [
-    (EINVP, "Z", "A=0", "fall"),      # enabling driver, Z falling
-    (EBUFN, "Z", "A=1", "fall"),      # disabled second
-    (EINVP, "Z", "A=1", "fall"),      # holder at its case A
-    (EBUFN, "A", "TE_B=0", "rise"),   # receivers
-], ids=["enabling", "disabled", "holder", "receiver"])
-def test_each_pin_of_the_net_can_set_the_settle_time(cell, pin, state, edge):
+def third_ebufn():
+    # einvp_2's Z at A=0 then belongs to the enabling driver alone on a rising edge
+    case = four_drivers()
+    third = dataclasses.replace(case.drivers[2], cell="ebufn_1")
+    return dataclasses.replace(case, drivers=(*case.drivers[:2], third, case.drivers[3]))
+
+
+@pytest.mark.parametrize("make, cell, pin, state, edge", [
+    (third_ebufn, EINVP, "Z", "A=0", "rise"),
+    (four_drivers, EBUFN, "Z", "A=1", "fall"),
+    (four_drivers, EINVP, "Z", "A=1", "rise"),
+    (four_drivers, EBUFN, "A", "TE_B=0", "rise"),
+], ids=["enabling at the A of its edge", "disabled", "holder at its case A", "receiver"])
+def test_each_pin_of_the_net_can_set_the_settle_time(make, cell, pin, state, edge):
     slow = with_tau(model_set(), cell, pin, state, edge, 12 * NS)
-    assert models.settle_time(four_drivers(), TT, slow) == pytest.approx(60 * NS, rel=1e-9)
+    assert models.settle_time(make(), TT, slow) == pytest.approx(60 * NS, rel=1e-9)
     # the other way round: a slower pin elsewhere sets it
-    slower = with_tau(slow, EINVP, "Z", "A=1", "rise", 13 * NS)
-    assert models.settle_time(four_drivers(), TT, slower) == pytest.approx(65 * NS, rel=1e-9)
+    slower = with_tau(slow, EBUFN, "A", "TE_B=0", "fall", 13 * NS)
+    assert models.settle_time(make(), TT, slower) == pytest.approx(65 * NS, rel=1e-9)
 
 
 def test_a_pin_off_the_net_or_at_another_state_does_not_count():

@@ -189,3 +189,11 @@ def test_committed_cases_with_a_driver_holder(tmp_path):
     empty.mkdir()
     with pytest.raises(StartError, match="holds no case of hd with a driver holder"):
         start_voltage.committed("hd", empty, libraries, PENDING)
+
+
+def test_a_check_that_cannot_run_fails_in_one_line(tmp_path, capsys):
+    assert start_voltage.main(["--kit", "nokit"]) == 2
+    assert capsys.readouterr().err == "hover-bus: unknown kit 'nokit'; known: hd, hdll\n"
+    assert start_voltage.main(["--kit", "hd", "-j", "1", "--models", str(tmp_path)]) == 2
+    error = [line for line in capsys.readouterr().err.splitlines() if not line.startswith("ngspice workers: ")]
+    assert len(error) == 1 and error[0].startswith("hover-bus: "), error
