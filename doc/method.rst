@@ -1041,7 +1041,9 @@ the bus (section Settle time).
 The page Full-bus reference of hd (``make bus-page``) gives every committed
 case's runs, and the check on the default case at tt that halving the fine
 step moves no delay by more than 0.1 ps and that running the settle at the fine
-step moves the start voltage by less than 0.5 mV.
+step moves the start voltage by less than 0.5 mV. The settle check runs at a
+settle of 60 ns, because at the committed 1 ns the breakpoints of the holder's
+sequence and of the edge leave no stretch at the coarse step.
 
 Disabled-driver model
 ---------------------
@@ -1148,4 +1150,3 @@ committed case with a driver holder at each of its corners and edges, at its
 first slew, and compares the full-bus start voltage with this prediction. The
 bound is 10% of the measured offset or 2 mV, whichever is larger. The command
 prints one row a run and exits with status 1 on a miss.
-

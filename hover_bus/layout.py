@@ -60,6 +60,14 @@ def overlap(kit):
     return BUILD / "devices" / kit / "overlap.json"
 
 
+def bus_dir(kit):
+    return BUILD / "bus" / kit
+
+
+def bus_result(kit, case):
+    return bus_dir(kit) / f"{case}.json"
+
+
 def library_dir(kit):
     return BUILD / "lib" / kit
 
