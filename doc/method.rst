@@ -829,8 +829,10 @@ from its first end.
    * - ``corners``
      - corners of the kit's locked set
    * - ``settle``
-     - time from the holder's A move to the enable, at least 1000 ps, which is
-       also the value when the field is left out
+     - least time from the holder's A move to the enable, at least 1000 ps,
+       which is also the value when the field is left out; the runs settle
+       for the larger of this and the pin models' settle time (section
+       Settle time)
    * - ``[wire]``
      - ``layer`` (``li1`` or ``met1`` to ``met5``), ``width``, which may not
        be below the layer's minimum width, and ``length``
@@ -852,8 +854,8 @@ because the names become nodes and instances of the full-bus deck.
 
 The holder keeps the bus at its starting rail until the enable. It is another
 driver of the case, whose A first sets that rail. The holder is then disabled,
-its A moves to its ``a``, and the bus settles for ``settle`` before the
-enabling driver's input crosses its threshold. A case that names no holder, as
+its A moves to its ``a``, and the bus settles before the enabling driver's
+input crosses its threshold. A case that names no holder, as
 every case with one driver must, is held by an ideal source, released as in
 the enable deck with no release charge.
 
@@ -993,7 +995,7 @@ as in the enable deck.
 A driver holder is enabled from the operating point with the A that drives the
 starting rail. Its enable pin moves to the disabled level in 100 ps from
 0.2 ns, its A moves to its ``a`` in 100 ps from 0.5 ns, and the bus then floats
-for the case's ``settle`` before the enable ramp starts. A case with no holder
+for the settle time (section Settle time) before the enable ramp starts. A case with no holder
 is held at the starting rail through a 1 ohm switch that opens 100 ps before
 the enable ramp, as in the enable deck, and has no release charge. The
 switch-held run of the same case holds the bus in the same way and sets every
@@ -1034,9 +1036,8 @@ stays within 1% of it, or within 0.01 fC where that is larger. Most
 sequences do not settle by 256 ns, because a stack node that charges through a
 device in subthreshold keeps the current falling roughly as one over time, and
 the start of the full bus follows the same curve. ``hover-bus bus CASE
---reference`` therefore reports the release charge at the case's settle time
-beside whether and when it settled. The settle time follows the pin models of
-the bus (section Settle time).
+--reference`` therefore reports the release charge at the settle time
+(section Settle time) beside whether and when it settled.
 
 The page Full-bus reference of hd (``make bus-page``) gives every committed
 case's runs, and the check on the default case at tt that halving the fine
@@ -1135,7 +1136,9 @@ the A that it holds during the settle: the disabled drivers and the holder at
 their ``a``, and the enabling driver at the A of its coming edge. Every
 receiver pin counts in the state of its other inputs in the full-bus deck. A
 case's ``settle`` field is a floor, and the run settles for the larger of the
-two.
+two. ``hover-bus bus CASE --reference`` reads the model file of each corner,
+and a file that is missing or lacks the fit of a pin on the net stops it in
+one line.
 
 Start voltage
 ~~~~~~~~~~~~~

@@ -9,10 +9,13 @@ import pytest
 from bus_decks import TT
 from hover_bus import cli, layout, liberty
 from hover_bus.bus import cases, check, command, reference
+from hover_bus.bus import models as modelmod
 from hover_bus.bus.cases import Case, Driver, Enable, Receiver, Wire
 from hover_bus.bus.command import BusCommandError
 from hover_bus.errors import PREFIX
+from hover_bus.files import write_json
 from hover_bus.pool import JobError, Pool
+from pin_models import model_set
 from synthetic import PF, WRITTEN_BY, synthetic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +40,7 @@ def delivered(tmp_path, monkeypatch):
             result["max_load_ext"] = 0.1 * PF
             results.append(result)
         liberty.write_library(folder / f"{corner}.lib", "hd", corner, results, provenance=WRITTEN_BY)
+        write_json(tmp_path / "lib" / "hd" / f"{corner}.bus.json", model_set(corner, shorts))
     monkeypatch.setattr(layout, "library_dir", lambda kit: tmp_path / "lib" / kit)
     monkeypatch.setattr(layout, "bus_dir", lambda kit: tmp_path / "bus" / kit)
     monkeypatch.setattr(layout, "bus_result", lambda kit, name: tmp_path / "bus" / kit / f"{name}.json")
@@ -299,13 +303,47 @@ def test_command_writes_si_json_and_prints_the_tables(delivered, monkeypatch, ca
 def test_a_failed_run_of_a_check_is_kept_and_the_rest_go_on():
     case = case_of([("d0", 0), ("d1", 300)], "d0", "d1", edges=("rise",))
     pool = StubPool(fail=("Z rise/10 ps/switch",))
-    result = command.run_case(pool, case, (TT,), case.enable.slews, keep_going=True)
+    models = {TT: model_set(TT, ("ebufn_1",))}
+    result = command.run_case(pool, case, (TT,), case.enable.slews, keep_going=True, models=models)
     assert [item["run"] for item in result["failures"]] == [f"made_up/{TT}/Z rise/10 ps/switch"]
     assert "ngspice exited with status 1" in result["failures"][0]["reason"]
     assert [round(row["slew"] / PS, 4) for row in result["rows"]] == [650.7428]
     assert len(result["releases"]) == 1 and len(result["runs"]) == 3
     with pytest.raises(BusCommandError, match="Z rise/10 ps/switch"):
-        command.run_case(StubPool(fail=("Z rise/10 ps/switch",)), case, (TT,), case.enable.slews)
+        command.run_case(StubPool(fail=("Z rise/10 ps/switch",)), case, (TT,), case.enable.slews, models=models)
+
+
+# settle time of the pin models
+
+def enable_start(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("ven_d1 "))
+    return float(line.split()[5].rstrip("n")) * NS
+
+
+@pytest.mark.parametrize("field, used", [(1 * NS, 37.5 * NS), (50 * NS, 50 * NS)])
+def test_runs_settle_for_the_larger_of_the_case_field_and_the_pin_models(field, used):
+    # ebufn_1's slowest made-up branch is its Z at A=1 rising, 7.5 ns, the enabling driver's A on a rising edge
+    case = dataclasses.replace(case_of([("d0", 0), ("d1", 300)], "d0", "d1"), settle=field)
+    models = {TT: model_set(TT, ("ebufn_1",))}
+    assert command.settles(case, (TT,), models) == {TT: pytest.approx(used, rel=1e-6)}
+    result = command.run_case(StubPool(), case, (TT,), case.enable.slews[:1], models=models)
+    assert result["settles"] == {TT: pytest.approx(used, rel=1e-6)} and result["settle"] == field
+    assert all(row["settle"] == pytest.approx(used, rel=1e-6) for row in result["releases"])
+    planned = command.plan(case, (TT,), case.enable.slews[:1], command.settles(case, (TT,), models))
+    for item in planned:
+        if item.kind == "bus":
+            assert enable_start(item.job.deck) == pytest.approx(reference.MOVED + used, rel=1e-6)
+
+
+def test_a_case_without_pin_models_is_not_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(layout, "library_dir", lambda kit: tmp_path / kit)
+    case = case_of([("d0", 0), ("d1", 300)], "d0", "d1")
+    with pytest.raises(modelmod.ModelError, match=r"tt_025C_1v80.bus.json is missing; hover-bus lib writes it"):
+        command.run_case(StubPool(), case, (TT,), case.enable.slews)
+    data = model_set(TT, ("ebufn_1",))
+    del data["cells"]["sky130_fd_sc_hd__ebufn_1"]["A"]
+    with pytest.raises(modelmod.ModelError, match="hold no fit of ebufn_1 pin A at TE_B=0"):
+        command.run_case(StubPool(), case, (TT,), case.enable.slews, models={TT: data})
 
 
 # release charge at the settle time
@@ -339,7 +377,7 @@ def made_up_result(name, rows):
     return {"case": name, "kit": "hd", "file": f"tests/cases/bus/{name}.toml", "corners": [TT], "rows": rows,
             "runs": [{}] * (2 * len(rows)), "releases": [], "failures": [], "holder": None,
             "drivers": [{"name": "d0", "cell": "ebufn_1", "at": 0.0, "a": None}], "enabling": "d0",
-            "far_driver": {"name": "d0", "at": 0.0}, "settle": 1 * NS,
+            "far_driver": {"name": "d0", "at": 0.0}, "settle": 1 * NS, "settles": {TT: 1 * NS},
             "wire": {"layer": "met2", "width": 0.14 * UM, "length": 300 * UM},
             "ngspice_runs": 2, "cache_hits": 0, "ngspice_cpu_seconds": 4.0}
 
@@ -504,7 +542,7 @@ def test_one_driver_end_to_end_matches_read_full_bus(delivered, capsys):
     # the same job from the command's cache
     case = cases.read_case(path)
     pool = Pool(delivered / "cache", delivered / "runs", workers=1, progress=io.StringIO())
-    job = reference.full_bus_job(case, TT, "fall", 10 * PS, "case")
+    job = reference.full_bus_job(case, TT, "fall", 10 * PS, "case", settle=command.settles(case, (TT,))[TT])
     expected = reference.read_full_bus(case, pool.run([job])[0], job.label)
     assert pool.stats["cache_hits"] == 1
     for row, want in zip(data["rows"], expected):

@@ -131,7 +131,8 @@ def describe(result):
     return (f"{len(result['drivers'])} drivers ({', '.join(cells)}) on {wire['length'] * 1e6:g} um of "
             f"{wire['layer']} {wire['width'] * 1e6:g} um wide, enabled at {enabling['name']} "
             f"({enabling['at'] * 1e6:g} um), {holder}, far driver {result['far_driver']['name']} "
-            f"({result['far_driver']['at'] * 1e6:g} um), settle {result['settle'] / NANOSECOND:g} ns, "
+            f"({result['far_driver']['at'] * 1e6:g} um), settle "
+            f"{', '.join(f'{value / NANOSECOND:.4g} ns at {corner}' for corner, value in result['settles'].items())}, "
             f"from `{result['file']}`.")
 
 

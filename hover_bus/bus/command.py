@@ -13,6 +13,7 @@ from ..errors import HoverBusError
 from ..files import write_json
 from ..pool import Job, JobError, Pool
 from . import cases as casemod
+from . import models as modelmod
 from . import reference
 from . import wire as wiremod
 
@@ -122,15 +123,28 @@ class Failed:
     reason: str
 
 
-def plan(case, corners, slews):
-    """Every full-bus run of the case, with its holder and switch-held, and the holder's release runs."""
+def settles(case, corners, models=None):
+    """Settle time (s) at each corner: the larger of the case's settle field and the settle time of its
+    net's pin models, read from `models` by corner or else from build/lib/KIT/CORNER.bus.json."""
+    found = {}
+    for corner in corners:
+        data = (models or {}).get(corner)
+        if data is None:
+            data = modelmod.read_models(layout.bus_models(case.kit, corner), case.kit, corner)
+        found[corner] = max(case.settle, modelmod.settle_time(case, corner, data))
+    return found
+
+
+def plan(case, corners, slews, settle):
+    """Every full-bus run of the case, with its holder and switch-held, and the holder's release runs;
+    `settle` gives the settle time by corner."""
     planned = []
     for corner in corners:
         network = wiremod.network(case, corner)
         for edge in case.enable.edges:
             for slew in slews:
                 for hold in reference.HOLDS:
-                    job = reference.full_bus_job(case, corner, edge, slew, hold, network)
+                    job = reference.full_bus_job(case, corner, edge, slew, hold, network, settle=settle[corner])
                     planned.append(Planned("bus", corner, edge, slew, hold, job))
             if case.enable.holder is not None:
                 holder = case.driver(case.enable.holder)
@@ -188,30 +202,33 @@ def combine(case, corner, edge, slew, vdd, held, switched):
     return rows
 
 
-def release_row(case, corner, edge, values, label=""):
-    """The holder's release charge at the first point of its curve at or after the case's settle time, and
-    where read_release's rule finds it settled."""
+def release_row(case, corner, edge, values, label="", settle=None):
+    """The holder's release charge at the first point of its curve at or after the settle time (the case's
+    settle field unless `settle` is given), and where read_release's rule finds it settled."""
     holder = case.driver(case.enable.holder)
     a_hold, a_after = release_states(case, edge)
     curve = reference.release_curve(values, label)
+    settle = case.settle if settle is None else settle
 
     # the curve's times come from sums of ns figures, so equality is allowed a rounding
-    point = next(((moment, charge) for moment, charge in curve if moment >= case.settle * (1 - 1e-9)), None)
+    point = next(((moment, charge) for moment, charge in curve if moment >= settle * (1 - 1e-9)), None)
     if point is None:
         raise BusCommandError(f"{label}: the release run ends {curve[-1][0] / NANOSECOND:.4g} ns after the A move, "
-                              f"before the settle time of {case.settle / NANOSECOND:g} ns")
+                              f"before the settle time of {settle / NANOSECOND:g} ns")
     settled = reference.settled_release(values, label)
     return {
         "corner": corner, "edge": edge, "holder": holder.name, "cell": holder.cell,
-        "a_hold": a_hold, "a_after": a_after, "settle": case.settle, "time": point[0], "charge": point[1],
+        "a_hold": a_hold, "a_after": a_after, "settle": settle, "time": point[0], "charge": point[1],
         "settled": settled is not None, "settled_time": settled[0] if settled else None,
         "settled_charge": settled[1] if settled else None, "curve": [list(item) for item in curve],
     }
 
 
-def run_case(pool, case, corners, slews, keep_going=False):
-    """Every full-bus and release run of a case at the chosen corners and slews, in SI units."""
-    planned = plan(case, corners, slews)
+def run_case(pool, case, corners, slews, keep_going=False, models=None):
+    """Every full-bus and release run of a case at the chosen corners and slews, in SI units; the pin models
+    by corner give the settle time (settles)."""
+    settle = settles(case, corners, models)
+    planned = plan(case, corners, slews, settle)
     values = dict(zip((item.key for item in planned), simulate(pool, [item.job for item in planned], keep_going)))
     labels = {item.key: item.job.label for item in planned}
     rows, runs, releases, failures = [], [], [], []
@@ -248,7 +265,7 @@ def run_case(pool, case, corners, slews, keep_going=False):
                     rows += combine(case, corner, edge, slew, vdd, read["case"], read["switch"])
             if case.enable.holder is not None:
                 key = ("release", corner, edge, None, None)
-                found = attempt(key, lambda found, label: release_row(case, corner, edge, found, label))
+                found = attempt(key, lambda found, label: release_row(case, corner, edge, found, label, settle[corner]))
                 if found is not None:
                     releases.append(found)
 
@@ -256,6 +273,7 @@ def run_case(pool, case, corners, slews, keep_going=False):
     return {
         "case": case.name, "kit": case.kit, "file": _shown(case.path), "corners": list(corners),
         "edges": list(case.enable.edges), "slews": list(slews), "settle": case.settle,
+        "settles": {corner: settle[corner] for corner in corners},
         "wire": {"layer": case.wire.layer, "width": case.wire.width, "length": case.wire.length},
         "drivers": [{"name": item.name, "cell": item.cell, "at": item.at, "a": item.a} for item in case.drivers],
         "receivers": [{"name": item.name, "cell": item.cell, "pin": item.pin, "at": item.at, "load": item.load}

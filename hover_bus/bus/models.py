@@ -109,12 +109,9 @@ def release_plan(cell):
 def release_record(values, label=""):
     """The whole release curve, and the charge and time at which read_release's rule settles (None if not)."""
     curve = reference.release_curve(values, label)
-    try:
-        charge = reference.read_release(values, label)
-    except reference.BusReferenceError:
-        return {"charge": None, "settled": False, "time": None, "curve": [list(point) for point in curve]}
-    time = next(moment for moment, value in curve if value == charge)
-    return {"charge": charge, "settled": True, "time": time, "curve": [list(point) for point in curve]}
+    settled = reference.settled_release(values, label)
+    time, charge = settled if settled else (None, None)
+    return {"charge": charge, "settled": settled is not None, "time": time, "curve": [list(point) for point in curve]}
 
 
 def releases(pool, kit, short, corner):
