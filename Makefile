@@ -59,7 +59,7 @@ bus-check: $(BIN)/hover-bus extract
 # the CI sample: each delivered cell and corner at least once, both edges, two slews
 bus-ci: $(BIN)/hover-bus extract
 	$(BIN)/hover-bus bus default --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
-	$(BIN)/hover-bus bus einvp_ss --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
+	$(BIN)/hover-bus bus einvp_ss_buffers --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
 
 bus-page: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS)) --page doc/results/bus_reference_hd.md

@@ -108,6 +108,7 @@ def command_lib(options):
           f"(overhead {overhead}), {summary['wall_seconds']:.0f} s wall on {workers} workers")
     print_equivalence(run["bus_rows"], bound, kit)
     print_models(models)
+    model_missed = model_misses(models, layout.pending())
     failed = [arc for arc in run["arcs"] if arc["status"] in (NOT_CONVERGED, UNSEEN_MISS)]
     for arc in failed:
         print(f"MISS {arc['cell']}/{arc['corner']}/{arc['timing_type']}: {arc['status']}; left out of the library")
@@ -116,7 +117,22 @@ def command_lib(options):
         print(f"MISS {cell}/{corner}: bus equivalence {row['error_pct']:+.2f}% ({row['error'] * 1e12:+.2f} ps) at "
               f"{row['slew'] * 1e12:.1f} ps and {row['load_ext'] * 1e15:.3f} fF, Z {row['edge']}, A={row['a_off']}; "
               + ("left out and listed in signoff/pending" if listed else "left out, and signoff/pending does not list it"))
-    return 1 if failed or run["bus_unlisted"] else 0
+    for cell, corner, pin, reason, listed in model_missed:
+        print(f"MISS {cell}/{corner}/{pin}: pin model {reason}; left out of the model file"
+              + (" and listed in signoff/pending" if listed else ", and signoff/pending does not list it"))
+    return 1 if failed or run["bus_unlisted"] or any(not listed for *_, listed in model_missed) else 0
+
+
+def model_misses(paths, pending_path):
+    """(cell, corner, pin, reason, listed) of every pin that a model file leaves out for a fit that missed."""
+    listed = pending.pin_model_rows(pending_path)
+    found = []
+    for path in paths:
+        data = bus_models.read_models(path)
+        for cell, pins in sorted(data["left_out"].items()):
+            for pin, reason in sorted(pins.items()):
+                found.append((cell, data["corner"], pin, reason, (cell, data["corner"], pin) in listed))
+    return found
 
 
 WRITTEN = "written"

@@ -552,3 +552,10 @@ def test_one_driver_end_to_end_matches_read_full_bus(delivered, capsys):
         assert 100 * PS < row["delay"] < 400 * PS
     line = next(text for text in printed if text.startswith(TT) and " far " in text)
     assert f"{expected[1]['delay'] / PS:.2f}" in line.split()
+
+
+def test_a_case_held_back_by_a_listed_pin_model_is_no_miss():
+    held = {"case": "x", "stage": "held back by a pin model left out", "reason": "pin A left out", "listed": True}
+    refused = {"case": "y", "stage": "held back by a pin model left out", "reason": "pin A left out", "listed": False}
+    assert check.misses([], [held], None) == []
+    assert check.misses([], [held, refused], None) == ["bus case held back by a pin model left out: pin A left out"]

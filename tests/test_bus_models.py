@@ -21,7 +21,7 @@ EINVP = "sky130_fd_sc_hd__einvp_2"
 # fits of a result
 
 def test_every_pin_state_and_edge_gets_back_its_branch():
-    pins, skipped = models.cell_fits(fitted("einvp_2"))
+    pins, skipped, _ = models.cell_fits(fitted("einvp_2"))
     assert skipped == {}
     assert sorted(pins) == ["A", "TE", "Z"]
     assert sorted(pins["TE"]) == ["A=0", "A=1"] and list(pins["A"]) == ["TE=1"]
@@ -39,12 +39,12 @@ def test_every_pin_state_and_edge_gets_back_its_branch():
 
 
 def test_a_result_without_the_new_keys_fits_nothing_and_says_why():
-    pins, skipped = models.cell_fits(synthetic("ebufn_1"))
+    pins, skipped, _ = models.cell_fits(synthetic("ebufn_1"))
     assert pins == {}
     assert skipped == {"Z": models.NO_Z_STATIC, "A": models.NO_PIN_CHARGES, "TE_B": models.NO_PIN_CHARGES}
     result = fitted()
     del result["pin_ramps"], result["pin_static"]
-    pins, skipped = models.cell_fits(result)
+    pins, skipped, _ = models.cell_fits(result)
     assert list(pins) == ["Z"] and sorted(skipped) == ["A", "TE_B"]
 
 
@@ -87,12 +87,24 @@ def test_a_missing_or_garbled_table_or_quasi_static_value_fails(change, message)
     assert str(caught.value).startswith("hd/ebufn_1/tt_025C_1v80")
 
 
-def test_a_bad_fit_names_cell_corner_pin_state_and_edge():
+def test_a_fit_that_misses_leaves_its_pin_alone_out_and_names_it():
     result = fitted()
     rows = result["pin_ramps"]["TE_B"]["A=1"]["fall"]
     rows[2]["threshold"] += 0.5 * FF
-    with pytest.raises(BranchError, match=r"^hd/ebufn_1/tt_025C_1v80/TE_B/A=1/fall: fit residual "):
-        models.cell_fits(result)
+    pins, _, misses = models.cell_fits(result)
+    assert sorted(pins) == ["A", "Z"]
+    assert list(misses) == ["TE_B"]
+    assert misses["TE_B"].startswith("hd/ebufn_1/tt_025C_1v80/TE_B/A=1/fall: fit residual ")
+
+
+def test_a_model_file_lists_the_pins_it_leaves_out():
+    good, bad = fitted(), fitted()
+    bad["pin_ramps"]["A"]["TE_B=0"]["rise"][0]["threshold"] += 0.5 * FF
+    release = {"sky130_fd_sc_hd__ebufn_1": {}}
+    assert models.build("hd", "tt_025C_1v80", [good], release)["left_out"] == {}
+    data = models.build("hd", "tt_025C_1v80", [bad], release)
+    assert list(data["left_out"]["sky130_fd_sc_hd__ebufn_1"]) == ["A"]
+    assert "A" not in data["cells"]["sky130_fd_sc_hd__ebufn_1"]
 
 
 # release charge
@@ -306,3 +318,13 @@ def test_a_bad_settle_time_fails(settle):
     case = four_drivers()
     with pytest.raises(reference.BusReferenceError, match="settle time .* must be a number of at least 1e-09 s"):
         reference.full_bus_job(case, TT, "rise", SLEW, network=ladder(case), settle=settle)
+
+
+def test_a_pin_model_left_out_names_its_miss():
+    bad = fitted()
+    bad["pin_ramps"]["A"]["TE_B=0"]["rise"][0]["threshold"] += 0.5 * FF
+    data = models.build("hd", "tt_025C_1v80", [bad], {"sky130_fd_sc_hd__ebufn_1": {}})
+    with pytest.raises(models.ModelLeftOut, match="leave ebufn_1 pin A out, because its fit missed") as caught:
+        models.pin_model(data, "hd", "ebufn_1", "A", "TE_B=0", "rise", "case")
+    assert (caught.value.cell, caught.value.corner, caught.value.pin) == ("sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80", "A")
+    assert models.pin_model(data, "hd", "ebufn_1", "TE_B", "A=0", "rise", "case")["tau"] > 0

@@ -281,17 +281,25 @@ def test_model_file_says_which_pins_were_not_fitted(run):
     assert any(line.startswith("pin models: ") and line.endswith("; no fit") for line in out.splitlines())
 
 
-def test_a_bad_fit_stops_the_lib_command_in_one_line(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("listed", [False, True])
+def test_a_fit_that_misses_leaves_its_pin_out_and_fails_unless_listed(tmp_path, monkeypatch, capsys, listed):
     def bad(short, corner):
         result = with_pin_charges(synthetic(short, corner))
         if (short, corner) == ("einvp_2", "ss_125C_1v60"):
             result["z_ramps"]["A=0"]["fall"][1]["threshold"] += 0.6 * FF
         return result
 
-    problems = []
-    failed = cli.failed
-    monkeypatch.setattr(cli, "failed", lambda problem: problems.append(str(problem)) or failed(problem))
-    status, _, _, _ = drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS, make=bad)
-    assert status == 2
-    assert len(problems) == 1 and "\n" not in problems[0]
-    assert problems[0].startswith("hd/einvp_2/ss_125C_1v60/Z/A=0/fall: fit residual ")
+    pending_path = tmp_path / "pending"
+    rows = layout.pending().read_text()
+    if listed:
+        rows += "hover-bus:pin_models:sky130_fd_sc_hd__einvp_2/ss_125C_1v60/Z  left out of the model file\n"
+    pending_path.write_text(rows)
+    monkeypatch.setattr(layout, "pending", lambda: pending_path)
+    status, out, _, build = drive(tmp_path, monkeypatch, capsys, LISTED_BUS_MISS, make=bad, unseen_misses={})
+    assert status == (0 if listed else 1)
+    line = next(line for line in out.splitlines() if line.startswith("MISS sky130_fd_sc_hd__einvp_2/ss_125C_1v60/Z:"))
+    assert "hd/einvp_2/ss_125C_1v60/Z/A=0/fall: fit residual " in line
+    assert line.endswith("listed in signoff/pending" if listed else "signoff/pending does not list it")
+    data = models.read_models(build / "lib" / "hd" / "ss_125C_1v60.bus.json")
+    assert list(data["left_out"]["sky130_fd_sc_hd__einvp_2"]) == ["Z"]
+    assert "Z" not in data["cells"]["sky130_fd_sc_hd__einvp_2"]

@@ -23,6 +23,10 @@ class BranchError(HoverBusError):
     pass
 
 
+class FitMiss(BranchError):
+    """A fit outside RANGES or past RESIDUAL_LIMIT: a model that misses, as against an input that is wrong."""
+
+
 def lag(x):
     """Charge per volt that Cb has taken at half swing of a ramp, as a fraction of Cb; x = T / tau."""
     x = np.asarray(x, dtype=float)
@@ -135,15 +139,15 @@ def check(found, ramps, charges, where=""):
     # a pin with no lag comes out at Cb = 0 within rounding, which may put Ca a few ulps past the total
     slack = ROUNDING * total
     if not RANGES["ca"][0] - slack <= branch.ca <= total + slack:
-        raise BranchError(f"{where}: fit out of range: {figures}; Ca must lie from 0 to the quasi-static "
+        raise FitMiss(f"{where}: fit out of range: {figures}; Ca must lie from 0 to the quasi-static "
                           f"{total / FEMTOFARAD:.4g} fF")
     low, high = RANGES["tau"]
     if not low <= branch.tau <= high:
-        raise BranchError(f"{where}: fit out of range: {figures}; tau must lie from {low * 1e9:g} ns "
+        raise FitMiss(f"{where}: fit out of range: {figures}; tau must lie from {low * 1e9:g} ns "
                           f"to {high * 1e9:g} ns")
     for ramp, charge, residual in zip(ramps, charges, found.residuals):
         limit = residual_limit(charge)
         if not abs(residual) <= limit:
-            raise BranchError(f"{where}: fit residual {residual / FEMTOFARAD:+.4g} fF at {ramp * 1e9:.4g} ns, "
+            raise FitMiss(f"{where}: fit residual {residual / FEMTOFARAD:+.4g} fF at {ramp * 1e9:.4g} ns, "
                               f"past the limit of {limit / FEMTOFARAD:.4g} fF on {charge / FEMTOFARAD:.4g} fF ({figures})")
     return found

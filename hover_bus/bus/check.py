@@ -4,6 +4,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import arguments, interrupt, layout, provenance
+from ..checks import pending
 from .. import kit as kitmod
 from ..errors import HoverBusError, failed
 from ..files import write_json, write_text
@@ -11,6 +12,7 @@ from ..pool import Pool
 from . import cases as casemod
 from . import command as busmod
 from . import reference
+from .models import ModelLeftOut
 from .command import FEMTOCOULOMB, MILLIVOLT, NANOSECOND, PICOSECOND, ps
 
 # time-step check: one slew of the default case at tt, both edges
@@ -54,6 +56,11 @@ def run_cases(paths, workers, progress=None):
             started = time.time()
             try:
                 result = busmod.run_case(pool, case, case.corners, case.enable.slews, keep_going=True)
+            except ModelLeftOut as problem:
+                listed = (problem.cell, problem.corner, problem.pin) in pending.pin_model_rows(layout.pending())
+                refused.append({"case": case.name, "stage": "held back by a pin model left out", "reason": str(problem),
+                                "listed": listed})
+                return None
             except HoverBusError as problem:
                 refused.append({"case": case.name, "stage": "stopped before its runs", "reason": str(problem)})
                 return None
@@ -256,10 +263,17 @@ def page(data, command, commit):
             lines += ["", f"Failed: {item['reason']}"]
 
     failures = [(result["case"], item["reason"]) for result in results for item in result["failures"]]
-    failures += [(item["case"], item["reason"]) for item in refused]
+    failures += [(item["case"], item["reason"]) for item in refused if not item.get("listed")]
     if failures:
         lines += ["", "## Failed runs", "", "| case | reason |", "|---|---|"]
         lines += [f"| {name} | {reason} |" for name, reason in failures]
+    held = [item for item in refused if item.get("listed")]
+    if held:
+        lines += ["", "## Cases held back", "",
+                  "A case whose net holds a pin model that the model file leaves out, because its fit missed, has no "
+                  "settle time and is not run. Each stands in `signoff/pending` by the row of that pin model.", "",
+                  "| case | reason |", "|---|---|"]
+        lines += [f"| {item['case']} | {item['reason']} |" for item in held]
 
     lines += ["", "## Runs", "",
               "A job that the cache holds counts no ngspice core-s in this run, and a job repeated within a case "
@@ -276,7 +290,7 @@ def page(data, command, commit):
 
 
 def misses(results, refused, steps):
-    lines = [f"bus case {item['stage']}: {item['reason']}" for item in refused]
+    lines = [f"bus case {item['stage']}: {item['reason']}" for item in refused if not item.get("listed")]
     lines += [f"bus run failed: {item['reason']}" for result in results for item in result["failures"]]
     for row in (steps or {}).get("long_settle", []):
         if not row["start_passed"]:

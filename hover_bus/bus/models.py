@@ -20,6 +20,14 @@ class ModelError(HoverBusError):
     pass
 
 
+class ModelLeftOut(ModelError):
+    """A pin model that the model file leaves out, because its fit missed."""
+
+    def __init__(self, text, cell, corner, pin):
+        super().__init__(text)
+        self.cell, self.corner, self.pin = cell, corner, pin
+
+
 def _table(data, what, where):
     if not isinstance(data, dict) or not data:
         raise ModelError(f"{where}: {what} is {data!r}, not a table")
@@ -70,12 +78,20 @@ def pin_fits(ramp_tables, statics, where):
 
 
 def cell_fits(result):
-    """Fits of a characterisation result's pins, and the reason for each pin left without one."""
+    """Fits of a characterisation result's pins, the reason for each pin left without one, and the miss of
+    each pin whose fit leaves its range or passes its residual limit, which stays out of the model file."""
     where = f"{result['kit']}/{result['short']}/{result['corner']}"
     cell = cellmod.cell(result["kit"], result["short"])
-    pins, skipped = {}, {}
+    pins, skipped, misses = {}, {}, {}
+
+    def fitted(pin, ramp_tables, statics):
+        try:
+            pins[pin] = pin_fits(ramp_tables, statics, f"{where}/{pin}")
+        except branchmod.FitMiss as problem:
+            misses[pin] = str(problem)
+
     if "z_static" in result:
-        pins["Z"] = pin_fits(result.get("z_ramps"), result["z_static"], f"{where}/Z")
+        fitted("Z", result.get("z_ramps"), result["z_static"])
     else:
         skipped["Z"] = NO_Z_STATIC
 
@@ -85,14 +101,14 @@ def cell_fits(result):
         raise ModelError(f"{where}: the characterisation result holds {held} but no {lacking}")
     if not has_ramps:
         skipped.update({pin: NO_PIN_CHARGES for pin in cell.inputs})
-        return pins, skipped
+        return pins, skipped, misses
     ramp_tables = _table(result["pin_ramps"], "pin_ramps", where)
     statics = _table(result["pin_static"], "pin_static", where)
     for pin in cell.inputs:
         if pin not in ramp_tables or pin not in statics:
             raise ModelError(f"{where}: pin_ramps and pin_static must both hold input {pin}")
-        pins[pin] = pin_fits(ramp_tables[pin], statics[pin], f"{where}/{pin}")
-    return pins, skipped
+        fitted(pin, ramp_tables[pin], statics[pin])
+    return pins, skipped, misses
 
 
 # release charge of a cell as holder
@@ -128,13 +144,15 @@ def releases(pool, kit, short, corner):
 
 def build(kit, corner, results, release, provenance=None):
     """The model file's contents from the delivered results of a corner and their release charges by cell."""
-    cells, fitted, skipped = {}, {}, {}
+    cells, fitted, skipped, missed = {}, {}, {}, {}
     worst = None
     for result in results:
         if result["kit"] != kit or result["corner"] != corner:
             raise ModelError(f"{result['cell']} was characterised for {result['kit']} {result['corner']}, "
                              f"not {kit} {corner}")
-        pins, left = cell_fits(result)
+        pins, left, misses = cell_fits(result)
+        if misses:
+            missed[result["cell"]] = misses
         cells[result["cell"]] = pins
         fitted[result["cell"]] = sorted(pins)
         if left:
@@ -153,7 +171,7 @@ def build(kit, corner, results, release, provenance=None):
         "ranges": {"ca": {"least": branchmod.RANGES["ca"][0], "most": "total"},
                    "tau": {"least": branchmod.RANGES["tau"][0], "most": branchmod.RANGES["tau"][1]}},
         "residual_limit": dict(branchmod.RESIDUAL_LIMIT),
-        "fitted": fitted, "not_fitted": skipped, "worst": worst,
+        "fitted": fitted, "not_fitted": skipped, "left_out": missed, "worst": worst,
         "cells": cells,
         "release": {result["cell"]: release[result["cell"]] for result in results},
     }
@@ -196,7 +214,7 @@ def read_models(path, kit=None, corner=None):
     for name, wanted in (("kit", kit), ("corner", corner)):
         if wanted is not None and data.get(name) != wanted:
             raise ModelError(f"{path}: models of {name} {data.get(name)!r}, expected {wanted!r}")
-    for name in ("cells", "release", "not_fitted"):
+    for name in ("cells", "release", "not_fitted", "left_out"):
         if not isinstance(data.get(name), dict):
             raise ModelError(f"{path}: {name} is {data.get(name)!r}, not a table")
     return data
@@ -245,6 +263,10 @@ def pin_model(models, kit, short, pin, state, edge, label=""):
     entry = pins
     for key in (pin, state, edge):
         entry = entry.get(key) if isinstance(entry, dict) else None
+    missed = models["left_out"].get(name, {})
+    if entry is None and pin in missed:
+        raise ModelLeftOut(f"{label}: the models of {models.get('corner')} leave {short} pin {pin} out, because its "
+                           f"fit missed: {missed[pin]}", name, models.get("corner"), pin)
     if entry is None:
         reason = models["not_fitted"].get(name)
         reason = reason.get(pin) if isinstance(reason, dict) else None

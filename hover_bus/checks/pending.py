@@ -91,3 +91,14 @@ def left_out_by(path, names):
     for item, _, key in _liberty_rows(path, names):
         found.setdefault(tuple(item) if len(item) == 2 else item[0], []).append(key)
     return found
+
+
+def pin_model_rows(path):
+    """(cell, corner, pin) of every pin model that a row hover-bus:pin_models:CELL/CORNER/PIN leaves out of the
+    model file."""
+    found = set()
+    for key, _, _ in read(path):
+        match = re.fullmatch(r"hover-bus:pin_models:([\w.]+)/([\w.]+)/(\w+)", key)
+        if match:
+            found.add(match.groups())
+    return found
