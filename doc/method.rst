@@ -1114,9 +1114,14 @@ comes out with ``Cb`` of 0 and ``tau`` of 1 ps.
      - 5% of the measured charge or 0.2 fF, whichever is larger
 
 A fit whose parameters leave these ranges, or whose residual passes the limit
-at any ramp, stops ``hover-bus lib`` with one line that names the cell,
-corner, pin, state and edge. A missing or garbled charge table or quasi-static
-charge stops it in the same way.
+at any ramp, is a miss. That pin of that cell and corner stays out of the model
+file, which lists it under ``left_out`` with the figure, ``hover-bus lib``
+prints a ``MISS`` line that names the cell, corner, pin, state and edge, and
+the run fails unless ``signoff/pending`` holds the row
+``hover-bus:pin_models:CELL/CORNER/PIN``. A bus case whose net holds such a pin
+has no settle time, so it is held back by name and not run. A missing or
+garbled charge table or quasi-static charge stops ``hover-bus lib`` with one
+line.
 
 Model file
 ~~~~~~~~~~
@@ -1139,6 +1144,8 @@ what. Times are in s, capacitances in F, charges in C and resistances in ohm.
      - the pins of each cell with a fit, and the reason for each pin without
        one (the characterisation result lacks its charge table or
        quasi-static charge)
+   * - ``left_out``
+     - for each cell, the pins whose fit missed, with the figure
    * - ``ranges``, ``residual_limit``, ``worst``
      - the stated ranges and limit, and the worst residual of the file with
        its cell, pin, state and edge
