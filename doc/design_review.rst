@@ -348,8 +348,12 @@ findings R22 to R25 of the review of that method.
        (``test_switch_hold_keeps_every_disabled_driver_at_its_case_a`` in
        ``tests/test_bus_reference.py``), and ``hover-bus bus CASE
        --reference`` reports their difference as the release shift (Full-bus
-       reference of hd). The release charge and the calculator gate against runs with the
-       case's holder come with later work (bus calculator). The OpenSTA
+       reference of hd). The release charge of every delivered cell as holder,
+       edge and pair of A states is in the model file
+       (``test_release_runs_start_from_the_a_that_drives_the_starting_rail``
+       and ``test_release_record_keeps_the_curve_and_the_settled_point`` in
+       ``tests/test_bus_models.py``). The calculator gate against runs with
+       the case's holder comes with later work (bus calculator). The OpenSTA
        comparison of both views also comes with later work, because the min
        view is not written yet, and both stand in ``signoff/pending``.
    * - R23
@@ -362,11 +366,15 @@ findings R22 to R25 of the review of that method.
      - Ca + Cb is held to the quasi-static threshold charge of the computed-Z
        check, and the fit finds only Ca and tau. A fit that leaves a stated
        range or exceeds a stated residual fails.
-     - The quasi-static threshold charge is built (Method manual, section
-       Computed Z charge), with its rows in Computed driver-off Z charge of
-       hd. The fit, its unit tests on charges made from known parameters and
-       on a curve whose Cb the ramps leave open, and the ngspice playback of
-       the branch come with later work (pin models of a bus).
+     - ``hover_bus/bus/branch.py`` pins Ca + Cb to the quasi-static
+       threshold charge (Method manual, section Disabled-driver model).
+       ``test_charges_of_known_parameters_give_them_back``,
+       ``test_a_curve_that_the_ramps_cannot_pin_is_fitted_to_the_pinned_sum``,
+       ``test_a_fit_outside_its_stated_range_fails``,
+       ``test_a_fit_just_past_its_residual_limit_fails_and_just_inside_passes``
+       and, in ngspice, ``test_a_made_up_pin_gives_back_its_branch`` in
+       ``tests/test_branch.py``. The ngspice playback of the branches is on
+       Disabled-driver model of hd.
    * - R24
      - A case with a single driver (hd ebufn_1, Z falling, 300 um of met2)
        has no second driver to hold the bus, so the reference run starts
@@ -452,11 +460,13 @@ prototype and its decks are not part of this repository.
        its A move. The case settles before the edge by the rule of R29, and
        the calculator starts from the release charge over the quasi-static
        capacitance.
-     - A bus case gives the settle time from the holder's A move to the
-       enable, at least 1 ns (``test_settle_at_and_past_its_floor`` in
-       ``tests/test_bus_cases.py``). The start-voltage check and the
-       calculator gate against runs with a driver holder come with later
-       work (pin models of a bus, bus calculator).
+     - The release deck covers the holder's disable and A move, and a case
+       settles by the rule of R29. ``python -m hover_bus.checks.start_voltage``
+       compares the start of every committed case with a driver holder with
+       the release charge at the settle time over the net's quasi-static
+       capacitance (``tests/test_start_voltage.py``; the table is on
+       Disabled-driver model of hd). The calculator gate against runs with a
+       driver holder comes with later work (bus calculator).
    * - R28
      - Nothing fixed the total of a receiver pin's branch. Two fits through
        the A pin of hd ebufn_1 (1.83 fF at 1.33 ns, 2.14 fF at 10 ns), with
@@ -476,9 +486,11 @@ prototype and its decks are not part of this repository.
        charge in the lib run (``test_quasi_static_charge_is_the_branch_total``
        in ``tests/test_characterise.py``, and
        ``test_quasi_static_charge_of_an_input_capacitor_is_its_value`` in
-       ``tests/test_z_static.py``). The playback of the pin models and the
-       calculator's load-index test come with later work (pin models of a
-       bus, bus calculator).
+       ``tests/test_z_static.py``), which pins their branch. Every committed
+       case is played back with every disabled driver and receiver pin
+       replaced by its branch (``python -m hover_bus.bus.playback``, on
+       Disabled-driver model of hd). The calculator's load-index test comes
+       with later work (bus calculator).
    * - R29
      - A settle rule on the peak of the release current stops too early. An
        einvp_2 holder at ss_125C_1v60 whose stack node dumps about 1 fC in a
@@ -491,11 +503,14 @@ prototype and its decks are not part of this repository.
        models of the net, and at least 1 ns. It runs at a coarser step that
        is shown to move the start voltage by less than 0.5 mV, and each run
        reports the bus's drift over its last nanosecond.
-     - The settle time is a case field of at least 1 ns today
-       (``test_settle_at_and_past_its_floor`` in
-       ``tests/test_bus_cases.py``). Its rule from the pins' time constants
-       comes with the pin models of a bus, and the coarser step and the drift
-       of every run come with the full-bus deck.
+     - ``settle_time`` in ``hover_bus/bus/models.py``
+       (``test_settle_time_is_five_largest_time_constants_over_the_net``,
+       ``test_each_pin_of_the_net_can_set_the_settle_time``,
+       ``test_settle_time_is_at_least_1_ns`` and
+       ``test_the_full_bus_run_settles_for_the_larger_of_the_case_and_the_models``
+       in ``tests/test_bus_models.py``). The settle runs at the coarse step,
+       whose effect on the start voltage is checked at a 60 ns settle, and
+       every run reports its drift (Full-bus reference of hd).
    * - R30
      - Writing the input pins at the 140 ps reference ramp lowers the
        receivers' values (the A pin of hd ebufn_1 from 2.14 fF to an
