@@ -117,6 +117,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `python -m hover_bus.bus.check` | case names, `--page FILE`, `--command`, `-j N` | what `make bus-check` and `make bus-page` call |
 | `python -m hover_bus.checks.z_static` | `--kit`, `--cells`, `--corners`, `-j N`, `--json FILE` | the quasi-static ngspice reference and the start study alone |
 | `python -m hover_bus.devices.zcharge` | `--kit`, `--cell`, `--corner`, `--a`, `--edge`, `--start NET=V,...`, `--end`, `--hand-check` | the computed charge of one cell, state and edge with every term |
+| `python -m hover_bus.checks.start_voltage` | `--kit`, `--cases`, `--models DIR`, `-j N` | the start voltage of every committed case with a driver holder against the release charge at its settle time over the net's quasi-static capacitance, within 10% of the offset or 2 mV; fails on a miss |
 | `hover-bus devices CELL` | `--corner` (required), `--kit` | one row for each transistor of the cell: drain net, wrapper, bin, L, W, nf, Leff, Weff, binned vth0, u0 and vsat, and CGSO, CGDO and CGBO marked as given or defaulted |
 | `python -m hover_bus.devices.showmod` | `--kit`, `--cards FILE`, `-j N`, `--json FILE` | the bin-choice check, or with `--cards` the overlap defaults of a file's plain cards |
 | `python -m hover_bus.devices.playback` | `--kit`, `--corner`, `--cell`, `-j N`, `--json [FILE]` | the flattened-card playback; a miss prints a line that starts `playback miss:` and names the device by its terminals |
@@ -167,6 +168,8 @@ Every written library, delivered, raw or left out, names its source in its `comm
 | `view` | the Z capacitance view (max) and the load index: the external capacitor plus the written Z capacitance of the table's edge, or in the raw variant the external capacitor alone |
 
 A left-out library adds a sentence that points to `signoff/pending`. A tree that is not a git checkout, or that lies inside another checkout, is written as `commit: none, not a git checkout`, and a machine without git gives `commit: unknown, git is not installed`. Any other failure of git, such as a checkout with no commit, stops the command with an error, because the library would name a source that cannot be checked out. `liberty.read_provenance` reads the fields back. signoff's rebuilt check ignores the comment, so the committed sample still compares with a library rebuilt at a later commit.
+
+`hover-bus lib` also writes `build/lib/KIT/CORNER.bus.json` for every corner with a delivered cell: the branch fit (`ca`, `cb`, `tau`, `rb`) of Z for each state of A and edge and of each input pin for each state and edge, with its ramps, charges and residuals, the stated ranges and residual limit, the pins whose fit missed (`left_out`), and the holder's release curve of each delivered cell, edge and pair of A states (Method manual, section Disabled-driver model).
 
 `make devices` writes `showmod.json` (every bin-choice case with the evaluator's and ngspice's bin limits), `overlap.json` (every overlap value of the test cards) and `playback.json` (every playback row with the kit's and the flattened value and the error) under `build/devices/KIT/`.
 
