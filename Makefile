@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus-check bus-ci bus-page test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus-check bus-ci bus-page start-check test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -63,6 +63,10 @@ bus-ci: $(BIN)/hover-bus extract
 
 bus-page: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS)) --page doc/results/bus_reference_hd.md
+
+# bus start voltage of every committed case with a driver holder against its holder's release charge
+start-check: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.checks.start_voltage --kit $(KIT) $(if $(JOBS),-j $(JOBS))
 
 test: $(BIN)/hover-bus extract
 	$(BIN)/python -m pytest -q

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -174,8 +175,8 @@ def test_rows_compare_the_run_with_the_prediction():
     lines = text.splitlines()
     assert lines[0].split()[:6] == ["case", "corner", "edge", "settle", "release", "net"]
     assert lines[1].split()[:4] == ["ns", "fC", "fF", "mV"]
-    assert lines[2].startswith("four_drivers tt_025C_1v80  rise   37.50") and lines[2].endswith("pass")
-    assert lines[3].startswith("four_drivers tt_025C_1v80  fall") and lines[3].endswith("MISS")
+    assert lines[2].startswith("four_drivers     tt_025C_1v80  rise   37.50") and lines[2].endswith("pass")
+    assert lines[3].startswith("four_drivers     tt_025C_1v80  fall") and lines[3].endswith("MISS")
     assert lines[-1].startswith("bound: 10% of the measured offset or 2 mV")
 
 
@@ -197,3 +198,28 @@ def test_a_check_that_cannot_run_fails_in_one_line(tmp_path, capsys):
     assert start_voltage.main(["--kit", "hd", "-j", "1", "--models", str(tmp_path)]) == 2
     error = [line for line in capsys.readouterr().err.splitlines() if not line.startswith("ngspice workers: ")]
     assert len(error) == 1 and error[0].startswith("hover-bus: "), error
+
+
+def test_pending_rows_of_the_start_check_are_read_by_case_corner_and_edge(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("hover-bus:start_voltage:einvp_ss/ss_125C_1v60/rise  offset 2.9 mV off\n"
+                    "hover-bus:start_voltage:default/tt_025C_1v80  no edge, not a start-check row\n")
+    assert start_voltage.listed_rows(path) == {("einvp_ss", "ss_125C_1v60", "rise")}
+
+
+def test_a_case_held_back_by_a_left_out_pin_model_is_set_aside(monkeypatch):
+    case = SimpleNamespace(name="x", kit="hd", corners=("tt_025C_1v80", "ss_125C_1v60"))
+
+    def plan(case, corner, model_file):
+        if corner == "ss_125C_1v60":
+            raise models.ModelLeftOut("left out", "cell", corner, "A")
+        return []
+
+    monkeypatch.setattr(start_voltage, "plan", plan)
+    monkeypatch.setattr(models, "read_models", lambda path, kit, corner: {})
+    monkeypatch.setattr(start_voltage, "run", lambda pool, plans: [])
+    held = []
+    assert start_voltage.check_cases(None, [case], held=held) == []
+    assert [(name, corner, problem.pin) for name, corner, problem in held] == [("x", "ss_125C_1v60", "A")]
+    with pytest.raises(models.ModelLeftOut):
+        start_voltage.check_cases(None, [case])

@@ -1,8 +1,10 @@
 import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
+from . import pending as pendingmod
 from .. import arguments
 from .. import cells as cellmod
 from .. import interrupt
@@ -139,14 +141,14 @@ def committed(kit, folder=layout.BUS_CASES, library_dir=None, pending=None):
 
 
 def table(rows):
-    lines = [f"{'case':12} {'corner':13} {'edge':4} {'settle':>7} {'release':>8} {'net':>7} {'predicted':>9} "
+    lines = [f"{'case':16} {'corner':13} {'edge':4} {'settle':>7} {'release':>8} {'net':>7} {'predicted':>9} "
              f"{'measured':>9} {'error':>7} {'bound':>6} {'ratio':>6} {'drift':>7}  status",
-             f"{'':12} {'':13} {'':4} {'ns':>7} {'fC':>8} {'fF':>7} {'mV':>9} {'mV':>9} {'mV':>7} {'mV':>6} "
+             f"{'':16} {'':13} {'':4} {'ns':>7} {'fC':>8} {'fF':>7} {'mV':>9} {'mV':>9} {'mV':>7} {'mV':>6} "
              f"{'':>6} {'mV':>7}"]
     for row in rows:
         ratio = f"{row['predicted'] / row['measured']:6.3f}" if row["measured"] else f"{'-':>6}"
         lines.append(
-            f"{row['case']:12} {row['corner']:13} {row['edge']:4} {row['settle'] * 1e9:7.2f} {row['charge'] * 1e15:8.4f}"
+            f"{row['case']:16} {row['corner']:13} {row['edge']:4} {row['settle'] * 1e9:7.2f} {row['charge'] * 1e15:8.4f}"
             f" {row['capacitance'] * 1e15:7.2f} {row['predicted'] * 1e3:9.3f} {row['measured'] * 1e3:9.3f}"
             f" {row['error'] * 1e3:+7.3f} {row['bound'] * 1e3:6.3f} {ratio} {row['drift'] * 1e3:+7.3f}"
             f"  {'pass' if row['passed'] else 'MISS'}")
@@ -155,17 +157,33 @@ def table(rows):
     return "\n".join(lines)
 
 
-def check_cases(pool, cases, model_dir=None):
+def check_cases(pool, cases, model_dir=None, held=None):
     """Rows of every case at each of its corners and edges, the models read from `model_dir` (by default
-    build/lib/KIT)."""
+    build/lib/KIT). A case and corner whose net holds a pin model that the model file leaves out is not run,
+    and goes to `held` as (case, corner, problem) when a list is given."""
     models, plans = {}, []
     for case in cases:
         for corner in case.corners:
             if (case.kit, corner) not in models:
                 models[(case.kit, corner)] = modelmod.read_models(layout.bus_models(case.kit, corner, model_dir),
                                                                   case.kit, corner)
-            plans += plan(case, corner, models[(case.kit, corner)])
+            try:
+                plans += plan(case, corner, models[(case.kit, corner)])
+            except modelmod.ModelLeftOut as problem:
+                if held is None:
+                    raise
+                held.append((case.name, corner, problem))
     return run(pool, plans)
+
+
+def listed_rows(path):
+    """(case, corner, edge) of every row hover-bus:start_voltage:CASE/CORNER/EDGE of the pending list."""
+    found = set()
+    for key, _, _ in pendingmod.read(path):
+        match = re.fullmatch(r"hover-bus:start_voltage:(\w+)/([\w.]+)/(rise|fall)", key)
+        if match:
+            found.add(match.groups())
+    return found
 
 
 @interrupt.guard("start_voltage")
@@ -185,15 +203,28 @@ def main(argv=None):
             cases = committed(options.kit)
         arguments.announce(options.jobs)
         pool = Pool(layout.CACHE, layout.RUNS / "start_voltage", workers=options.jobs)
-        rows = check_cases(pool, cases, options.models)
+        held = []
+        rows = check_cases(pool, cases, options.models, held)
+        listed = listed_rows(layout.pending())
+        models_listed = pendingmod.pin_model_rows(layout.pending())
     except HoverBusError as problem:
         return failed(problem)
     print(table(rows))
-    missed = [row for row in rows if not row["passed"]]
-    for row in missed:
+    unlisted = 0
+    for row in rows:
+        if row["passed"]:
+            continue
+        known = (row["case"], row["corner"], row["edge"]) in listed
+        unlisted += not known
         print(f"MISS {row['case']}/{row['corner']}/Z {row['edge']}: start offset {row['error'] * 1e3:+.3f} mV off "
-              f"the release charge's, past {row['bound'] * 1e3:.3f} mV")
-    return 1 if missed else 0
+              f"the release charge's, past {row['bound'] * 1e3:.3f} mV; "
+              + ("listed in signoff/pending" if known else "signoff/pending does not list it"))
+    for name, corner, problem in held:
+        known = (problem.cell, problem.corner, problem.pin) in models_listed
+        unlisted += not known
+        print(f"HELD {name}/{corner}: not run, {problem}; "
+              + ("listed in signoff/pending" if known else "signoff/pending does not list it"))
+    return 1 if unlisted else 0
 
 
 if __name__ == "__main__":

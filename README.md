@@ -117,6 +117,7 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `python -m hover_bus.bus.check` | case names, `--page FILE`, `--command`, `-j N` | what `make bus-check` and `make bus-page` call |
 | `python -m hover_bus.checks.z_static` | `--kit`, `--cells`, `--corners`, `-j N`, `--json FILE` | the quasi-static ngspice reference and the start study alone |
 | `python -m hover_bus.devices.zcharge` | `--kit`, `--cell`, `--corner`, `--a`, `--edge`, `--start NET=V,...`, `--end`, `--hand-check` | the computed charge of one cell, state and edge with every term |
+| `make start-check` | `KIT`, `JOBS` | `python -m hover_bus.checks.start_voltage` on every committed case with a driver holder; a case held back by a pin model left out is named, and a miss or a held case fails unless `signoff/pending` lists it |
 | `python -m hover_bus.checks.start_voltage` | `--kit`, `--cases`, `--models DIR`, `-j N` | the start voltage of every committed case with a driver holder against the release charge at its settle time over the net's quasi-static capacitance, within 10% of the offset or 2 mV; fails on a miss |
 | `hover-bus devices CELL` | `--corner` (required), `--kit` | one row for each transistor of the cell: drain net, wrapper, bin, L, W, nf, Leff, Weff, binned vth0, u0 and vsat, and CGSO, CGDO and CGBO marked as given or defaulted |
 | `python -m hover_bus.devices.showmod` | `--kit`, `--cards FILE`, `-j N`, `--json FILE` | the bin-choice check, or with `--cards` the overlap defaults of a file's plain cards |
