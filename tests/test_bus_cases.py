@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from hover_bus import liberty
-from hover_bus.bus import cases, wire
+from hover_bus.bus import cases, load, wire
 from hover_bus.checks.pending import PendingError
 from synthetic import PF, WRITTEN_BY, synthetic
 
@@ -310,7 +310,7 @@ def test_slews_within_the_enable_table(tmp_path, libraries, slews, match):
 def base_loads(libraries):
     case = cases.parse(BASE)
     library = liberty.read_library(libraries / "tt_025C_1v80.lib")
-    return {edge: cases.load(case, "tt_025C_1v80", library, edge) for edge in ("rise", "fall")}
+    return {edge: load.pin_sum(case, "tt_025C_1v80", edge, library) for edge in ("rise", "fall")}
 
 
 def test_load_is_wire_pins_and_every_z(libraries):

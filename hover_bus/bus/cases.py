@@ -10,6 +10,7 @@ from .. import kit as kitmod
 from ..checks import pending as pendingmod
 from ..errors import HoverBusError
 from ..liberty_text import LibertyError
+from . import load as loadmod
 from . import wire as wiremod
 
 # case files give um, fF and ps
@@ -261,16 +262,6 @@ def _fF(farads):
     return f"{farads / FEMTOFARAD:.2f} fF"
 
 
-def load(case, corner, library, edge, lef=None):
-    """The load on the enabling driver's Z, as OpenSTA forms it: wire, receiver pins, every driver's Z."""
-    total = wiremod.network(case, corner, lef).total_capacitance
-    for item in case.receivers:
-        total += library[cellmod.cell(case.kit, item.cell).name][item.pin].capacitance[edge]
-    for item in case.drivers:
-        total += library[cellmod.cell(case.kit, item.cell).name]["Z"].capacitance[edge]
-    return total
-
-
 def check_library(case, library_dir=None, pending=None):
     """Refuse a case that the delivered library cannot time: a cell or corner it lacks, a slew off its enable
     table, or a load past the enabling driver's max_capacitance (an electrical violation, never a delay)."""
@@ -329,7 +320,7 @@ def check_library(case, library_dir=None, pending=None):
             reader.fail("enable.driver", f"{path}: {cell.name} Z has no max_capacitance")
         for edge in case.enable.edges:
             try:
-                total = load(case, corner, library, edge)
+                total = loadmod.pin_sum(case, corner, edge, library)
             except wiremod.WireError as problem:
                 reader.fail("wire.layer", problem)
             if total > z.max_capacitance:
