@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus-check bus-ci bus-page test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus-check bus-ci bus-page bus-playback bus-playback-ci bus-model-page test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -63,6 +63,17 @@ bus-ci: $(BIN)/hover-bus extract
 
 bus-page: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS)) --page doc/results/bus_reference_hd.md
+
+# pin models against the transistor netlists: every delivered cell's check set and every committed case
+bus-playback: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.bus.playback --kit $(KIT) $(if $(JOBS),-j $(JOBS))
+
+# the delivered cells' check sets and the CI sample of bus-ci
+bus-playback-ci: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.bus.playback --kit $(KIT) --cases default,einvp_ss_buffers --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
+
+bus-model-page: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.bus.playback --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --page doc/results/bus_driver_model_$(KIT).md
 
 test: $(BIN)/hover-bus extract
 	$(BIN)/python -m pytest -q

@@ -476,9 +476,13 @@ prototype and its decks are not part of this repository.
        charge in the lib run (``test_quasi_static_charge_is_the_branch_total``
        in ``tests/test_characterise.py``, and
        ``test_quasi_static_charge_of_an_input_capacitor_is_its_value`` in
-       ``tests/test_z_static.py``). The playback of the pin models and the
-       calculator's load-index test come with later work (pin models of a
-       bus, bus calculator).
+       ``tests/test_z_static.py``). Every committed case is played back with
+       its receivers and disabled drivers as branches by ``make
+       bus-playback``
+       (``test_case_deck_keeps_the_enabling_driver_and_drops_the_receivers_loads``
+       and ``test_playback_delay_just_either_side_of_the_bound`` in
+       ``tests/test_playback_bus.py``). The calculator's load-index test comes
+       with the bus calculator.
    * - R29
      - A settle rule on the peak of the release current stops too early. An
        einvp_2 holder at ss_125C_1v60 whose stack node dumps about 1 fC in a

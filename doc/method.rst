@@ -1139,6 +1139,10 @@ what. Times are in s, capacitances in F, charges in C and resistances in ohm.
      - the pins of each cell with a fit, and the reason for each pin without
        one (the characterisation result lacks its charge table or
        quasi-static charge)
+   * - ``left_out``
+     - the reason for each pin whose fit missed, and for every pin of a cell
+       that ``signoff/pending`` leaves out by its playback (section Pin-model
+       playback); a reader that asks for such a pin fails with that reason
    * - ``ranges``, ``residual_limit``, ``worst``
      - the stated ranges and limit, and the worst residual of the file with
        its cell, pin, state and edge
@@ -1175,3 +1179,43 @@ committed case with a driver holder at each of its corners and edges, at its
 first slew, and compares the full-bus start voltage with this prediction. The
 bound is 10% of the measured offset or 2 mV, whichever is larger. The command
 prints one row a run and exits with status 1 on a miss.
+
+Pin-model playback
+~~~~~~~~~~~~~~~~~~
+
+Neither OpenSTA nor Yosys reads the pin models, so they are played back in
+ngspice against the transistor netlists. A pin model is placed in a deck as
+``Ca`` from the pin's node to ground and ``Rb`` and ``Cb`` in series from the
+same node to ground. The operating point puts the node between them at the
+pin's voltage. A ``Cb`` below 1 zF is left out with its ``Rb``.
+
+The bus-equivalence check set of every delivered cell and corner (section Bus
+equivalence) is run again with three branches in place of the three disabled
+drivers, each the fit of Z for their state of A and the edge. It is compared
+with the transistor bus of the same points. Every committed bus case is run
+at every corner, edge and enable slew that it names with every disabled driver
+and every receiver pin replaced by its pin model. A receiver's own output load
+goes with it, and the enabling driver keeps its netlist. These runs are held
+by an ideal switch, every disabled driver at its case A throughout, so the
+holder's release is out of the comparison and both runs start at the rail.
+Each is compared with the transistor run of the full-bus reference held the
+same way.
+
+The delay at every point and receiver must agree with the transistor run
+within 5% or 2 ps, whichever is larger. The slews are reported, and so are the
+delay and slew of a third run that puts a lumped capacitor of the pin's
+threshold charge at the reference ramp, for its state and edge, in place of
+each model. A case whose net holds a pin that the model file leaves out is not
+run and is listed with that pin's reason.
+
+``python -m hover_bus.bus.playback`` writes every row to
+``build/bus/KIT/playback.json`` and prints the worst row of each cell and
+corner and of each case. It prints one line a miss and exits with status 1
+unless ``signoff/pending`` names the miss with its figure, in a row
+``hover-bus:pin_playback:CELL/CORNER`` for a check set or
+``hover-bus:bus_cases:CASE`` for a case. A failed run, a case that the reader
+refuses and a pin left out that no row names also give status 1. ``hover-bus
+lib`` leaves every cell that a ``pin_playback`` row names out of that
+corner's model file, each of its pins listed under ``left_out`` with the row's
+reason, so that the settle time, the start voltage and the calculator refuse
+it by name.

@@ -71,7 +71,8 @@ def command_lib(options):
         run = _characterise_all(kit, shorts, corners, grids, options.refine, bound, executor, workers, source)
         delivered = {(entry["cell"], entry["corner"]) for entry in run["cells"] if entry["library"] == "delivered"}
         models = bus_models.write_models(kit, corners, run["results"], delivered, pools=run["pools"],
-                                         provenance=run["provenance"])
+                                         provenance=run["provenance"],
+                                         withheld=pending.pin_playback_rows(layout.pending()))
     finally:
         # the workers and their ngspice runs count in cpu time once they are reaped
         executor.shutdown(wait=True)
@@ -125,13 +126,13 @@ def command_lib(options):
 
 def model_misses(paths, pending_path):
     """(cell, corner, pin, reason, listed) of every pin that a model file leaves out for a fit that missed."""
-    listed = pending.pin_model_rows(pending_path)
     found = []
     for path in paths:
         data = bus_models.read_models(path)
         for cell, pins in sorted(data["left_out"].items()):
             for pin, reason in sorted(pins.items()):
-                found.append((cell, data["corner"], pin, reason, (cell, data["corner"], pin) in listed))
+                found.append((cell, data["corner"], pin, reason,
+                              pending.pin_model_listed(pending_path, cell, data["corner"], pin)))
     return found
 
 

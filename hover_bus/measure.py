@@ -309,6 +309,41 @@ def bus_job(setup, arc, out_edge, points, a_off, count=3):
     return Job(text, _names(len(points), *ENABLE_VALUES), label)
 
 
+# a Cb this small moves no delay, and its Rb would run to 1e15 ohm
+NEGLIGIBLE_CB = 1e-21
+
+
+def branch_lines(name, node, branch):
+    """Deck lines of a pin model on `node`: Ca to ground, and Cb behind Rb to ground (F, F and ohm)."""
+    for key in ("ca", "cb"):
+        value = getattr(branch, key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
+            raise MeasureError(f"{name}: branch {key} {value!r} F must be a number of at least 0")
+    lines = [f"ca_{name} {node} 0 {spice(branch.ca)}"] if branch.ca > 0 else []
+    if branch.cb > NEGLIGIBLE_CB:
+        rb = branch.rb
+        if not 0 < rb < math.inf:
+            raise MeasureError(f"{name}: branch Rb {rb!r} ohm must be positive and finite")
+        lines += [f"rb_{name} {node} b_{name} {spice(rb)}", f"cb_{name} b_{name} 0 {spice(branch.cb)}"]
+    if not lines:
+        raise MeasureError(f"{name}: the branch holds no capacitance")
+    return lines
+
+
+def branch_bus_job(setup, arc, out_edge, points, branch, count=3, note="branches"):
+    """Enable delays of one driver with `count` copies of a pin model `branch` on Z in place of disabled
+    drivers; `note` names the stand-ins in the label and the title."""
+    if count < 1:
+        raise MeasureError(f"{setup.label('bus')}: the count of branches must be positive")
+    label, fields = _enable_fields(setup, arc, out_edge, points, HOLD, (f"bus of 1 and {count} {note}",),
+                                   lambda load: load + count * BUS_PIN_GUESS)
+    lines = []
+    for number in range(1, count + 1):
+        lines += branch_lines(f"off{number}", "z", branch)
+    text = render("bus_branch.sp", count=count, note=note, branches="\n".join(lines), **fields)
+    return Job(text, _names(len(points), *ENABLE_VALUES), label)
+
+
 def read_table(values, count):
     return [(values[f"p{index}_delay"], values[f"p{index}_transition"]) for index in range(1, count + 1)]
 

@@ -57,7 +57,7 @@ def run_cases(paths, workers, progress=None):
             try:
                 result = busmod.run_case(pool, case, case.corners, case.enable.slews, keep_going=True)
             except ModelLeftOut as problem:
-                listed = (problem.cell, problem.corner, problem.pin) in pending.pin_model_rows(layout.pending())
+                listed = pending.pin_model_listed(layout.pending(), problem.cell, problem.corner, problem.pin)
                 refused.append({"case": case.name, "stage": "held back by a pin model left out", "reason": str(problem),
                                 "listed": listed})
                 return None

@@ -14,6 +14,7 @@ EDGES = ("rise", "fall")
 SETTLE_FACTOR = 5
 NO_Z_STATIC = "the characterisation result holds no z_static"
 NO_PIN_CHARGES = "the characterisation result holds no pin_ramps and pin_static"
+WITHHELD = "played back past the bound, left out by the signoff/pending row hover-bus:pin_playback:{cell}/{corner}: {reason}"
 
 
 class ModelError(HoverBusError):
@@ -142,14 +143,23 @@ def releases(pool, kit, short, corner):
 
 # model file of one kit and corner
 
-def build(kit, corner, results, release, provenance=None):
-    """The model file's contents from the delivered results of a corner and their release charges by cell."""
+def build(kit, corner, results, release, provenance=None, withheld=None):
+    """The model file's contents from the delivered results of a corner and their release charges by cell.
+
+    `withheld` gives the reason of each cell whose models played back past the bound; such a cell is left out
+    whole, every pin of it listed under left_out."""
+    withheld = withheld or {}
     cells, fitted, skipped, missed = {}, {}, {}, {}
     worst = None
     for result in results:
         if result["kit"] != kit or result["corner"] != corner:
             raise ModelError(f"{result['cell']} was characterised for {result['kit']} {result['corner']}, "
                              f"not {kit} {corner}")
+        if result["cell"] in withheld:
+            reason = WITHHELD.format(cell=result["cell"], corner=corner, reason=withheld[result["cell"]])
+            pins = ("Z", *cellmod.cell(kit, result["short"]).inputs)
+            missed[result["cell"]] = {pin: reason for pin in pins}
+            continue
         pins, left, misses = cell_fits(result)
         if misses:
             missed[result["cell"]] = misses
@@ -173,16 +183,19 @@ def build(kit, corner, results, release, provenance=None):
         "residual_limit": dict(branchmod.RESIDUAL_LIMIT),
         "fitted": fitted, "not_fitted": skipped, "left_out": missed, "worst": worst,
         "cells": cells,
-        "release": {result["cell"]: release[result["cell"]] for result in results},
+        "release": {result["cell"]: release[result["cell"]] for result in results if result["cell"] in cells},
     }
 
 
-def write_models(kit, corners, results, delivered, pools, provenance=None):
+def write_models(kit, corners, results, delivered, pools, provenance=None, withheld=None):
     """Write build/lib/KIT/CORNER.bus.json for every corner with a delivered cell, and remove a stale one
-    elsewhere; `delivered` holds (cell, corner) pairs, `pools` a pool by (corner, short)."""
+    elsewhere; `delivered` holds (cell, corner) pairs, `pools` a pool by (corner, short), and `withheld` the
+    reason of each (cell, corner) whose models stay out of the file (pending.pin_playback_rows)."""
+    withheld = withheld or {}
     chosen = {corner: [result for result in results if result["corner"] == corner
                        and (result["cell"], corner) in delivered] for corner in corners}
-    work = [(corner, result["short"]) for corner, found in chosen.items() for result in found]
+    work = [(corner, result["short"]) for corner, found in chosen.items() for result in found
+            if (result["cell"], corner) not in withheld]
 
     def one(item):
         corner, short = item
@@ -199,8 +212,10 @@ def write_models(kit, corners, results, delivered, pools, provenance=None):
             if path.exists():
                 path.unlink()
             continue
-        release = {result["cell"]: measured[(corner, result["short"])] for result in found}
-        write_json(path, build(kit, corner, found, release, provenance))
+        release = {result["cell"]: measured[(corner, result["short"])] for result in found
+                   if (corner, result["short"]) in measured}
+        held = {cell: reason for (cell, at), reason in withheld.items() if at == corner}
+        write_json(path, build(kit, corner, found, release, provenance, held))
         written.append(path)
     return written
 
@@ -258,12 +273,15 @@ def pin_model(models, kit, short, pin, state, edge, label=""):
     """The fit of one pin, state and edge, its tau and total checked."""
     name = cellmod.cell(kit, short).name
     pins = models["cells"].get(name)
+    missed = models["left_out"].get(name, {})
+    if pins is None and isinstance(missed, dict) and pin in missed:
+        raise ModelLeftOut(f"{label}: the models of {models.get('corner')} leave {short} out: {missed[pin]}",
+                           name, models.get("corner"), pin)
     if not isinstance(pins, dict):
         raise ModelError(f"{label}: the models of {models.get('corner')} hold no {short}")
     entry = pins
     for key in (pin, state, edge):
         entry = entry.get(key) if isinstance(entry, dict) else None
-    missed = models["left_out"].get(name, {})
     if entry is None and pin in missed:
         raise ModelLeftOut(f"{label}: the models of {models.get('corner')} leave {short} pin {pin} out, because its "
                            f"fit missed: {missed[pin]}", name, models.get("corner"), pin)

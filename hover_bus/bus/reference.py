@@ -219,7 +219,20 @@ def _pin_lines(name, node, edge, header, vdd, after):
     ]
 
 
-def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP, coarse=COARSE, settle=None):
+def _stand_ins(case, holder, branches, label):
+    names = {item.name for item in (*case.drivers, *case.receivers)}
+    for name in branches:
+        if name not in names:
+            raise BusReferenceError(f"{label}: {name!r} is neither a driver nor a receiver of the case")
+        if name == case.enable.driver:
+            raise BusReferenceError(f"{label}: the enabling driver {name} keeps its netlist")
+        if name == holder:
+            raise BusReferenceError(f"{label}: the holder {name} keeps its netlist, because its release is "
+                                    "part of the run; a switch hold sets it at its case A")
+
+
+def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP, coarse=COARSE, settle=None,
+                 branches=None, note="branches"):
     """The case's bus with every driver and receiver as its extracted netlist, Z making `edge` (rise or fall)
     after the enabling driver's enable pin takes a straight ramp of index slew `slew` (s).
 
@@ -229,8 +242,12 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     characterisation. hold "switch" holds the bus at the rail by an ideal switch until HOLD_RELEASE before
     the enable ramp, every disabled driver at its case A throughout. The settle runs at `coarse`, the
     holder's sequence and the edge at `step` (s). The settle lasts the larger of the case's settle field and
-    `settle` (s), the settle time of the net's pin models (models.settle_time), where that is given."""
-    label = f"{case.name}/{corner}/Z {edge}/{slew * 1e12:.4g} ps/{hold}"
+    `settle` (s), the settle time of the net's pin models (models.settle_time), where that is given.
+
+    `branches` puts a pin model (measure.branch_lines) in place of each disabled driver or receiver that it
+    names, a receiver's own output load going with it; `note` names these stand-ins in the label."""
+    branches = branches or {}
+    label = f"{case.name}/{corner}/Z {edge}/{slew * 1e12:.4g} ps/{hold}" + (f"/{note}" if branches else "")
     _check_case(case, corner, edge, slew, hold, label)
     if settle is not None and (isinstance(settle, bool) or not isinstance(settle, (int, float))
                                or not settle >= SHORTEST_SETTLE or not math.isfinite(settle)):
@@ -241,14 +258,15 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     where = kitmod.corner(case.kit, corner)
     header = kitmod.header(case.kit)
     vdd = where.vdd
+    holder = case.enable.holder if hold == "case" else None
+    _stand_ins(case, holder, branches, label)
     cells = {short: cellmod.cell(case.kit, short) for short in
-             sorted({item.cell for item in (*case.drivers, *case.receivers)})}
+             sorted({item.cell for item in (*case.drivers, *case.receivers) if item.name not in branches})}
     netlists = {short: kitmod.extracted_netlist(cell.name) for short, cell in cells.items()}
     ports = {short: kitmod.subckt_ports(netlists[short], cell.name) for short, cell in cells.items()}
 
     # times
     z_start = rail(edge)
-    holder = case.enable.holder if hold == "case" else None
     edge_start = MOVED + (case.settle if settle is None else max(case.settle, settle))
     driving = next(driver for driver in case.drivers if driver.name == case.enable.driver)
     driving_cell = cells[driving.cell]
@@ -271,6 +289,11 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     driver_lines = []
     for index, driver in enumerate(case.drivers, 1):
         name = f"d{index}"
+        if driver.name in branches:
+            driver_lines += [f"* {name} {driver.name}: {driver.cell} at {driver.at * 1e6:.6g} um, disabled, "
+                             f"as its pin model of Z at A={driver.a}",
+                             *measure.branch_lines(name, nodes[driver.name], branches[driver.name])]
+            continue
         cell = cells[driver.cell]
         enabled = cellmod.enabled_state(cell)
         on, off = spice(level(vdd, enabled)), spice(level(vdd, 1 - enabled))
@@ -298,10 +321,15 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     receiver_lines = []
     for index, receiver in enumerate(case.receivers, 1):
         name = f"r{index}"
-        cell = cells[receiver.cell]
+        cell = cellmod.cell(case.kit, receiver.cell)
         if receiver.pin not in cell.inputs:
             raise BusReferenceError(f"{label}: receiver {receiver.name} names pin {receiver.pin}, "
                                     f"not an input of {receiver.cell}")
+        if receiver.name in branches:
+            receiver_lines += [f"* {name} {receiver.name}: {receiver.cell} pin {receiver.pin} at "
+                               f"{receiver.at * 1e6:.6g} um, as its pin model",
+                               *measure.branch_lines(name, nodes[receiver.name], branches[receiver.name])]
+            continue
         tie = "vpwr" if cellmod.enabled_state(cell) else "vgnd"
 
         def connect(port, cell=cell, receiver=receiver, name=name, tie=tie):
@@ -353,6 +381,7 @@ def full_bus_job(case, corner, edge, slew, hold="case", network=None, step=STEP,
     text = render(
         "bus.sp", case=case.name, corner=corner, edge=edge, driver=driving.name,
         slew=f"{slew * 1e12:.6g} ps", holder=holder_title,
+        stand_ins=f", {len(branches)} pins as {note}" if branches else "",
         models="\n".join(kitmod.model_lines(where.process)),
         netlists="\n".join(f'.include "{netlists[short]}"' for short in cells),
         temp=spice(where.temp), vdd=spice(vdd),

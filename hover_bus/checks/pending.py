@@ -102,3 +102,29 @@ def pin_model_rows(path):
         if match:
             found.add(match.groups())
     return found
+
+
+def pin_playback_rows(path):
+    """Reason of each (cell, corner) whose pin models a row hover-bus:pin_playback:CELL/CORNER leaves out of the
+    model file, because they played back past the bound."""
+    found = {}
+    for key, reason, _ in read(path):
+        match = re.fullmatch(r"hover-bus:pin_playback:([\w.]+)/([\w.]+)", key)
+        if match:
+            found[match.groups()] = reason
+    return found
+
+
+def bus_case_rows(path):
+    """Reason of each bus case that a row hover-bus:bus_cases:CASE names."""
+    found = {}
+    for key, reason, _ in read(path):
+        match = re.fullmatch(r"hover-bus:bus_cases:(\w+)", key)
+        if match:
+            found[match.group(1)] = reason
+    return found
+
+
+def pin_model_listed(path, cell, corner, pin):
+    """Whether a row leaves this pin model out: its own pin_models row, or the pin_playback row of its cell."""
+    return (cell, corner, pin) in pin_model_rows(path) or (cell, corner) in pin_playback_rows(path)

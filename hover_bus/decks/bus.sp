@@ -1,4 +1,4 @@
-* hover-bus full bus @case@ at @corner@, Z @edge@ from @driver@ at @slew@ index slew, held by @holder@
+* hover-bus full bus @case@ at @corner@, Z @edge@ from @driver@ at @slew@ index slew, held by @holder@@stand_ins@
 @models@
 @netlists@
 .temp @temp@

@@ -28,6 +28,7 @@ Each cell has three timing groups on Z: `combinational` from A, and `three_state
 | Device evaluation of hd | `doc/results/devices_hd.md`, written by `make devices-page` after `make devices` |
 | Computed driver-off Z charge of hd | `doc/results/z_computed_hd.md`, written by `make zcharge-page` |
 | Full-bus reference of hd | `doc/results/bus_reference_hd.md`, written by `make bus-page` |
+| Pin models of hd, their fits and playback | `doc/results/bus_driver_model_hd.md`, written by `make bus-model-page` |
 
 ## Set-up
 
@@ -113,8 +114,12 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make bus-check` | `JOBS` | `python -m hover_bus.bus.check`: full-bus ngspice of every committed case under `tests/cases/bus/`, at every corner, edge and slew it names, with its holder and held by an ideal switch; fails when any run fails, and writes `build/bus/hd/CASE.json` |
 | `make bus-ci` | `JOBS` | the CI sample of bus cases: `default` and `einvp_ss` at 10 ps and 650.7428 ps, which hold every delivered cell and corner at both edges |
 | `make bus-page` | `JOBS` | the same as `make bus-check` with the time-step check, and writes the page `doc/results/bus_reference_hd.md` |
+| `make bus-playback` | `KIT`, `JOBS` | `python -m hover_bus.bus.playback`: the pin models played back in ngspice on the check set of every delivered cell and corner and on every committed case; fails on a miss that `signoff/pending` does not name, and writes `build/bus/KIT/playback.json` |
+| `make bus-playback-ci` | `KIT`, `JOBS` | the same on the check sets and the CI sample of `make bus-ci` |
+| `make bus-model-page` | `KIT`, `JOBS` | the same as `make bus-playback` with the start-voltage check, and writes the page `doc/results/bus_driver_model_KIT.md` |
 | `hover-bus bus CASE` | `--reference`, `--corners a,b`, `--slews ps,ps`, `-j N` | a case file, or the name of one under `tests/cases/bus/`; with `--reference` one row for each corner, edge, slew and receiver: the ngspice delay and transition, the bus start against its rail and its drift over the last ns, the release shift (holder run less switch run) and the transition at the driver farthest from the enabling one, then the holder's release charge at the settle time, the larger of the case's `settle` and five time constants of the slowest pin model in `build/lib/KIT/CORNER.bus.json`; `--slews` picks among the case's own slews; without `--reference` it stops, because the calculator is not built yet |
 | `python -m hover_bus.bus.check` | case names, `--page FILE`, `--command`, `-j N` | what `make bus-check` and `make bus-page` call |
+| `python -m hover_bus.bus.playback` | `--kit`, `--cases a,b`, `--slews 10,650.7428`, `--page FILE`, `--command`, `-j N` | what `make bus-playback`, `make bus-playback-ci` and `make bus-model-page` call |
 | `python -m hover_bus.checks.z_static` | `--kit`, `--cells`, `--corners`, `-j N`, `--json FILE` | the quasi-static ngspice reference and the start study alone |
 | `python -m hover_bus.devices.zcharge` | `--kit`, `--cell`, `--corner`, `--a`, `--edge`, `--start NET=V,...`, `--end`, `--hand-check` | the computed charge of one cell, state and edge with every term |
 | `hover-bus devices CELL` | `--corner` (required), `--kit` | one row for each transistor of the cell: drain net, wrapper, bin, L, W, nf, Leff, Weff, binned vth0, u0 and vsat, and CGSO, CGDO and CGBO marked as given or defaulted |
