@@ -214,12 +214,13 @@ def pending_file(tmp_path, *rows):
 
 def test_a_listed_miss_passes_and_an_unlisted_one_fails(tmp_path):
     rows = [check_row(EBUFN, TT, 106 * PS), check_row(EINVP, SS, 94 * PS), check_row(EBUFN, SS, 104 * PS)]
-    cases = [case_row("default", 107 * PS), case_row("met1_short", 103 * PS)]
+    cases = [case_row("default", 107 * PS), case_row("met1_short", 103 * PS), case_row("six_drivers", 94 * PS)]
     path = pending_file(tmp_path, f"hover-bus:pin_playback:{EBUFN}/{TT}", "hover-bus:bus_cases:default")
     found = {miss["name"]: miss for miss in playback.judge(rows, cases, path)}
-    assert sorted(found) == sorted([f"{EBUFN}/{TT}", f"{EINVP}/{SS}", "default"])
+    assert sorted(found) == sorted([f"{EBUFN}/{TT}", f"{EINVP}/{SS}", "default", "six_drivers"])
     assert found[f"{EBUFN}/{TT}"]["listed"] and found["default"]["listed"]
-    assert not found[f"{EINVP}/{SS}"]["listed"]
+    assert not found[f"{EINVP}/{SS}"]["listed"] and not found["six_drivers"]["listed"]
+    assert playback.miss_line(found["six_drivers"]).endswith("signoff/pending has no row hover-bus:bus_cases:six_drivers")
     line = playback.miss_line(found[f"{EINVP}/{SS}"])
     assert line.startswith(f"MISS {EINVP}/{SS}: check-set playback -6.00% (-6.00 ps against 5.00 ps allowed;")
     assert line.endswith(f"signoff/pending has no row hover-bus:pin_playback:{EINVP}/{SS}")
