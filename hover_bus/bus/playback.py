@@ -119,18 +119,8 @@ def branch_runs(pool, setup, cases, branches):
     """Delay and transition (s) of the enabled driver with COUNT branches on Z, for each check-set case;
     `branches` gives the branch by (A of the disabled drivers, edge)."""
     arc = equivalence.enable_arc(setup.cell)
-    groups = {}
-    for case in cases:
-        groups.setdefault((case.edge, case.a_off), []).append(case)
-    plan = [(key, row) for key, group in groups.items() for row in characterise.chunks(group)]
-    jobs = [measure.branch_bus_job(setup, arc, edge, [(case.slew, case.load) for case in row],
-                                   branches[(a_off, edge)], equivalence.COUNT, f"{BRANCHES} of Z at A={a_off}")
-            for (edge, a_off), row in plan]
-    found = {}
-    for (_, row), values in zip(plan, pool.run(jobs)):
-        for case, measured in zip(row, measure.read_table(values, len(row))):
-            found[case] = measured
-    return found
+    return equivalence.grouped_runs(pool, cases, lambda edge, a_off, points: measure.branch_bus_job(
+        setup, arc, edge, points, branches[(a_off, edge)], equivalence.COUNT, f"{BRANCHES} of Z at A={a_off}"))
 
 
 def _point(row):

@@ -43,20 +43,25 @@ def enable_arc(cell):
     return next(arc for arc in cellmod.arcs(cell) if arc.timing_type == "three_state_enable")
 
 
-def bus_runs(pool, setup, cases):
-    """Delay and transition (s) of the bus of one enabled and COUNT disabled drivers, for each case."""
-    arc = enable_arc(setup.cell)
+def grouped_runs(pool, cases, job_of):
+    """Delay and transition (s) for each case, run in decks of one edge and A state; `job_of(edge, a_off,
+    points)` gives the deck of a row of (slew, load) points."""
     groups = {}
     for case in cases:
         groups.setdefault((case.edge, case.a_off), []).append(case)
     plan = [(key, row) for key, group in groups.items() for row in characterise.chunks(group)]
-    jobs = [measure.bus_job(setup, arc, edge, [(case.slew, case.load) for case in row], a_off, COUNT)
-            for (edge, a_off), row in plan]
+    jobs = [job_of(edge, a_off, [(case.slew, case.load) for case in row]) for (edge, a_off), row in plan]
     found = {}
     for (_, row), values in zip(plan, pool.run(jobs)):
         for case, measured in zip(row, measure.read_table(values, len(row))):
             found[case] = measured
     return found
+
+
+def bus_runs(pool, setup, cases):
+    """Delay and transition (s) of the bus of one enabled and COUNT disabled drivers, for each case."""
+    arc = enable_arc(setup.cell)
+    return grouped_runs(pool, cases, lambda edge, a_off, points: measure.bus_job(setup, arc, edge, points, a_off, COUNT))
 
 
 def lumped_runs(pool, setup, edge, points):
