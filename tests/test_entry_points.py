@@ -258,8 +258,9 @@ def test_lib_says_its_workers_before_any_run(one_core, monkeypatch, capsys):
         "ngspice workers: 1 (cores this process may use: 1)", "hover-bus: stopped"]
 
 
-@pytest.mark.skipif(not shutil.which("taskset"), reason="taskset is not installed")
 def test_a_process_held_to_one_core_defaults_to_one_worker():
+    # taskset comes with util-linux; without it this test fails rather than skips
+    assert shutil.which("taskset"), "taskset is not installed"
     done = run("-m", "hover_bus.checks.enable_start", "--help", prefix=("taskset", "-c", "0"))
     assert done.returncode == 0
     assert "the cores this process may use, 1 here" in " ".join(done.stdout.split())
