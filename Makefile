@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?=
 KIT ?= hd
 
-.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus-check bus-ci bus-page start-check test signoff signoff-raw extract clean
+.PHONY: lib lib-ci check devices devices-page results study zcharge zcharge-page bus bus-check bus-ci bus-gate-ci bus-page bus-calc-page start-check test signoff signoff-raw extract clean
 
 $(BIN)/hover-bus: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -52,7 +52,11 @@ zcharge: $(BIN)/hover-bus extract
 zcharge-page: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.checks.z_computed --kit $(KIT) $(if $(JOBS),-j $(JOBS)) --page doc/results/z_computed_$(KIT).md
 
-# full-bus ngspice of every committed bus case, each at every corner and slew it names
+# the main job: the default bus case, calculator against full-bus ngspice, from the committed grids
+bus: lib-ci
+	$(BIN)/hover-bus bus default $(if $(JOBS),-j $(JOBS))
+
+# full-bus ngspice of every committed bus case, each at every corner and slew it names, and the calculator's gate
 bus-check: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS))
 
@@ -61,8 +65,16 @@ bus-ci: $(BIN)/hover-bus extract
 	$(BIN)/hover-bus bus default --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
 	$(BIN)/hover-bus bus einvp_ss_buffers --reference --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
 
+# the calculator's gate on the CI sample
+bus-gate-ci: $(BIN)/hover-bus extract
+	$(BIN)/hover-bus bus default --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
+	$(BIN)/hover-bus bus einvp_ss_buffers --slews 10,650.7428 $(if $(JOBS),-j $(JOBS))
+
 bus-page: $(BIN)/hover-bus extract
 	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS)) --page doc/results/bus_reference_hd.md
+
+bus-calc-page: $(BIN)/hover-bus extract
+	$(BIN)/python -m hover_bus.bus.check $(if $(JOBS),-j $(JOBS)) --gate-page doc/results/bus_hd.md --command "make bus-calc-page"
 
 # bus start voltage of every committed case with a driver holder against its holder's release charge
 start-check: $(BIN)/hover-bus extract

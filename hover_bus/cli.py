@@ -12,6 +12,7 @@ from . import kit as kitmod
 from . import liberty
 from . import layout
 from .bus import command as bus_command
+from .bus import gate as bus_gate
 from .bus import models as bus_models
 from .devices import report as device_report
 from .checks import equivalence, pending, second, shift, sta, unseen
@@ -413,10 +414,11 @@ def build_parser():
     devices.add_argument("--corner", required=True, help="a locked corner")
     arguments.add_kit(devices)
 
-    bus = commands.add_parser("bus", help="a bus case; the delay calculator is not built yet, --reference runs "
-                                          "the full-bus ngspice reference")
+    bus = commands.add_parser("bus", help="a bus case: the delay calculator against full-bus ngspice, or with "
+                                          "--reference the full-bus ngspice reference alone")
     bus.add_argument("case", help="a case file, or the name of a case under tests/cases/bus")
-    bus.add_argument("--reference", action="store_true", help="run the full-bus ngspice reference of the case")
+    bus.add_argument("--reference", action="store_true", help="run the full-bus ngspice reference of the case alone, "
+                                                              "with the switch-held runs and the release charge")
     bus.add_argument("--corners", help="comma-separated corners among the case's own (default: all of them)")
     bus.add_argument("--slews", help="comma-separated enable slews in ps among the case's own (default: all of them)")
     arguments.add_jobs(bus)
@@ -436,7 +438,7 @@ def main(argv=None):
             if options.command == "devices":
                 return command_devices(options)
             if options.command == "bus":
-                return bus_command.command(options)
+                return (bus_command.command if options.reference else bus_gate.command)(options)
         except HoverBusError as problem:
             return failed(problem)
     return 0

@@ -232,14 +232,6 @@ def test_case_the_reader_refuses_ends_in_one_line(delivered, capsys):
     assert written(delivered) == []
 
 
-def test_without_reference_the_calculator_is_not_built(delivered, capsys):
-    assert cli.main(["bus", "default"]) == 2
-    line = one_line(capsys)
-    assert line == f"{PREFIX}{command.NOT_BUILT}"
-    assert "not built yet" in line and "hover-bus:bus:calculator" in line
-    assert written(delivered) == []
-
-
 class StubPool:
     """A pool that gives made-up values, longer delays to holder runs, and fails the jobs named in `fail`."""
 

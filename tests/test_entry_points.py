@@ -58,7 +58,7 @@ def test_no_page_is_made_by_a_redirection():
     for target, recipe in makefile_rules().items():
         for line in recipe:
             if "doc/results" in line:
-                assert ">" not in line and "--page doc/results/" in line, (target, line)
+                assert ">" not in line and re.search(r"--([a-z]+-)?page doc/results/", line), (target, line)
 
 
 def test_failed_report_keeps_the_committed_page(tmp_path, monkeypatch, capsys):

@@ -11,6 +11,7 @@ from ..files import write_json, write_text
 from ..pool import Pool
 from . import cases as casemod
 from . import command as busmod
+from . import gate
 from . import reference
 from .models import ModelLeftOut
 from .command import FEMTOCOULOMB, MILLIVOLT, NANOSECOND, PICOSECOND, ps
@@ -312,7 +313,9 @@ def main(argv=None):
     parser = arguments.Parser(prog=PROGRAM)
     parser.add_argument("cases", nargs="*", help="case files or names under tests/cases/bus (default: every one)")
     parser.add_argument("--page", metavar="FILE", help="also run the time-step check and write the results page here")
-    parser.add_argument("--command", default="make bus-page", help="the command that the page names")
+    parser.add_argument("--gate-page", metavar="FILE", help="also write the calculator's page here")
+    parser.add_argument("--command", help="the command that the page names (default: make bus-page, or "
+                                          "make bus-calc-page for --gate-page)")
     arguments.add_jobs(parser)
     options = parser.parse_args(argv)
     try:
@@ -322,11 +325,13 @@ def main(argv=None):
         commit = provenance.commit(layout.ROOT)
         line = provenance.command_line(argv if argv is not None else sys.argv[1:], program=PROGRAM)
         arguments.announce(options.jobs)
+        listed = gate.listed_keys(layout.pending())
         results, refused = run_cases(paths, options.jobs)
         steps = time_steps(options.jobs) if options.page else None
         kits = sorted({result["kit"] for result in results}) or ["hd"]
         if len(kits) != 1:
             raise BusCheckError(f"the cases name more than one kit: {', '.join(kits)}")
+        rows, problems = gate.check_results(results)
         for result in results:
             result["provenance"] = {"command": line, "commit": commit}
             write_json(layout.bus_result(result["kit"], result["case"]), result)
@@ -334,7 +339,14 @@ def main(argv=None):
             write_json(layout.bus_dir(kits[0]) / "time_steps.json", steps)
         if options.page:
             data = {"kit": kits[0], "results": results, "refused": refused, "steps": steps}
-            write_text(options.page, page(data, options.command, commit))
+            write_text(options.page, page(data, options.command or "make bus-page", commit))
+        if options.gate_page:
+            held = [item for item in refused if item.get("listed")]
+            stopped = [{"case": item["case"], "reason": f"{item['stage']}: {item['reason']}"}
+                       for item in refused if not item.get("listed")]
+            data = {"kit": kits[0], "rows": rows, "problems": stopped + problems, "results": results, "held": held,
+                    "bound": kitmod.bound(kits[0]), "listed": listed}
+            write_text(options.gate_page, gate.page(data, options.command or "make bus-calc-page", commit))
     except HoverBusError as problem:
         return failed(problem)
 
@@ -342,12 +354,19 @@ def main(argv=None):
         print(f"== {result['case']}")
         print(busmod.table(result))
         print(busmod.release_table(result))
+        mine = [row for row in rows if row["case"] == result["case"]]
+        if mine:
+            print(gate.table(mine, listed))
         print(busmod.pool_line(result, result["wall_seconds"], options.jobs))
         print()
+    if rows:
+        print(gate.notes(kits[0], kitmod.bound(kits[0]), "each case's holder"))
+    verdict, gate_failed = gate.check_lines(rows, problems, listed)
     missed = misses(results, refused, steps)
-    for text in missed:
+    held = [f"bus case held back, listed in signoff/pending: {item['reason']}" for item in refused if item.get("listed")]
+    for text in verdict + held + missed:
         print(text)
-    return 1 if missed else 0
+    return 1 if missed or gate_failed else 0
 
 
 if __name__ == "__main__":

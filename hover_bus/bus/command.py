@@ -22,8 +22,6 @@ MILLIVOLT = 1e-3
 FEMTOCOULOMB = 1e-15
 NANOSECOND = 1e-9
 CASES_FOLDER = "tests/cases/bus"
-NOT_BUILT = ("the bus delay calculator is not built yet (signoff/pending row hover-bus:bus:calculator); "
-             "--reference runs the full-bus ngspice reference")
 
 
 class BusCommandError(HoverBusError):
@@ -362,10 +360,8 @@ def extract(case):
 
 
 def command(options):
-    """hover-bus bus CASE: the full-bus ngspice reference of a case with --reference."""
+    """hover-bus bus CASE --reference: the full-bus ngspice reference of a case."""
     case = casemod.read_case(case_path(options.case))
-    if not options.reference:
-        raise arguments.NotBuiltError(NOT_BUILT)
     corners = pick_corners(case, options.corners)
     slews = pick_slews(case, options.slews)
     source = {"command": options.line, "commit": provenance.commit(layout.ROOT)}

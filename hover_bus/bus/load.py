@@ -304,11 +304,11 @@ def enable_tables(pins, cell, edge, label=""):
     return found
 
 
-def driver_model(case, corner, edge, slew, library, models, network=None):
+def driver_model(case, corner, edge, slew, library, models, network=None, branches=None):
     """The enabling driver of a case at a corner, for an edge of Z and an enable slew (s).
 
     `library` is the delivered library of the corner as liberty.read_library gives it, and `models` its model
-    file as models.read_models gives it."""
+    file as models.read_models gives it. `branches`, (node, Branch) pairs, replace the pins' models when given."""
     _edge(edge)
     label = f"{case.name}/{corner}/Z {edge}"
     network = wiremod.network(case, corner) if network is None else network
@@ -325,8 +325,9 @@ def driver_model(case, corner, edge, slew, library, models, network=None):
         raise LoadError(f"{label}: {enabling.name} ({cell.short}) drives {_fF(total)}, past its max_capacitance of "
                         f"{_fF(limit)}; an electrical violation, so no delay is given")
 
-    moments = admittance_moments(network, net_branches(case, corner, edge, models, network),
-                                 network.pins[enabling.name])
+    if branches is None:
+        branches = net_branches(case, corner, edge, models, network)
+    moments = admittance_moments(network, branches, network.pins[enabling.name])
     pi = pi_model(*moments)
 
     header = kitmod.header(case.kit)
