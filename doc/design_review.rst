@@ -31,7 +31,14 @@ Findings
      - high
      - The load is every pin on the net as OpenSTA forms it, the enabling
        driver's own Z included.
-     - Comes with later work (bus calculator).
+     - The pin sum equals the ``total_output_net_capacitance`` that
+       ``report_dcalc`` prints (``test_pin_sum_is_what_report_dcalc_prints``
+       in ``tests/test_bus_load.py``), and the table is read at the effective
+       capacitance plus the driver's own Z
+       (``test_iteration_ends_at_its_fixed_point_with_the_index_shift``).
+       The four-driver default case, 300 um of met2 with two receivers,
+       is within -0.43% to +1.27% of full-bus ngspice at tt_025C_1v80 and
+       ss_125C_1v60 (Bus delay calculator of hd).
    * - R2
      - signoff loads a three-state output with the whole index, so the
        delivered library's arcs items on Z delay and slew miss by 10% to 49%.
@@ -71,8 +78,18 @@ Findings
      - Threshold charge per edge and state of A and the max view are built
        (Method manual, section Pin capacitance), with a second simulation of
        the Z charge (Method manual, section Second pin capacitance). Z's
-       value is taken at the reference ramp of R16. The min view and the
-       calculator part come with later work.
+       value is taken at the reference ramp of R16. The calculator takes each
+       disabled driver's branch for its case A
+       (``test_every_pin_but_the_enabling_driver_is_a_branch_at_its_node`` in
+       ``tests/test_bus_solve.py``). Its two-ebufn_1 part runs on the
+       committed cases ``met1_short`` (A low, 50 um of met1, tt_025C_1v80)
+       and ``met2_long`` (A high, 560 um of met2, tt_025C_1v80 and
+       ss_125C_1v60): -1.62% to -1.26% and +0.05% to +1.20% against full-bus
+       ngspice (Bus delay calculator of hd). Neither case is without a wire
+       or has a 100 fF load, and ff_n40C_1v95 is not delivered, so those
+       points are not run. ``report_dcalc -max`` and ``-min`` come with the
+       OpenSTA comparison and the min view, and the einvn_8 part with that
+       cell.
    * - R5
      - The kit's Z index includes its own pin capacitance (its value for hd
        ebufn_1 is in Kit median at equal index and at equal external load)
@@ -285,8 +302,13 @@ and the last column says what this repository builds and runs.
      - The exact test is on the calculator's pin sum before reduction, with
        written values of the same view. A second test holds the fitted branch
        to the measured charge at each ramp time within a stated residual.
-     - Comes with later work (bus calculator). The measured charge at each
-       ramp time that the fit will use is built and kept in the results.
+     - The exact test is ``test_pin_sum_is_what_report_dcalc_prints`` in
+       ``tests/test_bus_load.py``, on the pin sum before reduction with the
+       max view's written values. The branch fit's residual at each ramp time
+       is held to the stated limit
+       (``test_a_fit_just_past_its_residual_limit_fails_and_just_inside_passes``
+       in ``tests/test_branch.py``) and written with the fit in the model file
+       (Method manual, section Branch fit).
    * - R20
      - A lumped pin gives about half the bus slew (108 ps against 220 ps on
        einvp_2 at tt), so a receiver's delay comes out about 15% fast in
@@ -296,8 +318,12 @@ and the last column says what this repository builds and runs.
        full-bus ngspice for OpenSTA and for the calculator, and the README
        states the lumped pin's limit.
      - The bus-equivalence check reports the bus and lumped slews of every
-       case (108 ps against 221 ps reproduced on that case). The receiver
-       report comes with later work (bus calculator).
+       case (108 ps against 221 ps reproduced on that case). The calculator's
+       transition at every receiver of the committed cases stands beside
+       full-bus ngspice's, -15.2% to +8.3% (Bus delay calculator of hd), and
+       the README, section Bus delay, states the lumped pin's limit. The
+       OpenSTA side and the next-stage delay come with the OpenSTA
+       comparison and the timed paths.
    * - R21
      - The budgets left out the Z charge against ramp time, the bus
        equivalence and the bisection, and the reference ramp was to be
@@ -352,10 +378,12 @@ findings R22 to R25 of the review of that method.
        edge and pair of A states is in the model file
        (``test_release_runs_start_from_the_a_that_drives_the_starting_rail``
        and ``test_release_record_keeps_the_curve_and_the_settled_point`` in
-       ``tests/test_bus_models.py``). The calculator gate against runs with
-       the case's holder comes with later work (bus calculator). The OpenSTA
-       comparison of both views also comes with later work, because the min
-       view is not written yet, and both stand in ``signoff/pending``.
+       ``tests/test_bus_models.py``). The calculator carries the release
+       charge as its start offset and is gated against runs with the case's
+       holder on every committed case (``tests/test_bus_gate.py``; Bus delay
+       calculator of hd). The OpenSTA comparison of both views comes with
+       later work, because the min view is not written yet, and it stands in
+       ``signoff/pending``.
    * - R23
      - The branch of a disabled driver is not fixed by the charge table
        alone. The charges of hd einvp_2, 1.91, 2.13 and 3.10 fF at 0.1, 1 and
@@ -446,8 +474,10 @@ prototype and its decks are not part of this repository.
        in ``tests/test_characterise.py``), and their charge against ramp time
        is on the characterisation page
        (``test_page_has_the_charge_tables_and_the_bus_cases`` in
-       ``tests/test_report.py``). The receivers' share of the calculator's
-       error comes with later work (bus calculator).
+       ``tests/test_report.py``). The calculator takes each receiver pin by
+       its branch, and Bus delay calculator of hd gives the delay with the
+       receiver pins at their written capacitance beside it: -2.26% to +1.73%
+       against full-bus ngspice, where the branches give -1.62% to +1.96%.
    * - R27
      - The holder's A moved 0.5 ns before the edge, so the bus was still
        drifting when the new driver was enabled. A start voltage taken as the
@@ -465,8 +495,13 @@ prototype and its decks are not part of this repository.
        compares the start of every committed case with a driver holder with
        the release charge at the settle time over the net's quasi-static
        capacitance (``tests/test_start_voltage.py``; the table is on
-       Disabled-driver model of hd). The calculator gate against runs with a
-       driver holder comes with later work (bus calculator).
+       Disabled-driver model of hd). The calculator starts from the release
+       charge at the full-bus run's settle time
+       (``test_estimate_starts_both_responses_at_the_release_offset`` in
+       ``tests/test_bus_gate.py``), its offset stands beside the full-bus
+       start for every row, and the gate holds -1.62% to +1.96% on the
+       committed cases, all but ``met2_long`` and ``one_driver`` with a driver
+       holder (Bus delay calculator of hd).
    * - R28
      - Nothing fixed the total of a receiver pin's branch. Two fits through
        the A pin of hd ebufn_1 (1.83 fF at 1.33 ns, 2.14 fF at 10 ns), with

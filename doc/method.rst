@@ -1182,3 +1182,176 @@ committed case with a driver holder at each of its corners and edges, at its
 first slew, and compares the full-bus start voltage with this prediction. The
 bound is 10% of the measured offset or 2 mV, whichever is larger. The command
 prints one row a run and exits with status 1 on a miss.
+
+Bus delay calculator
+--------------------
+
+The calculator gives the delay and transition at every receiver of a bus case,
+for each corner, edge of Z and enable slew, from the corner's delivered
+library (max view) and its model file. ``hover_bus/bus/load.py`` forms the
+enabling driver's load and finds its effective capacitance,
+``hover_bus/bus/solve.py`` solves the network, and
+``hover_bus/bus/calculator.py`` joins the two. One configuration takes 10 to
+20 ms on the committed cases, the two solutions on written values of section
+Gate included.
+
+Load
+~~~~
+
+The pin sum is the load that OpenSTA forms: the wire's capacitance, and the
+written capacitance of every receiver pin and of every driver's Z, the
+enabling driver's own included, each for the edge of Z. The case reader checks
+it against ``max_capacitance``, and the calculator refuses it past that
+value. ``test_pin_sum_is_what_report_dcalc_prints`` in
+``tests/test_bus_load.py`` holds it exactly equal to the
+``total_output_net_capacitance`` that ``report_dcalc`` prints on a net with no
+wire, for two Verilog netlists of the case's cells with the disabled drivers'
+inputs tied by constants.
+
+The delay is computed on a different load. The wire carries every disabled
+driver, the holder included, at its case A, and every receiver pin in its
+deck state, each as its branch for the edge (section Disabled-driver model).
+The enabling driver's own Z is not in this network, because its written value
+only shifts the table's index, as in the written library.
+
+Moments and π model
+~~~~~~~~~~~~~~~~~~~
+
+The admittance at the enabling driver's node,
+``Y(s) = y1 s + y2 s^2 + y3 s^3 + ...``, is found by folding the wire from its
+leaves towards the driver. A branch adds ``(Ca + Cb, -tau Cb, tau^2 Cb)`` at
+its node, a wire capacitor adds its value to ``y1``, and a resistor ``R``
+passes a subtree's moments on as ``Y / (1 + R Y)``. The load is then reduced
+to the π model of O'Brien and Savarino with the same three moments::
+
+    C2 = y2^2 / y3      R = -y3^2 / y2^3      C1 = y1 - C2
+
+A load without resistance gives ``C1 = y1`` and no far part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test (``tests/test_bus_load.py``)
+     - shows
+   * - ``test_moments_of_a_uniform_line_are_its_closed_form``
+     - the moments of one uniform line against ``C``, ``-R C^2 / 3`` and
+       ``2 R^2 C^3 / 15``
+   * - ``test_moments_of_a_case_match_the_node_equations``
+     - the folded moments of committed cases against the node equations
+   * - ``test_branch_moments_at_the_driver_and_behind_a_resistor``
+     - a branch's moments, alone and behind a resistor
+   * - ``test_pi_model_of_a_lumped_capacitor_is_that_capacitor``
+     - the π model of one capacitor is that capacitor
+   * - ``test_pi_model_gives_back_the_pi_of_its_moments``
+     - a π model's own moments give it back
+   * - ``test_moments_refuse_a_wire_that_is_not_a_tree``, ``test_pi_model_refuses_moments_of_no_rc_load``
+     - input that no RC tree gives fails in one line
+
+Effective capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The driver is taken as a straight ramp whose full-swing time follows from the
+table's transition through the slew thresholds and the derate. The effective
+capacitance ``Ceff`` is the capacitor that takes the same charge as the π
+model up to the time ``t`` at which the ramp crosses the delay threshold::
+
+    Ceff = C1 + C2 (1 - (tau / t) (1 - exp(-t / tau)))      tau = R C2
+
+The transition comes from the enable table at ``Ceff`` plus the driver's own
+written Z, so the two are iterated from the total capacitance until ``Ceff``
+moves by less than 1e-9 of it. The delay and transition are then looked up at
+that index. A lookup past the table's last index is an electrical violation
+and gives no delay, and an index below the first, or a slew off the table,
+fails in one line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test (``tests/test_bus_load.py``)
+     - shows
+   * - ``test_a_purely_capacitive_load_ends_at_the_total``
+     - on a load with no resistance the iteration ends at the total
+   * - ``test_charge_match_of_a_ramp_into_a_pi``
+     - the charge match against the π model's closed-form charge
+   * - ``test_iteration_ends_at_its_fixed_point_with_the_index_shift``
+     - the lookup index is ``Ceff`` plus the driver's own Z
+   * - ``test_lookup_just_past_the_last_load_refuses``, ``test_load_just_past_max_capacitance_is_an_electrical_violation``
+     - a load just past the table or the pin's limit gives no delay
+   * - ``test_driver_model_of_the_default_case``
+     - the whole driver model of the default case, step by step
+
+Network response
+~~~~~~~~~~~~~~~~
+
+The whole network (the wire's π segments, each pin's ``Ca`` at its node and
+its ``Cb`` on a node of its own behind ``Rb``) is driven at the enabling
+driver's node by an ideal ramp. Its midpoint lies at the table's delay after
+the enable input's delay threshold, and its swing lasts the full-swing time of
+the table's transition. Every node starts at the starting rail plus the start
+offset of section Start voltage, and the ramp runs from there to the far rail.
+A start off the rail therefore moves the ramp's delay-threshold crossing
+slightly off its midpoint.
+
+Every capacitor of the network goes to ground, so ``C^-1/2 G C^-1/2`` is
+symmetric and its eigenvectors give each node's response to the ramp in closed
+form. Samples along the waveform only bracket each threshold crossing, which
+is then solved on the exact waveform, so no time step enters the result. Each
+receiver's delay is its delay-threshold crossing after the enable input's,
+and its transition the time between the slew thresholds over the derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test (``tests/test_bus_solve.py``)
+     - shows
+   * - ``test_one_stage_step_response_is_the_exponential``
+     - one RC stage against its closed-form step response, both edges, so
+       that a factor of 2 or a swapped edge shows
+   * - ``test_one_stage_ramp_response_after_the_ramp``, ``test_one_stage_ramp_response_on_the_ramp``
+     - one RC stage against its closed-form ramp response
+   * - ``test_a_start_offset_moves_the_arrival_as_the_hand_calculation_says``
+     - a start off the rail, both ways
+   * - ``test_no_receiver_on_a_plain_line_arrives_before_one_nearer_the_driver``
+     - arrivals along a plain line, in both orders of the receivers
+   * - ``test_the_modes_agree_with_stiff_integration_on_a_four_driver_bus``
+     - the modes against ``scipy.integrate.solve_ivp`` (Radau)
+   * - ``test_the_start_offset_is_the_release_charge_over_the_quasi_static_capacitance``
+     - the start offset of a case with a driver holder
+
+Gate
+~~~~
+
+Every committed case runs at each of its corners, edges, slews and receivers
+against full-bus ngspice with the case's holder (section Full-bus deck). The
+calculator starts its bus at the release charge at the same settle time that
+the full-bus run used. The bound is 5% of the ngspice delay or 2 ps, whichever
+is larger (``arc_error_pct`` and ``arc_error_ps`` of
+``signoff/hd.limits.toml``). A row past it is a miss and fails the gate unless
+``signoff/pending`` holds the row
+``hover-bus:bus_cases:CASE/CORNER/EDGE/SLEWps/RECEIVER`` with the measured
+error, the slew in ps as the table prints it. A listed miss is still judged
+and printed, its case stays in, and a listed row that passes again is named.
+A configuration without exactly one good full-bus row fails the gate, and so
+does a gate that judged no row. A case held back by a pin model that the
+model file leaves out (section Branch fit) is not run by either side and is
+named, and it fails the gate unless ``signoff/pending`` lists that pin model.
+The worst row of each cell and corner, the cell being the enabling driver's,
+is the one of largest share of the bound.
+
+Each row also gives the calculator's transition beside ngspice's, which is
+reported and not bounded, and the delay of two variants from the same start
+offset: every receiver pin at its written capacitance with the disabled
+drivers' branches kept, and every pin at its written value (each disabled
+driver's Z in the max view) in place of its branch. These show, case by case,
+what the branch models of the receivers and of all pins add.
+
+``hover-bus bus CASE`` prints the table of one case and ``make bus`` runs the
+default case. ``make bus-check`` runs the gate on every committed case,
+``make bus-gate-ci`` on the CI sample of ``make bus-ci``, and ``make
+bus-calc-page`` writes Bus delay calculator of hd
+(``doc/results/bus_hd.md``). ``tests/test_bus_gate.py`` holds the gate's
+tests: a delay just inside and just past 5% and 2 ps on both sides, the worst
+row in both orders, a listed and an unlisted miss, a missing or garbled
+full-bus row, the printed table, the make targets, every error of the case
+reader and of the calculator (one line, exit status 2, nothing written under
+``build/bus/``), and one case run end to end through the job pool.

@@ -28,19 +28,39 @@ Each cell has three timing groups on Z: `combinational` from A, and `three_state
 | Device evaluation of hd | `doc/results/devices_hd.md`, written by `make devices-page` after `make devices` |
 | Computed driver-off Z charge of hd | `doc/results/z_computed_hd.md`, written by `make zcharge-page` |
 | Full-bus reference of hd | `doc/results/bus_reference_hd.md`, written by `make bus-page` |
+| Bus delay calculator of hd | `doc/results/bus_hd.md`, written by `make bus-calc-page` |
 
 ## Set-up
 
 The machine needs Python 3.11 or later, ngspice 45, OpenSTA (`sta`), Yosys, Magic and the `signoff` command on its PATH. `PDK_ROOT` must be set to the folder that holds the open_pdks install of `sky130A` (`/opt/pdk` on the project's machines), because the device models, the kit's Liberty and the cells' layout are read from there. `.ci/run` sets it to that folder when it is unset. Two commands then do all the set-up:
 
-    make lib     # characterise the default cells at the three corners, print what was written with its measured error
+    make bus     # the main job: the default bus case's delay table, calculator against full-bus ngspice
     make test    # the tests
 
-The first command that needs the Python packages makes a virtual environment in `build/venv` and installs them with pip, so the machine must reach the Python package registry once. `make lib` refines every grid afresh and writes the refined grids back to `tests/cases/grids/`. With an empty cache it took 16 minutes on one core (`taskset -c 7 make lib JOBS=1` on a clean clone at commit 3a7e2cf: 1,241 ngspice runs, 968 core-s, 972 s wall), and it wrote the committed grids back unchanged. `make lib-ci` characterises from the committed grids without refinement, as CI does, and writes nothing under `tests/`. Both keep every finished ngspice run in `build/cache/`, so a second run takes seconds.
+The first command that needs the Python packages makes a virtual environment in `build/venv` and installs them with pip, so the machine must reach the Python package registry once. `make bus` first characterises the default cells at the three corners from the committed grids (`make lib-ci`, below), then runs the default case `tests/cases/bus/default.toml`, four ebufn_1 on 300 um of met2, and prints its table (section Bus delay). `make lib` refines every grid afresh and writes the refined grids back to `tests/cases/grids/`. With an empty cache it took 16 minutes on one core (`taskset -c 7 make lib JOBS=1` on a clean clone at commit 3a7e2cf: 1,241 ngspice runs, 968 core-s, 972 s wall), and it wrote the committed grids back unchanged. `make lib-ci` characterises from the committed grids without refinement, as CI does, and writes nothing under `tests/`. Both keep every finished ngspice run in `build/cache/`, so a second run takes seconds.
 
 Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 and ss_125C_1v60 and `sky130_fd_sc_hd__einvp_2` at ss_125C_1v60. The hdll kit, the other six cells and the other corners of the specification are not built yet, and the commands refuse them in one line.
 
 `make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`. It first prints whether each cell was delivered or left out at each corner, and why. One row for each cell, corner and arc follows: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, the rise and fall Z capacitance that the written index adds to the external load, and whether the arc was written or left out and why. A last table gives the worst bus-equivalence case of each cell and corner, with the state of A on the disabled drivers, the written Z value and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
+
+## Bus delay
+
+`hover-bus bus CASE` gives the delay of a bus case from the calculator and judges it against full-bus ngspice of the same bus (Method manual, section Bus delay calculator). It prints a line on standard error that names the case, reads the delivered library and the pin models of each corner, computes every row, then has the job pool run whatever full-bus run the cache lacks, and prints one row for each enable slew, edge of Z, corner and receiver.
+
+| column | holds |
+|---|---|
+| driver | the enabling driver and its cell |
+| edge | the edge of Z |
+| slew ps | the enable pin's index slew |
+| corner | the corner |
+| receiver | the receiver pin, by its name in the case |
+| calculator delay ps, calculator transition ps | the calculator's delay from the enable input's 50% crossing to the receiver pin's, and the transition at the receiver pin from 20% to 80% |
+| ngspice delay ps, ngspice transition ps | the same from the full-bus run with the case's holder |
+| error %, error ps | the calculator's delay less ngspice's |
+| bound ps | the larger of 5% of the ngspice delay and 2 ps (`signoff/hd.limits.toml`) |
+| status | `pass`, `MISS`, or `MISS, listed` where `signoff/pending` lists the row |
+
+The worst row of each cell and corner follows, by its share of the bound, the cell being the enabling driver's. A row past the bound prints a `MISS` line with the calculator's and ngspice's delays. The command exits with status 1 when a miss is not listed in `signoff/pending` by a row `hover-bus:bus_cases:CASE/CORNER/EDGE/SLEWps/RECEIVER` (for example `hover-bus:bus_cases:default/tt_025C_1v80/rise/10ps/far`) whose reason gives the measured error. A listed miss is still printed, and the case stays in. The transition is reported and not bounded. A receiver's own delay depends on it, and a lumped pin of the written value gives about half the bus slew, so OpenSTA's transition at a receiver behind a bus of disabled drivers comes out short.
 
 ## Results
 
@@ -52,7 +72,8 @@ Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 an
 | Z capacitance | threshold charge under the 140 ps reference ramp | Reference ramp of the Z capacitance, Characterisation of hd |
 | device evaluator | every transistor of both cells at the three corners: bin, Leff, Weff and a flattened card | Device evaluation of hd |
 | computed Z charge | every cell, state of A, edge and corner within 2.7% of quasi-static ngspice, with the start study beside it | Computed driver-off Z charge of hd |
-| bus cases | nine committed cases of one to six drivers on met1, met2 and met3, run in full-bus ngspice with their holder and held by a switch; the delay calculator is not built yet | Full-bus reference of hd |
+| bus cases | nine committed cases of one to six drivers on met1, met2 and met3, run in full-bus ngspice with their holder and held by a switch | Full-bus reference of hd |
+| bus delay calculator | -1.62% to +1.96% against full-bus ngspice on the 92 receiver rows of the seven cases that run, against 5% or 2 ps; `einvp_ss` and `mixed_cells` are held back by the einvp_2 A-pin model at ss_125C_1v60 | Bus delay calculator of hd |
 
 Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
 
@@ -90,9 +111,10 @@ signoff starts its enable runs from Z driven, disabled and pulled to the startin
 | flattened cards | the kit's binned models in ngspice: the drain current of every transistor at four bias points, and each cell's A to Z delay at 100 ps and 5 fF, at the three corners | 0.1% |
 | driver-off Z charge, computed | the threshold charge that ngspice gives under a ramp lengthened until doubling it moves the charge by less than 1%, the DC current's charge subtracted, stack nodes started at the operating point (Method manual, section Computed Z charge) | 5% or 0.2 fF, whichever is larger |
 | junction and overlap terms | closed forms from the card's `cj`, `mj`, `pb` and `cgdo` and the drawn area and width, at one point a cell | 2% |
+| bus delay, calculator | full-bus ngspice with the case's holder, every committed case at each of its corners, edges, slews and receivers (Method manual, section Bus delay calculator) | 5% or 2 ps, whichever is larger |
 | vsat example | the BSIM3v3 Manual, Appendix D: 1.28e5 with binunit 1, 0 and omitted, and the same drain current as a plain card in ngspice | 1e-12 relative |
 
-A cell, arc or corner whose model misses its bound is left out of the written library and stands in `signoff/pending` by name with its measured error until it passes. No accuracy check ever stands there. `signoff/pending` also lists every part of the specification that is not built yet, and `.ci/run` prints it.
+A cell, arc or corner whose model misses its bound is left out of the written library and stands in `signoff/pending` by name with its measured error until it passes. A bus case's row that the calculator misses stands there in the same way, while the case stays in and the gate still runs and prints it. No accuracy check ever stands there as a whole. `signoff/pending` also lists every part of the specification that is not built yet, and `.ci/run` prints it.
 
 ## Reference
 
@@ -110,11 +132,14 @@ A cell, arc or corner whose model misses its bound is left out of the written li
 | `make devices-page` | `KIT` | writes the device evaluation page from the last `make devices` run |
 | `make zcharge` | `KIT`, `JOBS` | `python -m hover_bus.checks.z_computed`: the computed Z charge against quasi-static ngspice with the start study, for every built cell, state of A, edge and corner; fails on any row past the bound or a hand-check miss, and writes `build/char/KIT/z_computed.json` |
 | `make zcharge-page` | `KIT`, `JOBS` | the same, and writes the page `doc/results/z_computed_KIT.md` |
-| `make bus-check` | `JOBS` | `python -m hover_bus.bus.check`: full-bus ngspice of every committed case under `tests/cases/bus/`, at every corner, edge and slew it names, with its holder and held by an ideal switch; fails when any run fails, and writes `build/bus/hd/CASE.json` |
-| `make bus-ci` | `JOBS` | the CI sample of bus cases: `default` and `einvp_ss` at 10 ps and 650.7428 ps, which hold every delivered cell and corner at both edges |
+| `make bus` | `JOBS` | `make lib-ci`, then `hover-bus bus default`: the main job |
+| `make bus-check` | `JOBS` | `python -m hover_bus.bus.check`: full-bus ngspice of every committed case under `tests/cases/bus/`, at every corner, edge and slew it names, with its holder and held by an ideal switch, and the calculator against the runs with the holder; fails when any run fails, a row misses unlisted or a case is held back unlisted, and writes `build/bus/hd/CASE.json` |
+| `make bus-ci` | `JOBS` | the CI sample of bus cases: `default` and `einvp_ss_buffers` at 10 ps and 650.7428 ps, which hold every delivered cell and corner at both edges |
+| `make bus-gate-ci` | `JOBS` | the calculator against full-bus ngspice on the sample of `make bus-ci` |
 | `make bus-page` | `JOBS` | the same as `make bus-check` with the time-step check, and writes the page `doc/results/bus_reference_hd.md` |
-| `hover-bus bus CASE` | `--reference`, `--corners a,b`, `--slews ps,ps`, `-j N` | a case file, or the name of one under `tests/cases/bus/`; with `--reference` one row for each corner, edge, slew and receiver: the ngspice delay and transition, the bus start against its rail and its drift over the last ns, the release shift (holder run less switch run) and the transition at the driver farthest from the enabling one, then the holder's release charge at the settle time, the larger of the case's `settle` and five time constants of the slowest pin model in `build/lib/KIT/CORNER.bus.json`; `--slews` picks among the case's own slews; without `--reference` it stops, because the calculator is not built yet |
-| `python -m hover_bus.bus.check` | case names, `--page FILE`, `--command`, `-j N` | what `make bus-check` and `make bus-page` call |
+| `make bus-calc-page` | `JOBS` | the same as `make bus-check`, and writes the page `doc/results/bus_hd.md` |
+| `hover-bus bus CASE` | `--reference`, `--corners a,b`, `--slews ps,ps`, `-j N` | a case file, or the name of one under `tests/cases/bus/`; the table of section Bus delay, and `build/bus/KIT/CASE.json` with the full-bus rows and the calculator's under `gate`; with `--reference` the full-bus runs alone, one row for each corner, edge, slew and receiver: the ngspice delay and transition, the bus start against its rail and its drift over the last ns, the release shift (holder run less switch run) and the transition at the driver farthest from the enabling one, then the holder's release charge at the settle time, the larger of the case's `settle` and five time constants of the slowest pin model in `build/lib/KIT/CORNER.bus.json`; `--corners` and `--slews` pick among the case's own |
+| `python -m hover_bus.bus.check` | case names, `--page FILE`, `--gate-page FILE`, `--command`, `-j N` | what `make bus-check`, `make bus-page` and `make bus-calc-page` call |
 | `python -m hover_bus.checks.z_static` | `--kit`, `--cells`, `--corners`, `-j N`, `--json FILE` | the quasi-static ngspice reference and the start study alone |
 | `python -m hover_bus.devices.zcharge` | `--kit`, `--cell`, `--corner`, `--a`, `--edge`, `--start NET=V,...`, `--end`, `--hand-check` | the computed charge of one cell, state and edge with every term |
 | `make start-check` | `KIT`, `JOBS` | `python -m hover_bus.checks.start_voltage` on every committed case with a driver holder; a case held back by a pin model left out is named, and a miss or a held case fails unless `signoff/pending` lists it |
@@ -180,4 +205,4 @@ A page under `doc/results/` is written by its generator, through a temporary fil
 
 ## Python packages
 
-numpy, pandas, liberty-parser and pytest, installed from PyPI into `build/venv` by the Makefile. scipy is not needed by the code so far and is not installed.
+numpy, pandas, liberty-parser, scipy and pytest, installed from PyPI into `build/venv` by the Makefile. scipy fits the pin models' branches and solves the bus network.
