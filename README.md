@@ -73,8 +73,9 @@ The worst row of each cell and corner follows, by its share of the bound, the ce
 | Z capacitance | threshold charge under the 140 ps reference ramp | Reference ramp of the Z capacitance, Characterisation of hd |
 | device evaluator | every transistor of both cells at the three corners: bin, Leff, Weff and a flattened card | Device evaluation of hd |
 | computed Z charge | every cell, state of A, edge and corner within 2.7% of quasi-static ngspice, with the start study beside it | Computed driver-off Z charge of hd |
-| bus cases | nine committed cases of one to six drivers on met1, met2 and met3, run in full-bus ngspice with their holder and held by a switch | Full-bus reference of hd |
-| bus delay calculator | -1.62% to +1.96% against full-bus ngspice on the 92 receiver rows of the seven cases that run, against 5% or 2 ps; `einvp_ss` and `mixed_cells` are held back by the einvp_2 A-pin model at ss_125C_1v60 | Bus delay calculator of hd |
+| bus cases | ten committed cases of one to six drivers on met1, met2 and met3, run in full-bus ngspice with their holder and held by a switch | Full-bus reference of hd |
+| pin models | branch fits of Z and every input pin of the delivered cells, played back in ngspice within 2.13% of the transistor bus; the einvp_2 A pin at ss_125C_1v60 misses its residual limit and is left out | Pin models of hd, their fits and playback |
+| bus delay calculator | -1.62% to +1.96% against full-bus ngspice on the 92 receiver rows of the eight cases that run, against 5% or 2 ps; `einvp_ss` and `mixed_cells` are held back by the einvp_2 A-pin model at ss_125C_1v60 | Bus delay calculator of hd |
 
 Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
 
