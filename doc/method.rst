@@ -947,7 +947,11 @@ lone driver, two to six drivers, met1, met2 and met3 from 50 um to close to
 the ``max_capacitance`` of ebufn_1 at ss_125C_1v60, disabled drivers all at A
 low, all at A high and mixed, both edges, enable slews at the first, middle and
 a late index of the enable table, receivers beside the enabling driver and at
-the far end, and every delivered cell and corner.
+the far end, and every delivered cell and corner. ``einvp_ss`` and
+``mixed_cells`` have einvp_2 A receivers at ss_125C_1v60, whose pin model is
+left out (section Disabled-driver model), so they are held back by name;
+``einvp_ss_buffers`` times einvp_2 drivers at that corner with ebufn_1
+receivers.
 
 .. list-table::
    :header-rows: 1
@@ -1002,6 +1006,11 @@ the far end, and every delivered cell and corner.
      - met1, 340 um
      - three ebufn_1, A 1 and 0, and an einvp_2 holder, A 1
      - einvp_2 at the far end
+   * - ``einvp_ss_buffers``
+     - ss
+     - met2, 300 um
+     - three einvp_2, A 0 and 1, with ebufn_1 A receivers
+     - driver at the first end
 
 Full-bus deck
 -------------
