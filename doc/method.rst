@@ -1010,7 +1010,7 @@ receivers.
      - ss
      - met2, 300 um
      - three einvp_2, A 0 and 1, with ebufn_1 A receivers
-     - driver at the first end
+     - driver at the far end
 
 Full-bus deck
 -------------
