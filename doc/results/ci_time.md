@@ -1,20 +1,27 @@
 # CI time on two cores
 
-`.ci/run` was run once on a clean clone of main at commit fc445f5 under `taskset -c 0,1`, with an empty HOME and an empty `build/` (no venv, no cache, no extracted netlists), as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It ended with exit 0 after 565 s (9 min 25 s wall), against the 60-minute bound. The clone lay beside the locked limits, so signoff's lock check ran and passed, and signoff's faults check ran the planted Leff/Weff swap in 26 s.
+`.ci/run` was run once on a clean clone of main at commit be6bdab under `taskset -c 0,1`, with an empty HOME and an empty `build/` (no venv, no cache, no extracted netlists), as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`. It ended with exit 0 after 701 s (11 min 41 s wall), against the 60-minute bound. The clone lay beside the locked limits, so signoff's lock check ran and passed, and signoff's faults check ran both entries of the planted Leff/Weff swap in 22 s.
 
 | step | start (s) | length (s) |
 |---|---|---|
-| install (venv and PyPI packages) | 0 | 46 |
-| tests (`make test`, 800 tests, with the extraction) | 46 | 47 |
-| device evaluator (`make devices`: bin choice against showmod, overlap defaults, playback at three corners) | 93 | 33 |
-| characterise the sample from the committed grids (`make lib-ci`) | 126 | 387 |
-| own checks (`make check`) | 513 | 13 |
-| signoff, delivered library, with the faults check | 526 | 34 |
-| signoff, raw library | 560 | 5 |
+| install (venv and PyPI packages, scipy among them) | 0 | 44 |
+| tests (`make test`, 1739 tests, with the extraction) | 44 | 99 |
+| device evaluator (`make devices`) | 143 | 25 |
+| computed driver-off Z charge against quasi-static ngspice (`make zcharge`) | 168 | 48 |
+| characterise the sample from the committed grids (`make lib-ci`: 853 ngspice runs, 688 ngspice core-s, with the input pins against ramp time, the quasi-static charges, the model files and the release runs) | 216 | 357 |
+| bus cases, full-bus ngspice on the CI sample (`make bus-ci`: 24 runs, 65 ngspice core-s) | 573 | 37 |
+| pin models, playback on the check sets and the CI sample (`make bus-playback-ci`) | 610 | 24 |
+| bus delay calculator against full-bus ngspice on the CI sample (`make bus-gate-ci`, every full-bus run from the cache) | 634 | 4 |
+| start voltage of the committed cases (`make start-check`) | 638 | 23 |
+| own checks (`make check`) | 661 | 9 |
+| signoff, delivered library, with the faults check | 670 | 27 |
+| signoff, raw library | 697 | 4 |
+
+The run before it, at commit fc445f5 with 800 tests, the device evaluator and no bus work, took 565 s, of which `make lib-ci` took 387 s.
 
 The sample is sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, six cell-corners, each characterised from its committed grid with its unseen points, its Z charge against ramp time and its bus-equivalence check, the left-out cells and corner included.
 
-The run before it, at commit 4001017 with 467 tests and no device evaluator, took 587 s, of which `make lib-ci` took 456 s (878 ngspice core-s over the six cell-corners, 111 to 214 each, as Characterisation of hd, section Runs, gives for that run). The same decks took 387 s here; the cause of the difference between the two `make lib-ci` steps was not traced. Earlier runs of the same kind took 497 s at commit 1ab6797 (386 s for `make lib-ci`, 744 ngspice core-s) and 355 s at commit 400dd28, before the bus-equivalence check and the charge table (255 s for `make lib-ci`).
+An earlier run, at commit 4001017 with 467 tests and no device evaluator, took 587 s, of which `make lib-ci` took 456 s (878 ngspice core-s over the six cell-corners, 111 to 214 each, as Characterisation of hd, section Runs, gives for that run). The same decks took 387 s here; the cause of the difference between the two `make lib-ci` steps was not traced. Earlier runs of the same kind took 497 s at commit 1ab6797 (386 s for `make lib-ci`, 744 ngspice core-s) and 355 s at commit 400dd28, before the bus-equivalence check and the charge table (255 s for `make lib-ci`).
 
 ## Refined afresh
 
