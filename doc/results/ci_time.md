@@ -21,7 +21,7 @@ The run before it, at commit fc445f5 with 800 tests, the device evaluator and no
 
 The sample is sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, six cell-corners, each characterised from its committed grid with its unseen points, its Z charge against ramp time and its bus-equivalence check, the left-out cells and corner included.
 
-An earlier run, at commit 4001017 with 467 tests and no device evaluator, took 587 s, of which `make lib-ci` took 456 s (878 ngspice core-s over the six cell-corners, 111 to 214 each, as Characterisation of hd, section Runs, gives for that run). The same decks took 387 s here; the cause of the difference between the two `make lib-ci` steps was not traced. Earlier runs of the same kind took 497 s at commit 1ab6797 (386 s for `make lib-ci`, 744 ngspice core-s) and 355 s at commit 400dd28, before the bus-equivalence check and the charge table (255 s for `make lib-ci`).
+An earlier run, at commit 4001017 with 467 tests and no device evaluator, took 587 s, of which `make lib-ci` took 456 s (878 ngspice core-s over the six cell-corners, 111 to 214 each, as Characterisation of hd, section Runs, gives for that run). The same decks took 387 s at fc445f5; the cause of the difference between the two `make lib-ci` steps was not traced. Earlier runs of the same kind took 497 s at commit 1ab6797 (386 s for `make lib-ci`, 744 ngspice core-s) and 355 s at commit 400dd28, before the bus-equivalence check and the charge table (255 s for `make lib-ci`).
 
 ## Refined afresh
 
