@@ -164,7 +164,7 @@ def test_a_pin_on_the_node_of_an_ideal_source_sees_the_ramp_itself(edge):
 def line_arrivals(name, edge):
     case = cases.parse(LINES / f"{name}.toml")
     network = wire.network(case, TT)
-    branches = solve.net_branches(case, TT, edge, model_set(("ebufn_1",)), network)
+    branches = solve.net_branches(case, TT, edge, model_set(shorts=("ebufn_1",)), network)
     receivers = {item.name: network.pins[item.name] for item in case.receivers}
     offset = -10 * MV if edge == "rise" else 10 * MV
     found = solve.respond(network, branches, network.pins["d0"], Ramp(80 * PS, 150 * PS), offset, receivers, VDD,
@@ -311,7 +311,7 @@ def test_the_start_offset_is_the_release_charge_over_the_quasi_static_capacitanc
         assert found == pytest.approx(charge / capacitance, rel=1e-6)
         # a rising bus starts below ground and a falling one above the supply
         assert (found < 0) == (edge == "rise")
-    assert solve.start_offset(one_driver(), TT, "rise", model_set(("ebufn_1",)), 10 * NS) == 0.0
+    assert solve.start_offset(one_driver(), TT, "rise", model_set(shorts=("ebufn_1",)), 10 * NS) == 0.0
 
 
 # bad input

@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 
 from ..checks import start_voltage
 from ..errors import HoverBusError
+from . import load as loadmod
 from . import models as modelmod
 from . import reference
 from . import wire as wiremod
@@ -67,16 +68,8 @@ def ramp(delay, transition, header, edge, resistance=0.0):
 
 def net_branches(case, corner, edge, models, network=None):
     """(node, Branch) of every pin on the net but the enabling driver's own Z, whose written value only
-    shifts the table's index."""
-    network = network or wiremod.network(case, corner)
-    label = f"{case.name}/{corner}/Z {edge}"
-    found = []
-    for role, name, short, pin, state in modelmod.net_pins(case, edge):
-        if role == "enabling":
-            continue
-        entry = modelmod.pin_model(models, case.kit, short, pin, state, edge, f"{label}/{name}")
-        found.append((network.pins[name], Branch(entry["ca"], entry["cb"], entry["tau"])))
-    return found
+    shifts the table's index; load.net_branches, with the case's own network by default."""
+    return loadmod.net_branches(case, corner, edge, models, network or wiremod.network(case, corner))
 
 
 def start_offset(case, corner, edge, models, settle, network=None):
