@@ -17,6 +17,7 @@ from hover_bus.files import write_json
 from hover_bus.pool import JobError, Pool
 from pin_models import model_set
 from synthetic import PF, WRITTEN_BY, synthetic
+import make_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/bus"
@@ -492,14 +493,7 @@ def test_check_fails_on_a_failed_run_and_still_writes_the_page(delivered, monkey
 # make targets and CI
 
 def makefile_rules():
-    rules, target = {}, None
-    for line in (ROOT / "Makefile").read_text().splitlines():
-        if line.startswith("\t") and target:
-            rules[target].append(line.strip())
-        elif re.match(r"[\w-]+:", line):
-            target = line.split(":")[0]
-            rules[target] = []
-    return rules
+    return {target: recipe for target, (_, recipe) in make_rules.makefile_rules().items()}
 
 
 def test_ci_sample_holds_every_delivered_cell_and_corner_at_both_edges_and_two_slews():

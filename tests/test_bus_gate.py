@@ -18,6 +18,7 @@ from hover_bus.bus.branch import Branch
 from hover_bus.tables import Bound
 from pin_models import model_set
 from synthetic import PF, WRITTEN_BY, synthetic
+from make_rules import makefile_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/bus"
@@ -243,17 +244,6 @@ def test_notes_give_the_thresholds_the_holder_and_the_bound():
 
 
 # make targets and CI
-
-def makefile_rules():
-    rules, target = {}, None
-    for line in (ROOT / "Makefile").read_text().splitlines():
-        if line.startswith("\t") and target:
-            rules[target][1].append(line.strip())
-        elif re.match(r"[\w-]+:", line):
-            target, _, needs = line.partition(":")
-            rules[target] = (needs.split(), [])
-    return rules
-
 
 def test_make_bus_characterises_from_the_committed_grids_then_runs_the_default_case():
     needs, recipe = makefile_rules()["bus"]

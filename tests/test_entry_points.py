@@ -12,6 +12,7 @@ from hover_bus.bus import check as bus_check
 from hover_bus.checks import enable_start, ramp_study, reference
 from hover_bus.devices import page, playback, showmod
 from hover_bus.errors import PREFIX
+import make_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
@@ -37,14 +38,7 @@ def refused(done):
 # pages
 
 def makefile_rules():
-    rules, target = {}, None
-    for line in (ROOT / "Makefile").read_text().splitlines():
-        if line.startswith("\t") and target:
-            rules[target].append(line.strip())
-        elif re.match(r"[\w-]+:", line):
-            target = line.split(":")[0]
-            rules[target] = []
-    return rules
+    return {target: recipe for target, (_, recipe) in make_rules.makefile_rules().items()}
 
 
 def test_make_results_hands_the_page_to_the_generator():
