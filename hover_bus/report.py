@@ -124,12 +124,17 @@ def z_ramps(kit, summary):
             ]
             for state, edges in found["Z"].items():
                 for edge, entry in edges.items():
-                    cells = " | ".join(f"{femtofarads(threshold)} / {femtofarads(whole)}"
-                                       for threshold, whole in zip(entry["thresholds"], entry["wholes"]))
+                    cells = _charge_cells(entry)
                     lines.append(f"| {state.split('=')[1]} | {edge} | {cells} | {femtofarads(entry['reference'])}"
                                  f" | {femtofarads(entry['static'])} | {entry['static_ramp'] * 1e9:.4g} |")
             lines.append("")
     return lines
+
+
+def _charge_cells(entry):
+    """Threshold / whole-swing charge at each ramp of a charge table, as table cells."""
+    return " | ".join(f"{femtofarads(threshold)} / {femtofarads(whole)}"
+                      for threshold, whole in zip(entry["thresholds"], entry["wholes"]))
 
 
 def pin_ramps(kit, summary):
@@ -159,8 +164,7 @@ def pin_ramps(kit, summary):
             for pin, states in inputs.items():
                 for state, edges in states.items():
                     for edge, entry in edges.items():
-                        cells = " | ".join(f"{femtofarads(threshold)} / {femtofarads(whole)}"
-                                           for threshold, whole in zip(entry["thresholds"], entry["wholes"]))
+                        cells = _charge_cells(entry)
                         lines.append(f"| {pin} | {state} | {edge} | {cells} | {femtofarads(entry['reference'])}"
                                      f" | {femtofarads(entry['slow'])} | {femtofarads(entry['static'])} | {entry['static_ramp'] * 1e9:.4g} |")
             lines.append("")

@@ -14,29 +14,16 @@ from hover_bus import layout
 from hover_bus.pool import Pool
 
 import slow_run
+import processes
 
 STUB = Path(slow_run.__file__)
 STARTED = 15
 STOPPED = 5
 
 
-def processes():
-    """(pid, name, parent, session) of every live process."""
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = stat.read_text()
-        except OSError:
-            continue
-        name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
-        if fields[0] != "Z":
-            found.append((int(stat.parent.name), name, int(fields[1]), int(fields[3])))
-    return found
-
-
 def session(leader):
     """(pid, name) of every live process in the session that the test started."""
-    return [(pid, name) for pid, name, _, number in processes() if number == leader]
+    return [(pid, name) for pid, name, _, number in processes.live() if number == leader]
 
 
 def entries(folder):
@@ -206,7 +193,7 @@ def test_interrupted_cache_write_leaves_no_entry(tmp_path, monkeypatch):
 
 
 def children(parent):
-    return [pid for pid, _, number, _ in processes() if number == parent]
+    return [pid for pid, _, number, _ in processes.live() if number == parent]
 
 
 @pytest.mark.ngspice
@@ -225,7 +212,7 @@ def test_signal_to_a_worker_takes_its_ngspice_run(tmp_path):
         with pytest.raises(BrokenProcessPool):
             future.result(STOPPED)
     try:
-        assert wait_for(lambda: run not in [pid for pid, *_ in processes()], 2)
+        assert wait_for(lambda: run not in [pid for pid, *_ in processes.live()], 2)
     finally:
-        if run in [pid for pid, *_ in processes()]:
+        if run in [pid for pid, *_ in processes.live()]:
             os.kill(run, signal.SIGKILL)

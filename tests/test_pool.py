@@ -12,6 +12,7 @@ import pytest
 
 from hover_bus import arguments, cells, characterise, files, layout, measure, pool as poolmod
 from hover_bus.pool import SPICEINIT, Job, JobError, Pool
+import processes
 
 pytestmark = pytest.mark.ngspice
 
@@ -341,16 +342,7 @@ def test_bad_result_lines(tmp_path, load, prints, reason):
 
 
 def ngspice_children():
-    children = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = stat.read_text()
-        except OSError:
-            continue
-        name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
-        if name == "ngspice" and int(fields[1]) == os.getpid():
-            children.append(stat.parent.name)
-    return children
+    return [str(pid) for pid, name, parent, _ in processes.live() if name == "ngspice" and parent == os.getpid()]
 
 
 def test_failure_leaves_no_ngspice_running(tmp_path, load):
