@@ -310,18 +310,20 @@ and the last column says what this repository builds and runs.
        in ``tests/test_branch.py``) and written with the fit in the model file
        (Method manual, section Branch fit).
    * - R20
-     - A lumped pin gives about half the bus slew (108 ps against 220 ps on
-       einvp_2 at tt), so a receiver's delay comes out about 15% fast in
-       OpenSTA, and the 10% timed-path bound hides it on a slow bus stage.
+     - A lumped pin of the own-state threshold charge gives about half the
+       bus slew (108 ps against 220 ps on einvp_2 at tt, A low), so a
+       receiver's delay comes out about 15% fast, and the 10% timed-path
+       bound hides it on a slow bus stage.
      - medium
      - Slew and next-stage delay at every receiver are reported against
        full-bus ngspice for OpenSTA and for the calculator, and the README
        states the lumped pin's limit.
      - The bus-equivalence check reports the bus and lumped slews of every
-       case (108 ps against 221 ps reproduced on that case). The calculator's
-       transition at every receiver of the committed cases stands beside
-       full-bus ngspice's, -15.2% to +8.3% (Bus delay calculator of hd), and
-       the README, section Bus delay, states the lumped pin's limit. The
+       case (108 ps against 221 ps reproduced on that case, with the A-low
+       charge of 1.87 fF lumped). The calculator's transition at every
+       receiver of the committed cases stands beside full-bus ngspice's,
+       -15.2% to +8.3% (Bus delay calculator of hd), and the README, section
+       Results, states the lumped pin's limit. The
        OpenSTA side and the next-stage delay come with the OpenSTA
        comparison and the timed paths.
    * - R21

@@ -389,18 +389,20 @@ with the reference-ramp and 10 ns values.
 Bus equivalence
 ~~~~~~~~~~~~~~~
 
-The written Z value is checked against the bus that it stands for. One enabled
-driver and three disabled drivers of the same cell share one node with an
-external capacitor, in ngspice. The enabled driver's enable arc runs from the
-idle-bus steady state, as in the enable deck, and the disabled drivers hold
-their enable pin at the disabled level and A at one state, all three alike.
-The same enabled driver is then run alone with three lumped capacitors of the
-written value for that state of A and edge, at the reference ramp. The two
-enable delays must agree within 5% or 2 ps, whichever is larger. The slews
-(20% to 80%) are reported beside them and not judged, because the lagging
-charge arrives after the delay threshold, and no single lumped value gives
-both the delay and the slew of the bus (on hd einvp_2 at tt, A low, Z rising,
-10 ps and 2 fF: 221 ps on the bus and 108 ps lumped).
+The threshold charge of Z at the reference ramp is checked for each state of A
+against the bus that it stands for. The written value (max view) is the larger
+of the two states' charges, and the check does not lump it. One enabled driver
+and three disabled drivers of the same cell share one node with an external
+capacitor, in ngspice. The enabled driver's enable arc runs from the idle-bus
+steady state, as in the enable deck, and the disabled drivers hold their
+enable pin at the disabled level and A at one state, all three alike. The same
+enabled driver is then run alone with three lumped capacitors of the threshold
+charge of Z for that state of A and edge at the reference ramp. The two enable
+delays must agree within 5% or 2 ps, whichever is larger. The slews (20% to
+80%) are reported beside them and not judged, because the lagging charge
+arrives after the delay threshold, and no single lumped value gives both the
+delay and the slew of the bus (on hd einvp_2 at tt, A low, Z rising, 10 ps and
+2 fF: 221 ps on the bus and 108 ps with the A-low charge of 1.87 fF lumped).
 
 The check set of a cell and corner is 9 slew and external-load pairs for each
 edge of Z, drawn like the unseen points (7 drawn with a seed from the cell,
@@ -528,7 +530,9 @@ constant current and the 10 ns ramp differ by up to 2.5%.
 Every row compares the charge deck under its 10 ns ramp, not the written
 value. The deck under the fast ramps is checked by a unit test on a 3 fF
 capacitor at 30 ps, 140 ps and 10 ns, which must give 3 fF within 0.2% on both
-edges. The written Z value itself is checked by the bus-equivalence gate.
+edges. The threshold charge of Z at the reference ramp is checked for each
+state of A by the bus-equivalence gate, which does not lump the written value,
+the larger over A.
 
 Device evaluator
 ----------------

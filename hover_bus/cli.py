@@ -327,7 +327,7 @@ def print_table(arcs, rows, bound, kit):
 def print_equivalence(rows, bound, kit):
     worst = equivalence.worst(rows)
     print(f"{'cell':26} {'corner':13} {'bus':>4} {'worst':>7} {'worst':>7} {'edge':5} {'A of':>8} {'slew':>7} {'load':>8} "
-          f"{'written':>7} {'bus':>7} {'lumped':>7}")
+          f"{'own A':>7} {'bus':>7} {'lumped':>7}")
     print(f"{'':26} {'':13} {'runs':>4} {'%':>7} {'ps':>7} {'':5} {'disabled':>8} {'ps':>7} {'fF':>8} {'Z fF':>7} "
           f"{'slew ps':>7} {'slew ps':>7}")
     counts = {}
@@ -336,9 +336,10 @@ def print_equivalence(rows, bound, kit):
     for key, row in sorted(worst.items(), key=lambda item: (item[0][1], item[0][0])):
         print(f"{key[0]:26} {key[1]:13} {counts[key]:4d} {row['error_pct']:+7.2f} {row['error'] * 1e12:+7.2f} "
               f"{row['edge']:5} {row['a_off']:8d} {row['slew'] * 1e12:7.1f} {row['load_ext'] * 1e15:8.3f} "
-              f"{row['written'] * 1e15:7.3f} {row['bus_slew'] * 1e12:7.1f} {row['lumped_slew'] * 1e12:7.1f}")
-    print(f"bus equivalence: one enabled and {equivalence.COUNT} disabled drivers against {equivalence.COUNT} lumped Z "
-          f"capacitances, delay bound {bound.pct:g}% or {bound.floor * 1e12:g} ps; every case: {shown(layout.equivalence(kit))}")
+              f"{row['charge'] * 1e15:7.3f} {row['bus_slew'] * 1e12:7.1f} {row['lumped_slew'] * 1e12:7.1f}")
+    print(f"bus equivalence: one enabled and {equivalence.COUNT} disabled drivers against {equivalence.COUNT} lumped "
+          f"capacitors of the threshold charge of Z for their own state of A (the written value is the larger over A), "
+          f"delay bound {bound.pct:g}% or {bound.floor * 1e12:g} ps; every case: {shown(layout.equivalence(kit))}")
 
 
 def print_models(paths):

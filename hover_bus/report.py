@@ -178,14 +178,15 @@ def bus_equivalence(kit, summary):
         "## Bus equivalence",
         "",
         f"One enabled and {equivalence.COUNT} disabled drivers of a cell on one node with an external capacitor, against"
-        f" the enabled driver alone with {equivalence.COUNT} lumped capacitors of the written value for the disabled"
-        " drivers' state of A, at slew and load pairs drawn off the grid. Each row is the worst case of one cell, corner,"
-        f" Z edge and state of A over its points. The delay must agree within {bound['pct']:g}% or"
-        f" {bound['floor'] * 1e12:g} ps, whichever is larger. The slews (20% to 80%) are reported beside it and are not"
-        " judged, because no single lumped value gives both the delay and the slew of the bus.",
+        f" the enabled driver alone with {equivalence.COUNT} lumped capacitors of the threshold charge of Z for the"
+        " disabled drivers' state of A at the reference ramp, at slew and load pairs drawn off the grid. The written"
+        " value is the larger of the two states' charges, and this check does not lump it. Each row is the worst"
+        " case of one cell, corner, Z edge and state of A over its points. The delay must agree within"
+        f" {bound['pct']:g}% or {bound['floor'] * 1e12:g} ps, whichever is larger. The slews (20% to 80%) are reported"
+        " beside it and are not judged, because no single lumped value gives both the delay and the slew of the bus.",
         "",
-        "| cell | corner | Z edge | A | points | written value (fF) | slew (ps) | external load (fF) | bus delay (ps)"
-        " | delay error | error (ps) | share of bound | bus slew (ps) | lumped slew (ps) |",
+        "| cell | corner | Z edge | A | points | threshold charge of this A (fF) | slew (ps) | external load (fF)"
+        " | bus delay (ps) | delay error | error (ps) | share of bound | bus slew (ps) | lumped slew (ps) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     groups = {}
@@ -194,7 +195,7 @@ def bus_equivalence(kit, summary):
     for key in sorted(groups, key=lambda key: (summary["corners"].index(key[0]), key[1], key[2] != "rise", key[3])):
         worst = max(groups[key], key=lambda row: row["ratio"])
         lines.append(
-            f"| {key[1]} | {key[0]} | {key[2]} | {key[3]} | {len(groups[key])} | {worst['written'] * 1e15:.3f}"
+            f"| {key[1]} | {key[0]} | {key[2]} | {key[3]} | {len(groups[key])} | {worst['charge'] * 1e15:.3f}"
             f" | {worst['slew'] * 1e12:.1f} | {worst['load_ext'] * 1e15:.3f} | {worst['bus_delay'] * 1e12:.1f}"
             f" | {worst['error_pct']:+.2f}% | {worst['error'] * 1e12:+.2f} | {worst['ratio']:.2f}"
             f" | {worst['bus_slew'] * 1e12:.1f} | {worst['lumped_slew'] * 1e12:.1f} |")
@@ -204,15 +205,15 @@ def bus_equivalence(kit, summary):
         "",
         "The tag says how the point was drawn: inside a random interval, or in the last interval of the slew or load axis.",
         "",
-        "| cell | corner | Z edge | A | tag | slew (ps) | external load (fF) | written value (fF) | bus delay (ps)"
-        " | lumped delay (ps) | delay error | bus slew (ps) | lumped slew (ps) | slew error |",
+        "| cell | corner | Z edge | A | tag | slew (ps) | external load (fF) | threshold charge of this A (fF)"
+        " | bus delay (ps) | lumped delay (ps) | delay error | bus slew (ps) | lumped slew (ps) | slew error |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for key in sorted(groups, key=lambda key: (summary["corners"].index(key[0]), key[1], key[2] != "rise", key[3])):
         for row in sorted(groups[key], key=lambda row: (row["slew"], row["load_ext"])):
             lines.append(
                 f"| {key[1].split('__')[1]} | {key[0]} | {key[2]} | {key[3]} | {row['tag']} | {row['slew'] * 1e12:.1f}"
-                f" | {row['load_ext'] * 1e15:.3f} | {row['written'] * 1e15:.3f} | {row['bus_delay'] * 1e12:.1f}"
+                f" | {row['load_ext'] * 1e15:.3f} | {row['charge'] * 1e15:.3f} | {row['bus_delay'] * 1e12:.1f}"
                 f" | {row['lumped_delay'] * 1e12:.1f} | {row['error_pct']:+.2f}% | {row['bus_slew'] * 1e12:.1f}"
                 f" | {row['lumped_slew'] * 1e12:.1f} | {row['slew_error_pct']:+.1f}% |")
     return lines

@@ -57,7 +57,7 @@ def drive(tmp_path, monkeypatch, capsys, bus_misses, make=synthetic, unseen_miss
     def bus_cell(pool, result, bound=None):
         ratio = bus_misses.get((result["short"], result["corner"]), 0.4)
         return [{"cell": result["cell"], "corner": result["corner"], "edge": edge, "a_off": a_off, "slew": 0.2 * NS,
-                 "load_ext": 5e-3 * PF, "tag": "drawn", "written": 3e-3 * PF, "bus_delay": 100e-12,
+                 "load_ext": 5e-3 * PF, "tag": "drawn", "charge": 3e-3 * PF, "bus_delay": 100e-12,
                  "lumped_delay": 100e-12 - ratio * 5e-12, "bus_slew": 90e-12, "lumped_slew": 80e-12,
                  "error": -ratio * 5e-12, "error_pct": -ratio * 5.0, "slew_error_pct": -11.1, "allowed": 5e-12,
                  "ratio": ratio if (edge, a_off) == ("fall", 1) else 0.1}
@@ -165,7 +165,7 @@ def test_listed_bus_miss_is_reported_and_does_not_fail(run):
     assert "-6.50%" in line and "listed in signoff/pending" in line
     header = next(index for index, line in enumerate(out.splitlines()) if line.split()[2:4] == ["bus", "worst"])
     row = next(line.split() for line in out.splitlines()[header:] if line.split()[:2] == ["sky130_fd_sc_hd__ebufn_1", "tt_025C_1v80"])
-    # four made-up cases, the worst 0.4 of 5 ps on Z falling with A high, written 3 fF, slews 90 and 80 ps
+    # four made-up cases, the worst 0.4 of 5 ps on Z falling with A high, its threshold charge 3 fF, slews 90 and 80 ps
     assert row[2:] == ["4", "-2.00", "-2.00", "fall", "1", "200.0", "5.000", "3.000", "90.0", "80.0"]
 
 
@@ -176,10 +176,10 @@ def test_bus_equivalence_header_names_its_columns_in_full(run):
     top, bottom = lines[header], lines[header + 1]
 
     # both header lines of a column end at one place
-    for upper, lower in (("A of", "disabled"), ("written", "Z fF")):
+    for upper, lower in (("A of", "disabled"), ("own A", "Z fF")):
         assert top.index(f" {upper} ") + len(upper) == bottom.index(f" {lower} ") + len(lower)
     assert top.index(" edge ") < top.index(" A of ") < top.index(" slew ")
-    assert top.index(" load ") < top.index(" written ") < top.index(" bus ", top.index(" load "))
+    assert top.index(" load ") < top.index(" own A ") < top.index(" bus ", top.index(" load "))
 
 
 def test_libraries_name_the_command_commit_and_ngspice(run):

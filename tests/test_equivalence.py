@@ -138,7 +138,7 @@ def test_missing_or_garbled_rows_fail(rows):
         equivalence.worst(rows)
 
 
-# written value and check set
+# threshold charge and check set
 
 def z_result():
     result = synthetic("einvp_2")
@@ -147,10 +147,10 @@ def z_result():
     return result
 
 
-def test_written_value_per_state_and_edge():
+def test_threshold_charge_per_state_and_edge():
     result = z_result()
-    assert equivalence.written_value(result, 0, "fall") == 5.5e-15
-    assert equivalence.written_value(result, 1, "rise") == 5.1e-15
+    assert equivalence.threshold_charge(result, 0, "fall") == 5.5e-15
+    assert equivalence.threshold_charge(result, 1, "rise") == 5.1e-15
 
 
 @pytest.mark.parametrize("change", [
@@ -160,11 +160,11 @@ def test_written_value_per_state_and_edge():
     lambda result: result["charges"]["Z"]["A=1"]["rise"].update(threshold="5.1e-15"),
     lambda result: result.pop("charges"),
 ])
-def test_missing_or_garbled_written_value_fails(change):
+def test_missing_or_garbled_threshold_charge_fails(change):
     result = z_result()
     change(result)
     with pytest.raises(EquivalenceError):
-        equivalence.written_value(result, 1, "rise")
+        equivalence.threshold_charge(result, 1, "rise")
 
 
 def test_check_set_is_off_the_grid_and_inside_it():

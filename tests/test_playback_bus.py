@@ -130,7 +130,7 @@ def test_a_garbled_fit_fails(entry, message):
 
 def test_a_missing_reference_ramp_charge_fails():
     with pytest.raises(playback.PlaybackError, match="holds no threshold charge of A at TE_B=0, Z rise"):
-        playback.written_charge({"charges": {"Z": {}}}, "A", "TE_B=0", "rise", "case")
+        playback.threshold_charge({"charges": {"Z": {}}}, "A", "TE_B=0", "rise", "case")
 
 
 def test_a_case_with_a_pin_model_left_out_is_held_back_by_name():

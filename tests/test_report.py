@@ -40,7 +40,7 @@ def build(tmp_path, monkeypatch):
         for timing in report.TIMINGS]
     paths[layout.equivalence("hd")] = [
         {"cell": result["cell"], "corner": CORNER, "edge": "fall", "a_off": 1, "tag": "drawn", "slew": slew, "load_ext": 1e-15,
-         "written": 3e-15, "bus_delay": 100e-12, "lumped_delay": lumped, "bus_slew": 90e-12, "lumped_slew": 80e-12,
+         "charge": 3e-15, "bus_delay": 100e-12, "lumped_delay": lumped, "bus_slew": 90e-12, "lumped_slew": 80e-12,
          "error": lumped - 100e-12, "error_pct": lumped / 1e-12 - 100, "slew_error_pct": -11.1, "allowed": 5e-12,
          "ratio": abs(lumped - 100e-12) / 5e-12}
         for slew, lumped in ((2e-10, 103e-12), (1e-10, 99e-12))]

@@ -67,7 +67,7 @@ def lumped(value, label=""):
     return Branch(value, 0.0, 1e-12)
 
 
-def written_charge(result, pin, state, edge, label=""):
+def threshold_charge(result, pin, state, edge, label=""):
     """Threshold charge per volt (F) of a pin at the reference ramp, for its state and edge."""
     entry = result.get("charges") if isinstance(result, dict) else None
     for key in (pin, state, edge, "threshold"):
@@ -154,7 +154,7 @@ def check_set(pool, reference_pool, result, models, bound):
                           (known["lumped_delay"], known["lumped_slew"]), bound, where)
         branch = branches[(case.a_off, case.edge)]
         rows.append({"cell": result["cell"], "corner": corner, "edge": case.edge, "a_off": case.a_off,
-                     "slew": case.slew, "load_ext": case.load, "tag": case.tag, "written": known["written"],
+                     "slew": case.slew, "load_ext": case.load, "tag": case.tag, "charge": known["charge"],
                      "ca": branch.ca, "cb": branch.cb, "tau": branch.tau, **figures})
     return rows
 
@@ -190,7 +190,7 @@ def case_branches(case, edge, models, results):
         label = f"{case.name}/{models['corner']}/Z {edge}/{name}"
         entry = modelmod.pin_model(models, case.kit, short, pin, state, edge, label)
         played[name] = branch_of(entry, f"{label}/{pin}/{state}")
-        lumps[name] = lumped(written_charge(results[short], pin, state, edge, label), label)
+        lumps[name] = lumped(threshold_charge(results[short], pin, state, edge, label), label)
     return played, lumps
 
 
@@ -626,7 +626,7 @@ def page(data, start, command, commit):
               "capacitor, at the check set's slew and load pairs (Method manual, section Bus equivalence). The "
               "transistor delay and slew are those of the bus-equivalence check. The branch run puts the fitted "
               "branch of the disabled drivers' state of A and the edge in place of each of them, and the lumped run "
-              "a capacitor of the written value."]
+              "a capacitor of that state's threshold charge at the reference ramp."]
     by_cell = {}
     for row in data["check_rows"]:
         by_cell.setdefault((row["cell"], row["corner"]), []).append(row)

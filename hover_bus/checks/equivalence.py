@@ -125,7 +125,7 @@ def lumped_equivalent(pool, setup, case, bus_delay, high):
     return equivalent(delay_of, bus_delay, high, label=label)
 
 
-# written value against the bus
+# threshold charge against the bus
 
 def compare(bus, lumped, bound):
     """Delay and slew of the bus and of the lumped driver; the delay is judged by `bound`."""
@@ -160,7 +160,7 @@ def check_set(result):
     return cases
 
 
-def written_value(result, a_off, edge):
+def threshold_charge(result, a_off, edge):
     try:
         value = result["charges"]["Z"][f"A={a_off}"][edge]["threshold"]
     except (KeyError, TypeError):
@@ -175,7 +175,7 @@ def check_cell(pool, result, bound=None):
     setup = characterise.setup_for(result["kit"], result["short"], result["corner"])
     bound = bound or kitmod.bound(result["kit"])
     cases = check_set(result)
-    values = {(case.a_off, case.edge): written_value(result, case.a_off, case.edge) for case in cases}
+    values = {(case.a_off, case.edge): threshold_charge(result, case.a_off, case.edge) for case in cases}
     with ThreadPoolExecutor(max_workers=2) as runner:
         bus_future = runner.submit(bus_runs, pool, setup, cases)
         lumped = {}
@@ -188,7 +188,7 @@ def check_cell(pool, result, bound=None):
     for case in cases:
         row = {"cell": result["cell"], "corner": result["corner"], "edge": case.edge, "a_off": case.a_off,
                "slew": case.slew, "load_ext": case.load, "tag": case.tag,
-               "written": values[(case.a_off, case.edge)]}
+               "charge": values[(case.a_off, case.edge)]}
         row.update(compare(bus[case], lumped[case], bound))
         rows.append(row)
     return rows

@@ -42,7 +42,7 @@ The first command that needs the Python packages makes a virtual environment in 
 
 Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 and ss_125C_1v60 and `sky130_fd_sc_hd__einvp_2` at ss_125C_1v60. The hdll kit, the other six cells and the other corners of the specification are not built yet, and the commands refuse them in one line.
 
-`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`. It first prints whether each cell was delivered or left out at each corner, and why. One row for each cell, corner and arc follows: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, the rise and fall Z capacitance that the written index adds to the external load, and whether the arc was written or left out and why. A last table gives the worst bus-equivalence case of each cell and corner, with the state of A on the disabled drivers, the written Z value and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
+`make lib` writes `build/lib/hd/delivered/CORNER.lib` and `build/lib/hd/raw/CORNER.lib`. It first prints whether each cell was delivered or left out at each corner, and why. One row for each cell, corner and arc follows: its number of unseen points, its worst error in % and in ps, the bound at that point, the slew and external load of the worst point, the rise and fall Z capacitance that the written index adds to the external load, and whether the arc was written or left out and why. A last table gives the worst bus-equivalence case of each cell and corner, with the state of A on the disabled drivers, the threshold charge of Z for that state of A (the written value is the larger over A) and the bus and lumped slews. Cells and corners that `signoff/pending` leaves out (rows `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`) are measured and checked, and written to `build/lib/hd/left_out/` instead.
 
 ## Bus delay
 
@@ -61,7 +61,7 @@ Today the delivered libraries hold `sky130_fd_sc_hd__ebufn_1` at tt_025C_1v80 an
 | bound ps | the larger of 5% of the ngspice delay and 2 ps (`signoff/hd.limits.toml`) |
 | status | `pass`, `MISS`, or `MISS, listed` where `signoff/pending` lists the row |
 
-The worst row of each cell and corner follows, by its share of the bound, the cell being the enabling driver's. A row past the bound prints a `MISS` line with the calculator's and ngspice's delays. The command exits with status 1 when a miss is not listed in `signoff/pending` by a row `hover-bus:bus_cases:CASE/CORNER/EDGE/SLEWps/RECEIVER` (for example `hover-bus:bus_cases:default/tt_025C_1v80/rise/10ps/far`) whose reason gives the measured error. A listed miss is still printed, and the case stays in. The transition is reported and not bounded. A receiver's own delay depends on it, and a lumped pin of the written value gives about half the bus slew, so OpenSTA's transition at a receiver behind a bus of disabled drivers comes out short.
+The worst row of each cell and corner follows, by its share of the bound, the cell being the enabling driver's. A row past the bound prints a `MISS` line with the calculator's and ngspice's delays. The command exits with status 1 when a miss is not listed in `signoff/pending` by a row `hover-bus:bus_cases:CASE/CORNER/EDGE/SLEWps/RECEIVER` (for example `hover-bus:bus_cases:default/tt_025C_1v80/rise/10ps/far`) whose reason gives the measured error. A listed miss is still printed, and the case stays in. The transition is reported and not bounded, though a receiver's own delay depends on it.
 
 ## Results
 
@@ -77,9 +77,9 @@ The worst row of each cell and corner follows, by its share of the bound, the ce
 | pin models | branch fits of Z and every input pin of the delivered cells, played back in ngspice within 2.13% of the transistor bus; the einvp_2 A pin at ss_125C_1v60 misses its residual limit and is left out | Pin models of hd, their fits and playback |
 | bus delay calculator | -1.62% to +1.96% against full-bus ngspice on the 92 receiver rows of the eight cases that run, against 5% or 2 ps; `einvp_ss` and `mixed_cells` are held back by the einvp_2 A-pin model at ss_125C_1v60 | Bus delay calculator of hd |
 
-Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The written Z value gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. Each figure and its run are in the pages named in the table.
+Every table of every cell and corner, the left-out ones included, holds its unseen points within the bound. The einvp_2 miss at tt comes from its Z threshold charge, which shifts its index against the kit's. At ff_n40C_1v95 neither the combined models that signoff requires nor the older `libs.tech/ngspice` models reproduce the kit's tables. The threshold charge of Z for the disabled drivers' own state of A gives the delay of a bus of four drivers within the bound on every cell and corner but einvp_2 at ff_n40C_1v95, which misses it at slow enable inputs and is left out with that corner. The written value, the larger over A, puts the delay of a bus whose disabled drivers hold the other state past the bound (lumped error up to +10.13%, six_drivers at tt_025C_1v80, Bus delay calculator of hd). Each figure and its run are in the pages named in the table.
 
-A lumped Z capacitance stands for a disabled driver's delay load, not for its effect on the bus slew. A stack node of a disabled driver joins Z late, so the bus edge has a slow tail that a lumped capacitor does not give. On hd einvp_2 at tt (A low, Z rising, 10 ps input, 2 fF) the bus slew is 221 ps and the lumped one 108 ps, so OpenSTA's slew at a receiver behind such a bus comes out short.
+Lumped, the threshold charge of Z for the disabled drivers' own state of A stands for their delay load, not for their effect on the bus slew. A stack node of a disabled driver joins Z late, so the bus edge has a slow tail that a lumped capacitor does not give. On hd einvp_2 at tt (A low, Z rising, 10 ps input, 2 fF) the bus slew is 221 ps and the slew with three lumped capacitors of the A-low threshold charge of 1.87 fF is 108 ps.
 
 ## Sign-off
 
@@ -107,7 +107,7 @@ signoff starts its enable runs from Z driven, disabled and pulled to the startin
 | interpolation | a table whose corners all differ, worked out independently, and OpenSTA's `report_dcalc` at one point | 1e-12 relative, and 1e-5 against OpenSTA, which stores tables in single precision |
 | disable delay | a second deck that reads the hold current's waveform (Method manual, section Second disable delay) | as given there |
 | Z charge and input capacitance | a constant current from the same steady state (Method manual, section Second pin capacitance) | as given there |
-| Z capacitance, written | one enabled and three disabled drivers on one node in ngspice, against three lumped capacitors of the written value (Method manual, section Bus equivalence) | enable delay within the arc bound of `signoff/hd.limits.toml` |
+| Z threshold charge of each state of A | one enabled and three disabled drivers on one node in ngspice, against three lumped capacitors of the threshold charge of their own state of A, where the written value is the larger over A (Method manual, section Bus equivalence) | enable delay within the arc bound of `signoff/hd.limits.toml` |
 | bin choice | the bin that ngspice's `showmod` prints, for every transistor of both cells at the three corners and for cases on, inside and outside each bin edge of the two wrappers, including width per finger (Method manual, section Bin choice) | exact |
 | overlap defaults | `showmod`'s CGSO, CGDO and CGBO of test cards that leave them out (`tests/cases/models/overlap.sp`) | half a unit of the sixth printed digit |
 | flattened cards | the kit's binned models in ngspice: the drain current of every transistor at four bias points, and each cell's A to Z delay at 100 ps and 5 fF, at the three corners | 0.1% |
@@ -184,7 +184,7 @@ A run writes its results under `build/char/KIT/`, in seconds, farads, coulombs a
 |---|---|
 | `CORNER/CELL.json` | one cell at one corner: `charges` (for each pin, state and edge, the threshold and whole-swing capacitance and the charge curve at the reference ramp), `z_reference_ramp` (s), `slow_ramp` (s) and `slow_charges` (the inputs' threshold and whole-swing capacitance under that 10 ns ramp), `z_ramps` and `pin_ramps` (the threshold and whole-swing charge and curve of Z and of each input for each state, edge and ramp time), `z_static` and `pin_static` (the quasi-static threshold and whole-swing charge of each state and edge, the ramp at which it settled and the leakage taken off, with the stack nodes' starts for Z), `pins` (the written capacitances, Z in the max and min views), `max_load_ext`, and `tables`, each with its slews, external loads, values of delay and transition, whether it converged and how many points were simulated |
 | `summary.json` | the run: kit, `shorts` (the short names of the cells), corners, workers, the bound, CPU and wall time, ngspice runs and cache hits for each cell and corner, `provenance` (as in the library comment below), `libraries` (each written file with its corner, variant and cells), `cells` (each cell and corner, delivered or left out, with the reasons) and `arcs` (the status of each cell, corner and timing type: written, or left out with the reason, and `z_index`, the Z capacitance of each edge that its written index adds) |
-| `equivalence.json` | every bus-equivalence case: cell, corner, edge, state of A, slew, external load, written value, the bus and lumped delays and slews, the delay error in %, in s and as a share of the bound |
+| `equivalence.json` | every bus-equivalence case: cell, corner, edge, state of A, slew, external load, the threshold charge of Z for that state of A, the bus and lumped delays and slews, the delay error in %, in s and as a share of the bound |
 | `ramp_study.json` | written by `make study`: the cases of design review R16, the study set of each cell with its lumped equivalents and each candidate's value and error, and the rule chosen |
 | `unseen.json` | every unseen point: cell, corner, timing type, edge, quantity, slew, external load, the ngspice and table values, the bound at that point, the error in % and as a share of the bound |
 

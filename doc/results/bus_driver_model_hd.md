@@ -147,7 +147,7 @@ Every committed case with a driver holder, at each of its corners and both edges
 
 ## Bus-equivalence check set
 
-One enabled driver and 3 disabled drivers of a cell on one node with an external capacitor, at the check set's slew and load pairs (Method manual, section Bus equivalence). The transistor delay and slew are those of the bus-equivalence check. The branch run puts the fitted branch of the disabled drivers' state of A and the edge in place of each of them, and the lumped run a capacitor of the written value.
+One enabled driver and 3 disabled drivers of a cell on one node with an external capacitor, at the check set's slew and load pairs (Method manual, section Bus equivalence). The transistor delay and slew are those of the bus-equivalence check. The branch run puts the fitted branch of the disabled drivers' state of A and the edge in place of each of them, and the lumped run a capacitor of that state's threshold charge at the reference ramp.
 
 ### sky130_fd_sc_hd__ebufn_1 at tt_025C_1v80
 

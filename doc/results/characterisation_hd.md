@@ -157,9 +157,9 @@ Threshold charge and whole-swing charge of each input pin in each state that let
 
 ## Bus equivalence
 
-One enabled and 3 disabled drivers of a cell on one node with an external capacitor, against the enabled driver alone with 3 lumped capacitors of the written value for the disabled drivers' state of A, at slew and load pairs drawn off the grid. Each row is the worst case of one cell, corner, Z edge and state of A over its points. The delay must agree within 5% or 2 ps, whichever is larger. The slews (20% to 80%) are reported beside it and are not judged, because no single lumped value gives both the delay and the slew of the bus.
+One enabled and 3 disabled drivers of a cell on one node with an external capacitor, against the enabled driver alone with 3 lumped capacitors of the threshold charge of Z for the disabled drivers' state of A at the reference ramp, at slew and load pairs drawn off the grid. The written value is the larger of the two states' charges, and this check does not lump it. Each row is the worst case of one cell, corner, Z edge and state of A over its points. The delay must agree within 5% or 2 ps, whichever is larger. The slews (20% to 80%) are reported beside it and are not judged, because no single lumped value gives both the delay and the slew of the bus.
 
-| cell | corner | Z edge | A | points | written value (fF) | slew (ps) | external load (fF) | bus delay (ps) | delay error | error (ps) | share of bound | bus slew (ps) | lumped slew (ps) |
+| cell | corner | Z edge | A | points | threshold charge of this A (fF) | slew (ps) | external load (fF) | bus delay (ps) | delay error | error (ps) | share of bound | bus slew (ps) | lumped slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__ebufn_1 | tt_025C_1v80 | rise | 0 | 9 | 3.193 | 13.0 | 0.814 | 218.8 | -1.82% | -3.99 | 0.36 | 231.8 | 263.4 |
 | sky130_fd_sc_hd__ebufn_1 | tt_025C_1v80 | rise | 1 | 9 | 1.943 | 13.0 | 0.814 | 158.5 | -0.32% | -0.51 | 0.06 | 296.3 | 185.2 |
@@ -190,7 +190,7 @@ One enabled and 3 disabled drivers of a cell on one node with an external capaci
 
 The tag says how the point was drawn: inside a random interval, or in the last interval of the slew or load axis.
 
-| cell | corner | Z edge | A | tag | slew (ps) | external load (fF) | written value (fF) | bus delay (ps) | lumped delay (ps) | delay error | bus slew (ps) | lumped slew (ps) | slew error |
+| cell | corner | Z edge | A | tag | slew (ps) | external load (fF) | threshold charge of this A (fF) | bus delay (ps) | lumped delay (ps) | delay error | bus slew (ps) | lumped slew (ps) | slew error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ebufn_1 | tt_025C_1v80 | rise | 0 | drawn | 13.0 | 0.814 | 3.193 | 218.8 | 214.8 | -1.82% | 231.8 | 263.4 | +13.6% |
 | ebufn_1 | tt_025C_1v80 | rise | 0 | drawn | 41.5 | 3.442 | 3.193 | 272.6 | 268.1 | -1.65% | 286.6 | 318.0 | +11.0% |
