@@ -530,9 +530,8 @@ constant current and the 10 ns ramp differ by up to 2.5%.
 Every row compares the charge deck under its 10 ns ramp, not the written
 value. The deck under the fast ramps is checked by a unit test on a 3 fF
 capacitor at 30 ps, 140 ps and 10 ns, which must give 3 fF within 0.2% on both
-edges. The threshold charge of Z at the reference ramp is checked for each
-state of A by the bus-equivalence gate, which does not lump the written value,
-the larger over A.
+edges. The threshold charge of Z of each state of A at the reference ramp is
+checked by the bus-equivalence gate (section Bus equivalence).
 
 Device evaluator
 ----------------

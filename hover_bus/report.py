@@ -179,9 +179,8 @@ def bus_equivalence(kit, summary):
         "",
         f"One enabled and {equivalence.COUNT} disabled drivers of a cell on one node with an external capacitor, against"
         f" the enabled driver alone with {equivalence.COUNT} lumped capacitors of the threshold charge of Z for the"
-        " disabled drivers' state of A at the reference ramp, at slew and load pairs drawn off the grid. The written"
-        " value is the larger of the two states' charges, and this check does not lump it. Each row is the worst"
-        " case of one cell, corner, Z edge and state of A over its points. The delay must agree within"
+        " disabled drivers' state of A at the reference ramp, at slew and load pairs drawn off the grid. Each row is the"
+        " worst case of one cell, corner, Z edge and state of A over its points. The delay must agree within"
         f" {bound['pct']:g}% or {bound['floor'] * 1e12:g} ps, whichever is larger. The slews (20% to 80%) are reported"
         " beside it and are not judged, because no single lumped value gives both the delay and the slew of the bus.",
         "",

@@ -157,7 +157,7 @@ Threshold charge and whole-swing charge of each input pin in each state that let
 
 ## Bus equivalence
 
-One enabled and 3 disabled drivers of a cell on one node with an external capacitor, against the enabled driver alone with 3 lumped capacitors of the threshold charge of Z for the disabled drivers' state of A at the reference ramp, at slew and load pairs drawn off the grid. The written value is the larger of the two states' charges, and this check does not lump it. Each row is the worst case of one cell, corner, Z edge and state of A over its points. The delay must agree within 5% or 2 ps, whichever is larger. The slews (20% to 80%) are reported beside it and are not judged, because no single lumped value gives both the delay and the slew of the bus.
+One enabled and 3 disabled drivers of a cell on one node with an external capacitor, against the enabled driver alone with 3 lumped capacitors of the threshold charge of Z for the disabled drivers' state of A at the reference ramp, at slew and load pairs drawn off the grid. Each row is the worst case of one cell, corner, Z edge and state of A over its points. The delay must agree within 5% or 2 ps, whichever is larger. The slews (20% to 80%) are reported beside it and are not judged, because no single lumped value gives both the delay and the slew of the bus.
 
 | cell | corner | Z edge | A | points | threshold charge of this A (fF) | slew (ps) | external load (fF) | bus delay (ps) | delay error | error (ps) | share of bound | bus slew (ps) | lumped slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
